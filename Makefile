@@ -1,0 +1,42 @@
+PYTHON ?= .venv/bin/python
+PYTEST ?= .venv/bin/pytest
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CELLS := $(patsubst cells/%.py,%,$(wildcard cells/ogslice_*.py))
+SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
+
+.PHONY: all gds lef extract test signoff check clean
+
+all: gds lef extract
+
+$(PYTHON):
+	python3 -m venv .venv
+	.venv/bin/pip install --quiet -e ".[test]"
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m ogslice.build --out build/gds $*
+
+lef: $(CELLS:%=build/lef/%.lef)
+
+# Magic writes the LEF from the GDS; the committed copy in lef/ must equal it
+build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl
+	@mkdir -p build/lef
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl $* $< build/lef > build/lef/$*.magic.log 2>&1 \
+		|| { cat build/lef/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; cat build/lef/$*.magic.log; exit 1; }
+
+extract: gds
+	signoff extract signoff/ogslice.toml
+
+test: gds | $(PYTHON)
+	$(PYTEST) -q
+
+signoff: gds lef
+	signoff run signoff/ogslice.toml
+
+check: all test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+GENERATOR = "tapend"
+
+PARAMETERS = {
+    "sites": 3,
+}

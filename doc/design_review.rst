@@ -1,0 +1,151 @@
+Design review
+=============
+
+This table keeps the result of the design review of the architecture, and it is kept current as each part of the library lands. The ids name the kind of failure hunted: O for ordinary operation, L for limits and mode changes, B for budgets. Each fix is written into the ogslice architecture. The charge and time figures of the failing cases come from plain netlists, not from extracted layout, so they will move once real cells exist. A row's state says what exists now, as of the first landing (the slice template, the primitives and the tap/end slice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - O1
+     - The first row stack followed only the front-end rules, so each gate contact's Metal1 pad sat 0.07 um from a rail. That breaks M1.b in both rows of every cell with a transistor.
+     - blocker
+     - The row stack closes the Metal1 rules together with the front-end rules, on 0.30 um rails.
+     - ``tests/test_template.py`` runs the kit's KLayout DRC deck once on the template confirmation structure. It is a four-site slice with one contacted NMOS and one contacted PMOS finger in both rows, guard bars and half-bar closures, drawn alone, abutted to itself, beside its mirror, flipped and stacked on a shared VSS rail, and between tap/end slices.
+     - Covered. The structure is clean, and the finger heights that closed are Wn = 0.30 um and Wp = 0.44 um.
+   * - O2
+     - Supply stripes laid before placement need via stacks onto every VDD rail. A clocked slice placed under a stripe then gets supply Metal3 on its clock spine and Metal2 across its data band.
+     - blocker
+     - Stripes lie only over tap/end columns, aligned from row to row, and the tap/end slice carries via stacks from its rails to Metal4 pins. pdngen's followpins are not used, because on this site they put VDD on row boundaries.
+     - The routed block with a clocked slice placed under a stripe position, signed off routed.
+     - Waits for the routed block, which needs a block with a clocked slice under a stripe position. The tap/end slice already carries the supply via stacks to Metal4 pins.
+   * - O3
+     - The strike bench read the stored value 2 ns after the strike, while the injector still carried current. At ss 125 C every struck node of a latch that recovers still read wrong.
+     - major
+     - The stored value is judged on the settled state 10 tau_f (6 ns) after the strike starts, with every storage node and Q within 10 % of a rail. A run that does not settle fails.
+     - ``dice_latch_strike`` at ss 125 C read at 2 ns shows upsets and read at 6 ns shows none. The fault ``dice_wire_cut_both.patch`` still upsets at 6 ns.
+     - Waits for the DICE latch and its strike benches.
+   * - O4
+     - Characterisation at the plan's first grids needed about 14,700 transients, about 56 minutes on 2 cores against a 15 minute budget.
+     - major
+     - At most 1,500 transients per corner, constraint points on 3 x 3 grids bisected from a bracket seeded by a neighbour in at most 6 steps, and a coarser time step in pass and fail runs.
+     - ``make lib`` prints the transient count and the seconds per transient for each cell. CI time is recorded on each landing.
+     - Waits for the characteriser (Liberty) and the benches. The budget rule of the ogslice architecture (section CI budget on a 2-core machine) holds from the start. Each stage is limited by the runs it counts, never by seconds.
+   * - O5
+     - Rise and fall delays of a clock cell differ (sg13g2_slgcp_1 at ss 125 C has 114 ps rise and 91 ps fall), so a check that wanted output pulses as wide as input pulses flagged every clock cycle.
+     - major
+     - A glitch is a pulse that no input explains, a pulse shorter than the half period less the allowance, or a runt. The allowance is the rise minus fall delay plus 10 % of the half period.
+     - The glitch sweep on sg13g2_slgcp_1 and sg13g2_mux2_1 reports no glitch with steady enable and select, and reports one when the enable switches inside the setup window.
+     - Waits for the glitch sweep and the clock cells.
+   * - L1
+     - One strike on a clock-phase or data-complement net shared by both nodes of a same-value pair rewrote the DICE latch, at 62 fC at ss 125 C on the clock-phase net. The strike bench hit only X0 to X3 and could not see it.
+     - blocker
+     - No internal net reaches more than one node of a same-value pair, and Q comes from a C-element on X0 and X2. A second bench strikes every net of the cell.
+     - ``dice_latch_strike_all`` and ``dice_srlatch_strike_all``, with upsets held at 0 at every corner.
+     - Waits for the DICE latch and its strike benches.
+   * - L2
+     - A strike on the node that drives Q left Q wrong for about 1.9 ns. On the SR latch this is a false LOCK pulse.
+     - major
+     - The settled-state read of O3, and Q from a C-element. The widest Q transient is printed as ``q_glitch_ps``.
+     - The strike benches at ss 125 C and ss 150 C, with ``q_glitch_ps`` in the report.
+     - Waits for the DICE latch and its strike benches.
+   * - L3
+     - The kit's Liberty gives a rise minus fall delay of 12 to 34 ps on sg13g2_slgcp_1 and sg13g2_mux2_1 at every corner, so the first glitch check would flag every cycle there too.
+     - major
+     - The glitch definition of O5.
+     - The runs of O5.
+     - Waits for the glitch sweep and the clock cells.
+   * - L4
+     - The clock mux had no reset. After power-up or a strike, with the clock it holds stopped and its enable at 1, GCLK sticks and no input frees it.
+     - major
+     - RESET_B clears both chains and holds GCLK low, and the chains are built from DICE latches. A switch needs both clocks running, and the datasheet says so.
+     - A bench that powers up from each chain state with one clock stopped and strikes each enable node. GCLK must follow the running clock after reset.
+     - Waits for the clock mux.
+   * - L5
+     - The first guard minimum, floor((W - 0.30) / 0.34), was 0 on a one-site slice. A fill slice with no contacts passed, and the deleted-row fault went uncaught there.
+     - major
+     - The minimum is floor(W / 0.48) on an outer VSS bar, whose contacts sit on the site grid, and floor(W / 0.34) on the other bars, never below 1.
+     - ``tests/test_guard_contacts.py``, where a one-site slice with its single contact removed fails. The fault ``tests/faults/guard_row_deleted.patch`` deletes one contact row from the guard generator, and the guard spec row catches it in signoff's faults check.
+     - Covered by the guard contact check, ``ogslice/checks/guard_contacts.py``.
+   * - B1
+     - A struck storage node turned on its own write gate and dragged a shared complement net with it, so the standard strike on X1 at ss 27 C flipped X3. Strikes on the shared complement net or on D flipped the latch at 5 of 8 corner combinations.
+     - blocker
+     - Each storage node has its own clocked-inverter write driver, so D and its complement reach only gates. The clock-phase nets are split, and the write-path nets join the strike list and the spacing pairs.
+     - ``dice_latch_strike`` on the extracted latch at ss 27 C with D driven by a kit inverter, and ``dice_latch_strike_all``.
+     - Waits for the DICE latch and its strike benches.
+   * - B2
+     - The DICE latch needs about six nets across its rows. Metal1 cannot cross the VDD rail and the first plan kept Metal2 out of the VDD band for data tracks, so no layer was left for them.
+     - blocker
+     - Data pins are short Metal2 stubs in the edge columns only, and Metal2 jumpers cross the VDD rail anywhere inside the slice. The template reserves the gate-via positions.
+     - The DICE latch's LVS and DRC in signoff, and a routing sketch of its cross-row nets on the template, checked by the kit's DRC.
+     - Waits for the DICE latch. The template already reserves the gate-via positions and keeps Metal2 data pins to the edge columns.
+   * - B3
+     - The stack fault of O1, and its cost. At Wn + Wp of 0.64 um a drive equal to sg13g2_buf_4 needs about 19 PMOS fingers, three times the kit cell's area.
+     - major
+     - The row stack of O1. Signoff's area figures track every cell against its kit counterpart.
+     - ``tests/test_template.py`` for the stack, and signoff's area figures against the kit LEF.
+     - The stack is covered, as in O1. The area cost is tracked by signoff's area figure once cells with devices exist, from the DICE latch issue on.
+   * - B4
+     - At the plan's first grids CI needed about 110 minutes on 2 cores before signoff's own work, 9,216 constraint runs among them, so it could not end within the hour.
+     - blocker
+     - The budget of O4, with 5 x 5 delay grids, critical charge at tt only in CI, the strikes on every net batched in one transient and one long transient per glitch sweep.
+     - ``make lib`` and each bench print run counts and seconds per run. A stage over its count fails.
+     - Waits for the characteriser (Liberty) and the benches, under the budget rule named in O4.
+   * - B5
+     - A latch that recovers fully still read wrong 2 ns after the strike in 1 to 4 of 8 cases at every combination.
+     - major
+     - The settled-state read of O3.
+     - The runs of O3.
+     - Waits for the DICE latch and its strike benches.
+
+Second review of the plan
+-------------------------
+
+These five cases came from a second reading of the ogslice architecture. Nothing was simulated for them yet, so each failing case is an argument from the circuit as the plan describes it. The ids R1 to R5 are this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - R1
+     - Each chain of the clock mux has two falling-edge stages gated by the other path's enable. If S reverses at the wrong moment during a switch, both chains take 1 and GCLK carries a merged pulse.
+     - blocker
+     - Grant the two requests through an arbiter that holds each grant until every stage of that chain is clear. Add S reversals at each step of a switch to the glitch sweep.
+     - The clock mux's glitch sweep with S reversed at each step of a switch.
+     - Not built yet, as the clock mux and its glitch sweep are later issues. The rule is written into the clock mux's description, and the case is on the pending list.
+   * - R2
+     - The glitch check lists only unexplained, short and runt pulses. A clock cell that never starts, never stops or never switches gives none of these and passes.
+     - major
+     - For every sweep step, compare GCLK with the pulses that the enable or select calls for. Fail on a missing pulse, a pulse while disabled, or a switch that does not finish.
+     - The glitch check's tests on outputs that miss a pulse, pulse while disabled or never finish a switch, each of which must fail, and the glitch sweeps of both clock cells.
+     - Not built yet. The case is on the pending list.
+   * - R3
+     - A time filter cannot stop a strike on its own output. S and RESET_B of the DICE SR latch each act on both nodes of a same-value pair, so a strike on the single driver of S sets LOCK.
+     - blocker
+     - Give the cell two S and two RESET_B pins, each acting on one node of a pair and driven by its own filter, placed apart from the other. The bench strikes the real drivers.
+     - ``dice_srlatch_strike_all`` with the filters and the drivers of S and RESET_B in the bench.
+     - Not built yet. The case is on the pending list.
+   * - R4
+     - The two inverse-phase nets of a split clock phase may lie side by side. Their driver drains share a source and lie well under 1 um apart, so one ion opens the whole latch.
+     - blocker
+     - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
+     - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
+     - Not built yet, as it comes with the DICE latch issue. The case is on the pending list.
+   * - R5
+     - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
+     - major
+     - Make every latch in both chains a DICE latch, and strike the mux at both levels of each clock.
+     - Strikes on every latch node of the clock mux with each clock held high and held low.
+     - Not built yet. The case is on the pending list.

@@ -1,0 +1,68 @@
+import math
+
+from ..primitives import contact_row, cut_positions
+from ..slices import draw_frame
+from ..template import slice_template, snap
+
+
+def fill_rows(first, last, pitch):
+    """Contact row centres from `first` at `pitch` that keep a full pitch clear of `last`."""
+    rows = []
+    y = snap(first + pitch)
+    while y <= snap(last - pitch) + 1e-9:
+        rows.append(y)
+        y = snap(y + pitch)
+    return rows
+
+
+def via_stack(canvas, x, y, pad_length, top_layer_box):
+    """Via1 to Via3 on one spot, with Metal2 and Metal3 pads along the rail."""
+    rule = canvas.tech.rule
+    cut = rule("V1.a")
+    pad_height = snap(cut + 2 * rule("Vn.c1"))
+    for pair in ("via1", "via2", "via3"):
+        contact_row(canvas, pair, snap(x - pad_length / 2), snap(x + pad_length / 2), y, count=1, lower=False,
+                    upper=pair != "via3", upper_height=pad_height)
+    canvas.box("Metal4", *top_layer_box)
+
+
+def draw(canvas, sites):
+    t = slice_template()
+    rule = canvas.tech.rule
+    width = draw_frame(canvas, sites, kit_tap=True, pmos_implant=False)
+    row1 = canvas.mirrored(t.row_height)
+    columns = cut_positions(0.0, width, t.contact, t.contact_pitch)
+    if len(columns) > rule("Cnt.b1_nr"):
+        raise ValueError(f"sites: {sites} gives a contact array wider than Cnt.b1 allows at {t.contact_pitch} um")
+
+    # substrate side of each row: solid p+ tap between the outer and inner bars
+    for rows in (canvas, row1):
+        rows.box("Activ", 0.0, t.vss_bar.high, width, t.inner_p_bar.low)
+        rows.box("Substrate", 0.0, t.vss_bar.low, width, t.inner_p_bar.high)
+        rows.box("pSD", 0.0, t.vss_bar.high, width, t.inner_p_bar.low)
+        for y in fill_rows(t.vss_bar.centre, t.inner_p_bar.centre, t.contact_pitch):
+            contact_row(rows, "activ", 0.0, width, y, pitch=t.contact_pitch, lower=False, upper=False)
+        for left in columns:
+            rows.box("Metal1", left, t.vss_bar.centre, snap(left + t.contact), t.inner_p_bar.centre)
+
+    # well side: solid n+ tap from the row 0 inner bar to the row 1 inner bar
+    n_low, n_high = t.inner_n_bar.low, t.row1(t.inner_n_bar).high
+    canvas.box("Activ", 0.0, n_low, width, n_high)
+    for rows in (canvas, row1):
+        for y in fill_rows(t.inner_n_bar.centre, t.vdd_bar.centre, t.contact_pitch):
+            contact_row(rows, "activ", 0.0, width, y, pitch=t.contact_pitch, lower=False, upper=False)
+    for left in columns:
+        canvas.box("Metal1", left, t.inner_n_bar.centre, snap(left + t.contact), t.row1(t.inner_n_bar).centre)
+
+    # supply via stacks to the Metal4 pins
+    stripe = t.tap_stripe_width
+    pad_length = snap(math.ceil(rule("Mn.d") / snap(rule("V1.a") + 2 * rule("Vn.c1")) / 0.01 - 1e-9) * 0.01)
+    via_end = snap(rule("V1.a") / 2 + rule("Vn.c1"))
+    vss_box = (snap(t.tap_vss_x - stripe / 2), -via_end, snap(t.tap_vss_x + stripe / 2), snap(t.slice_height + via_end))
+    vdd_box = (snap(t.tap_vdd_x - stripe / 2), 0.0, snap(t.tap_vdd_x + stripe / 2), t.slice_height)
+    for y in (0.0, t.slice_height):
+        via_stack(canvas, t.tap_vss_x, y, pad_length, vss_box)
+    via_stack(canvas, t.tap_vdd_x, t.row_height, pad_length, vdd_box)
+    canvas.pin("Metal4", "VSS", *vss_box)
+    canvas.pin("Metal4", "VDD", *vdd_box)
+    return width

@@ -1,0 +1,4 @@
+module ogslice_tapend (VDD, VSS);
+  inout VDD;
+  inout VSS;
+endmodule

@@ -1,0 +1,50 @@
+# ogslice
+
+ogslice is a library of radiation-tolerant cells for IHP SG13G2, drawn as KLayout PCells with `klayout.db`. Its cells are double-height slices (7.56 um, rails VSS, VDD, VSS on a 0.48 um site) with rigid p+ and n+ guard rings. They tile into a clock and lock-detect macro and place and route in OpenROAD. Devices are sg13_lv_nmos and sg13_lv_pmos at 1.2 V, with ptap1 and ntap1 taps.
+
+The slice template is described in `doc/slice_template.rst` and the state of the design review in `doc/design_review.rst`.
+
+## Cells
+
+| cell | function | ports |
+|---|---|---|
+| ogslice_tapend | tap and row end, supply via stacks to Metal4 | VDD VSS |
+
+The other cells of the plan are listed in `signoff/pending` until they are built.
+
+## Tools
+
+The build needs these tools on the PATH and the process kit `ihp-sg13g2` under `$PDK_ROOT`.
+
+| tool | used for |
+|---|---|
+| KLayout (Python module `klayout`) | layout generation, the kit's DRC and LVS decks |
+| Magic | LEF views |
+| Netgen | LVS inside signoff |
+| ngspice | benches and characterisation |
+| OpenROAD | the routed block |
+| Icarus Verilog | functional models |
+| signoff | the project's sign-off command |
+
+`.ci/run` installs what Debian packages can bring and stops with a message when a tool is missing.
+
+## Use
+
+```
+make          # every cell's GDS, LEF and extracted netlist on the default corner (tt)
+make check    # the tests, then signoff run signoff/ogslice.toml
+```
+
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one.
+
+The primitives load as the KLayout library `ogslice` in the GUI with
+
+```
+PYTHONPATH=$PWD klayout -e -rm ogslice/primitives/library.py
+```
+
+## Sign-off
+
+`signoff run signoff/ogslice.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure, check, cell, fault and study of the plan that is not met or not built yet, one row each with its reason. No release is cut while that list holds a row.
+
+The specification's part of the configuration, `signoff/ogslice.limits.toml`, is locked and equals the copy kept with the plan.
