@@ -8,6 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..tech import technology
+from .netlists import NetlistError, subckt_name
 from ..template import slice_template
 
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -153,17 +154,10 @@ def judge_all(paths):
 
 
 def netlist_cell(path):
-    """The cell that a netlist describes: the name on its first .subckt line."""
-    path = Path(path)
-    if not path.is_file():
-        raise GuardError(f"{path}: no such netlist")
-    for line in path.read_text(errors="replace").splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            if len(words) < 2:
-                raise GuardError(f"{path}: .subckt line without a name")
-            return words[1]
-    raise GuardError(f"{path}: netlist has no .subckt line")
+    try:
+        return subckt_name(path)
+    except NetlistError as error:
+        raise GuardError(str(error)) from None
 
 
 def least_ratios(paths):
