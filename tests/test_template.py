@@ -1,4 +1,3 @@
-import klayout.db as db
 import pytest
 
 from ogslice.checks.kit_drc import DrcError, read_report, run

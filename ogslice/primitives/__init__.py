@@ -24,6 +24,12 @@ def _check(condition, name, message):
         raise ParameterError(f"{name}: {message}")
 
 
+def _on_grid(**values):
+    for name, value in values.items():
+        if value is not None:
+            _check(abs(snap(value) - value) < 1e-6, name, f"{value} um is off the 5 nm grid")
+
+
 def cut_positions(x1, x2, cut, pitch, count=None):
     """Left edges of `count` cuts at `pitch`, centred in [x1, x2]; count defaults to floor(length / pitch)."""
     length = x2 - x1
@@ -39,6 +45,7 @@ def cut_positions(x1, x2, cut, pitch, count=None):
 def contact_row(canvas, pair, x1, x2, y, pitch=None, count=None, lower=True, upper=True, upper_height=None):
     """A horizontal row of contacts or vias centred on y, with lower and upper layers along [x1, x2]."""
     _check(pair in PAIRS, "pair", f"{pair!r} is not one of {', '.join(PAIRS)}")
+    _on_grid(x1=x1, x2=x2, y=y, pitch=pitch, upper_height=upper_height)
     cut_layer, lower_layer, upper_layer, size, space, lower_enc, upper_side, upper_end = PAIRS[pair]
     rule = canvas.tech.rule
     cut = rule(size)
@@ -47,7 +54,8 @@ def contact_row(canvas, pair, x1, x2, y, pitch=None, count=None, lower=True, upp
     _check(count is None or count >= 0, "count", "must not be negative")
     positions = cut_positions(x1, x2, cut, pitch, count)
     _check(positions, "length", f"{snap(x2 - x1)} um holds no {cut_layer} at {pitch} um pitch")
-    _check(positions[0] - x1 >= rule(upper_end) - 1e-9, "length", "leaves no end cap on the upper layer")
+    end = max(rule(upper_end), rule(lower_enc) if lower else 0.0)
+    _check(positions[0] - x1 >= end - 1e-9, "x2", f"{snap(x2 - x1)} um leaves under {end} um at the row's ends")
     half = cut / 2
     for left in positions:
         canvas.box(cut_layer, left, y - half, snap(left + cut), y + half)
@@ -78,12 +86,13 @@ def finger_stack(canvas, device, w, l=0.13, fingers=1, x=0.0, y=0.0, gate_side="
     _check(w >= snap(contact + 2 * rule("Cnt.c")) - 1e-9, "w",
            f"{w} um is below the least contacted finger height {snap(contact + 2 * rule('Cnt.c'))} um")
     _check(l >= rule("Gat.a1") - 1e-9, "l", f"{l} um is below the least gate length {rule('Gat.a1')} um")
-    _check(isinstance(fingers, int) and fingers >= 1, "fingers", f"{fingers} is not a positive count")
+    _check(isinstance(fingers, int) and not isinstance(fingers, bool) and fingers >= 1, "fingers",
+           f"{fingers!r} is not a positive count")
     _check(gate_side in ("low", "high", "none"), "gate_side", f"{gate_side!r} is not low, high or none")
     _check(gate_gap >= 0.09 - 1e-9, "gate_gap", "is below Cnt.e less the pad's end cap")
-    for name, value in (("w", w), ("l", l), ("x", x), ("y", y)):
-        snap_value = snap(value)
-        _check(abs(snap_value - value) < 1e-6, name, f"{value} um is off the 5 nm grid")
+    _on_grid(w=w, l=l, x=x, y=y, stub_low=stub_low, stub_high=stub_high, gate_gap=gate_gap)
+    if stub_low is not None and stub_high is not None:
+        _check(stub_high > stub_low, "stub_high", f"{stub_high} um is not above stub_low {stub_low} um")
 
     to_gate = rule("Cnt.f")
     enclosure = rule("Cnt.c")
@@ -160,13 +169,18 @@ def finger_stack(canvas, device, w, l=0.13, fingers=1, x=0.0, y=0.0, gate_side="
 
 def _tap_ring(canvas, kind, x, y, width, height, bar, side, pitches, middle, kit_tap):
     rule = canvas.tech.rule
+    _on_grid(x=x, y=y, width=width, height=height, bar=bar, side=side, middle=middle)
     for name, value in (("width", width), ("height", height), ("bar", bar), ("side", side)):
         _check(value > 0, name, f"{value} um is not positive")
     _check(bar >= snap(rule("Cnt.a") + 2 * rule("Cnt.c")) - 1e-9, "bar", f"{bar} um holds no contact")
     _check(side >= rule("Act.a") - 1e-9, "side", f"{side} um is below Act.a")
     _check(height >= 2 * bar + rule("Act.b") - 1e-9, "height", f"{height} um leaves no room inside the ring")
-    for pitch in pitches:
-        _check(pitch >= snap(rule("Cnt.a") + rule("Cnt.b")) - 1e-9, "pitch", f"{pitch} um is below Cnt.a plus Cnt.b")
+    for name, pitch in zip(("low_pitch", "high_pitch", "middle_pitch"), pitches):
+        _check(pitch >= snap(rule("Cnt.a") + rule("Cnt.b")) - 1e-9, name, f"{pitch} um is below Cnt.a plus Cnt.b")
+    _check(width >= snap(rule("Cnt.a") + 2 * rule("Cnt.b") / 2) - 1e-9, "width", f"{width} um holds no contact")
+    if middle is not None:
+        _check(middle >= y + bar + rule("Act.b") - 1e-9 and middle + 2 * bar + rule("Act.b") <= y + height + 1e-9,
+               "middle", f"{middle} um does not leave Act.b to the low and high bars")
     top = snap(y + height)
     right = snap(x + width)
     bars = [(y, snap(y + bar), pitches[0]), (snap(top - bar), top, pitches[1])]

@@ -1,4 +1,3 @@
-"""Template confirmation structure: a four-site slice with contacted devices in both rows, in every placement."""
 import sys
 
 import klayout.db as db

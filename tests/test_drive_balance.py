@@ -1,0 +1,124 @@
+import importlib.util
+import math
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+BENCH = Path(__file__).parents[1] / "benches" / "drive_balance.py"
+spec = importlib.util.spec_from_file_location("drive_balance", BENCH)
+drive_balance = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(drive_balance)
+
+KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
+
+
+def operating_point(folder):
+    """I_n and I_p at Wp = 0.44 um from an .op deck with a 0 V ammeter in each drain."""
+    folder.mkdir()
+    shutil.copyfile(KIT_NGSPICE / ".spiceinit", folder / ".spiceinit")
+    (folder / "op.sp").write_text(f"""* drain currents at one operating point
+.lib {KIT_NGSPICE}/models/cornerMOSlv.lib mos_tt
+.temp 27
+vdd vdd 0 1.2
+vin_high in_high 0 1.2
+vout_high out_high 0 1.2
+vmeter_n out_high drain_n 0
+xmn drain_n in_high 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+xmpn out_high in_high vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
+vin_low in_low 0 0
+vout_low out_low 0 0
+vmeter_p drain_p out_low 0
+xmp drain_p in_low vdd vdd sg13_lv_pmos w=0.44u l=0.13u ng=1 m=1
+xmnp out_low in_low 0 0 sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+.control
+set num_threads=1
+op
+echo "nmos_current $&i(vmeter_n)"
+echo "pmos_current $&i(vmeter_p)"
+quit
+.endc
+.end
+""")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT_NGSPICE.parents[2]))
+    environment.pop("SPICE_USERINIT_DIR", None)
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    values = dict(line.split() for line in done.stdout.splitlines()
+                  if line.startswith(("nmos_current ", "pmos_current ")))
+    return float(values["nmos_current"]), float(values["pmos_current"])
+
+
+def test_currents_match_an_operating_point_deck(tmp_path):
+    [(width, current_n, current_p)] = drive_balance.currents(tmp_path / "bench", [0.44])
+    op_n, op_p = operating_point(tmp_path / "op")
+    assert width == 0.44
+    assert current_n == pytest.approx(op_n, rel=0.01)
+    assert current_p == pytest.approx(op_p, rel=0.01)
+    assert 10e-6 < current_p < current_n < 1e-3
+
+
+def test_crossing_of_a_written_table():
+    table = [(0.3, 100e-6, 60e-6), (0.4, 100e-6, 80e-6), (0.6, 100e-6, 130e-6), (0.8, 100e-6, 170e-6)]
+    # between 0.4 and 0.6 the excess goes from +20 to -30 uA, so it is zero 2/5 of the way
+    assert drive_balance.balance(table) == pytest.approx(0.48)
+    assert drive_balance.balance(table[::-1]) == pytest.approx(0.48)
+
+
+def test_crossing_on_a_table_point():
+    table = [(0.3, 100e-6, 60e-6), (0.5, 100e-6, 100e-6), (0.7, 100e-6, 140e-6)]
+    assert drive_balance.balance(table) == pytest.approx(0.5)
+    assert drive_balance.balance(table[::-1]) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("table", [
+    [(0.3, 100e-6, 60e-6), (0.6, 100e-6, 90e-6)],
+    [(0.3, 100e-6, 110e-6), (0.6, 100e-6, 190e-6)],
+    [(0.3, 100e-6, 60e-6)],
+    [(0.3, 100e-6, 60e-6), (0.4, 100e-6, 120e-6), (0.5, 100e-6, 80e-6)],
+    [(0.3, 100e-6, 60e-6), (0.3, 100e-6, 120e-6)],
+    [(0.3, 100e-6, math.nan), (0.6, 100e-6, 120e-6)],
+], ids=["below", "above", "one point", "two crossings", "width twice", "nan"])
+def test_table_without_one_crossing_fails(table):
+    with pytest.raises(drive_balance.BalanceError):
+        drive_balance.balance(table)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "i(vholdn0) = -1.1e-04\n",
+    "i(vholdn0) = -1.1e-04\ni(vholdp0) = nan\n",
+    "i(vholdn0) = -1.1e-04\ni(vholdp0) = 9.1e-0x5\n",
+    "i(vholdn0) = -1.1e-04\ni(vholdp0) = 9.1e-05\ni(vholdp0) = 9.1e-05\n",
+], ids=["empty", "missing", "nan", "garbled", "twice"])
+def test_missing_or_garbled_currents_fail(text):
+    with pytest.raises(drive_balance.BalanceError):
+        drive_balance.read_currents(text, 1)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(drive_balance.BalanceError, match="not on the PATH"):
+        drive_balance.currents(tmp_path / "bench", [0.44])
+    assert drive_balance.main(["--run-dir", str(tmp_path / "main")]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "ngspice is not on the PATH" in err
+
+
+def test_wrong_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(drive_balance.BalanceError, match="not installed"):
+        drive_balance.currents(tmp_path / "bench", [0.44])
+
+
+def test_study_prints_its_figures(tmp_path, capsys):
+    assert drive_balance.main(["--run-dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines)
+    assert list(figures) == ["balance_ratio", "latch_ratio", "ngspice_runs"]
+    assert 1.0 < float(figures["balance_ratio"]) < 3.0
+    assert figures["latch_ratio"] == "1.467"
+    assert figures["ngspice_runs"] == "1"

@@ -40,7 +40,7 @@ make check    # the tests, then signoff run signoff/ogslice.toml
 The primitives load as the KLayout library `ogslice` in the GUI with
 
 ```
-PYTHONPATH=$PWD klayout -e -rm ogslice/primitives/library.py
+KLAYOUT_PYTHONPATH=$PWD klayout -e -rm ogslice/primitives/library.py
 ```
 
 ## Sign-off
