@@ -5,7 +5,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(patsubst cells/%.py,%,$(wildcard cells/ogslice_*.py))
 SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
 
-.PHONY: all gds lef extract test signoff check clean
+.PHONY: all gds lef extract test balance signoff check clean
 
 all: gds lef extract
 
@@ -21,7 +21,7 @@ build/gds/%.gds: $(SOURCES) | $(PYTHON)
 lef: $(CELLS:%=build/lef/%.lef)
 
 # Magic writes the LEF from the GDS; the committed copy in lef/ must equal it
-build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl
+build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl verilog/%.v
 	@mkdir -p build/lef
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl $* $< build/lef > build/lef/$*.magic.log 2>&1 \
 		|| { cat build/lef/$*.magic.log; exit 1; }
@@ -33,10 +33,14 @@ extract: gds
 test: gds | $(PYTHON)
 	$(PYTEST) -q
 
+# the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use
+balance: | $(PYTHON)
+	$(PYTHON) benches/drive_balance.py --run-dir build/runs/drive_balance
+
 signoff: gds lef
 	signoff run signoff/ogslice.toml
 
-check: all test signoff
+check: all test balance signoff
 
 clean:
 	rm -rf build

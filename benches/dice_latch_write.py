@@ -2,21 +2,22 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogslice.tech import KIT, KitError, kit_path, pdk_root
+from ogslice.spice import NUMBER, kit_file, run_ngspice
+from ogslice.spice import SimulationError as BenchError
 
 CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
 
-# The shortest GATE pulse, 50 % to 50 %, that the latch must accept at every corner. On the schematic
-# the least pulse that wrote both values was 185 ps, at ss 1.08 V 150 C, so this leaves 65 ps.
-GATE_PULSE_PS = 250
-RESTORE_PULSE_PS = 600
+# The shortest GATE pulse, 50 % to 50 %, that the latch must accept at every corner. On the netlist that
+# signoff extracts, the least pulse that wrote both values lay between 400 and 500 ps at ss 1.08 V, both at
+# -40 C and at 150 C (100 ps steps), so 700 ps leaves at least 200 ps. The schematic alone wrote at 185 ps,
+# because the storage nodes' wiring (about 11 fF on X0) slows the write.
+GATE_PULSE_PS = 700
+RESTORE_PULSE_PS = 1000
 EDGE_PS = 50
 SETUP_PS = 400
 HOLD_PS = 400
@@ -31,16 +32,8 @@ RAIL_FRACTION = 0.1
 PROBES = {"X0": "v(xdut.x0)", "X1": "v(xdut.x1)", "X2": "v(xdut.x2)", "X3": "v(xdut.x3)", "Q": "v(q)"}
 FOLLOWS_D = {"X0": True, "X1": False, "X2": True, "X3": False, "Q": True}
 
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|unable to open|could not find|unknown subckt|too (few|many) parameters|"
-    r"is not a valid .* line|undefined parameter|measure .*failed|ic on non-existent node",
-    re.I | re.M)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BenchError(Exception):
-    """A run that gives no figure: a missing input, a failed ngspice run or a missing measurement."""
 
 
 @dataclass(frozen=True)
@@ -147,46 +140,6 @@ def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
               for write in writes for node, probe in PROBES.items() for kind in ("min", "max")]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", writes
-
-
-def kit_file(*parts):
-    try:
-        path = kit_path().joinpath("libs.tech", "ngspice", *parts)
-    except KitError as error:
-        raise BenchError(str(error)) from None
-    if not path.is_file():
-        raise BenchError(f"{path}: no such file")
-    return path
-
-
-def spiceinit(folder, environment):
-    """Copy the kit's start-up file into `folder` when no other one is set, so the OSDI models load."""
-    if environment.get("SPICE_USERINIT_DIR"):
-        return
-    shutil.copyfile(kit_file(".spiceinit"), Path(folder, ".spiceinit"))
-    # the kit's start-up file finds its models through $PDK, which may name another kit here
-    environment.update(PDK_ROOT=str(pdk_root()), PDK=KIT)
-
-
-def run_ngspice(deck_path, executable="ngspice"):
-    """Run one deck in batch mode in its own folder and return its log's text."""
-    deck_path = Path(deck_path)
-    folder = deck_path.parent
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    spiceinit(folder, environment)
-    log = deck_path.with_suffix(".log")
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BenchError(f"{executable} is not on the PATH") from None
-    text = log.read_text(errors="replace")
-    if found := NGSPICE_ERRORS.search(text):
-        raise BenchError(f"ngspice failed ({found.group(0).strip()}); see {log}")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with code {done.returncode}; see {log}")
-    return text
 
 
 def read_measures(text, names):

@@ -2,12 +2,11 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from ogslice.tech import KIT, KitError, kit_path, pdk_root
+from ogslice.spice import NUMBER, kit_file, run_ngspice
+from ogslice.spice import SimulationError as BalanceError
 
 PROCESS = "tt"
 TEMP = 27
@@ -18,26 +17,8 @@ LATCH_RATIO = 0.44 / 0.30
 PMOS_WIDTHS_UM = tuple(round(0.30 + 0.05 * step, 2) for step in range(19))
 RELTOL = 1e-4
 
-NGSPICE_ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|unable to open|could not find|unknown subckt|too (few|many) parameters|"
-    r"is not a valid .* line|undefined parameter",
-    re.I | re.M)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class BalanceError(Exception):
-    """A study that gives no ratio: a failed ngspice run, a missing current or a table with no crossing."""
-
-
-def kit_file(*parts):
-    try:
-        path = kit_path().joinpath("libs.tech", "ngspice", *parts)
-    except KitError as error:
-        raise BalanceError(str(error)) from None
-    if not path.is_file():
-        raise BalanceError(f"{path}: no such file")
-    return path
 
 
 def deck(widths):
@@ -68,30 +49,6 @@ def deck(widths):
     lines += [f"print i(vholdn{index}) i(vholdp{index})" for index in range(len(widths))]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
-
-
-def run_ngspice(deck_path, executable="ngspice"):
-    """Run one deck in batch mode in its own folder and return its log's text."""
-    deck_path = Path(deck_path)
-    folder = deck_path.parent
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if not environment.get("SPICE_USERINIT_DIR"):
-        # the kit's start-up file loads the OSDI models through $PDK, which may name another kit here
-        shutil.copyfile(kit_file(".spiceinit"), folder / ".spiceinit")
-        environment.update(PDK_ROOT=str(pdk_root()), PDK=KIT)
-    log = deck_path.with_suffix(".log")
-    try:
-        with open(log, "w") as stream:
-            done = subprocess.run([executable, "-b", deck_path.name], cwd=folder, env=environment,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-    except FileNotFoundError:
-        raise BalanceError(f"{executable} is not on the PATH") from None
-    text = log.read_text(errors="replace")
-    if found := NGSPICE_ERRORS.search(text):
-        raise BalanceError(f"ngspice failed ({found.group(0).strip()}); see {log}")
-    if done.returncode != 0:
-        raise BalanceError(f"ngspice exited with code {done.returncode}; see {log}")
-    return text
 
 
 def read_currents(text, count):

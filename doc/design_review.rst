@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the result of the design review of the architecture, and it is kept current as each part of the library lands. The ids name the kind of failure hunted: O for ordinary operation, L for limits and mode changes, B for budgets. Each fix is written into the ogslice architecture. The charge and time figures of the failing cases come from plain netlists, not from extracted layout, so they will move once real cells exist. A row's state says what exists now, as of the first landing (the slice template, the primitives and the tap/end slice).
+This table keeps the result of the design review of the architecture, and it is kept current as each part of the library lands. The ids name the kind of failure hunted: O for ordinary operation, L for limits and mode changes, B for budgets. Each fix is written into the ogslice architecture. The charge and time figures of the failing cases come from plain netlists, not from extracted layout, so they will move once real cells exist. A row's state says what exists now, with the slice template, the primitives, the tap/end slice and the DICE latch built.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - No internal net reaches more than one node of a same-value pair, and Q comes from a C-element on X0 and X2. A second bench strikes every net of the cell.
      - ``dice_latch_strike_all`` and ``dice_srlatch_strike_all``, with upsets held at 0 at every corner.
-     - Waits for the DICE latch and its strike benches.
+     - Covered by the structure of ``ogslice_dice_latch_1``, which ``tests/test_dice_structure.py`` checks on its schematic. No net with diffusion reaches both nodes of a same-value pair, and Q comes from a C-element on X0 and X2. The strike bench ``dice_latch_strike_all`` of the strike issue will prove it.
    * - L2
      - A strike on the node that drives Q left Q wrong for about 1.9 ns. On the SR latch this is a false LOCK pulse.
      - major
@@ -78,19 +78,19 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - Each storage node has its own clocked-inverter write driver, so D and its complement reach only gates. The clock-phase nets are split, and the write-path nets join the strike list and the spacing pairs.
      - ``dice_latch_strike`` on the extracted latch at ss 27 C with D driven by a kit inverter, and ``dice_latch_strike_all``.
-     - Waits for the DICE latch and its strike benches.
+     - Covered by the structure of ``ogslice_dice_latch_1``, checked by ``tests/test_dice_structure.py``. Each node has its own clocked inverter, D's complement is made once for X0 and once for X2, and the clock phase once for each row. The strike benches ``dice_latch_strike`` and ``dice_latch_strike_all`` of the strike issue will prove it.
    * - B2
      - The DICE latch needs about six nets across its rows. Metal1 cannot cross the VDD rail and the first plan kept Metal2 out of the VDD band for data tracks, so no layer was left for them.
      - blocker
      - Data pins are short Metal2 stubs in the edge columns only, and Metal2 jumpers cross the VDD rail anywhere inside the slice. The template reserves the gate-via positions.
      - The DICE latch's LVS and DRC in signoff, and a routing sketch of its cross-row nets on the template, checked by the kit's DRC.
-     - Waits for the DICE latch. The template already reserves the gate-via positions and keeps Metal2 data pins to the edge columns.
+     - Covered. ``ogslice_dice_latch_1`` joins its rows with Metal2 jumpers and Metal3 tracks, keeps its data pins to the edge columns, and passes signoff's drc, lvs and abutment in ``signoff run signoff/ogslice.toml``.
    * - B3
      - The stack fault of O1, and its cost. At Wn + Wp of 0.64 um a drive equal to sg13g2_buf_4 needs about 19 PMOS fingers, three times the kit cell's area.
      - major
      - The row stack of O1. Signoff's area figures track every cell against its kit counterpart.
      - ``tests/test_template.py`` for the stack, and signoff's area figures against the kit LEF.
-     - The stack is covered, as in O1. The area cost is tracked by signoff's area figure once cells with devices exist, from the DICE latch issue on.
+     - The stack is covered, as in O1. Signoff gives ``ogslice_dice_latch_1`` 90.72 um2, 2.9 times sg13g2_dlhq_1. Its devices are single fingers on separate diffusions, so shared diffusion is the first place to win area back.
    * - B4
      - At the plan's first grids CI needed about 110 minutes on 2 cores before signoff's own work, 9,216 constraint runs among them, so it could not end within the hour.
      - blocker
@@ -142,7 +142,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
      - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
-     - Not built yet, as it comes with the DICE latch issue. The case is on the pending list.
+     - Open. ``ogslice_dice_latch_1`` draws the GATE_BA inverter in row 0 and the GATE_BB inverter in row 1, whose nmos drains lie about 5.7 um apart, but the node spacing check and ``qcrit_pairs`` that would hold this are not built yet. The case is on the pending list.
    * - R5
      - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
      - major

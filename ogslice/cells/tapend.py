@@ -16,7 +16,7 @@ def fill_rows(first, last, pitch):
 
 
 def via_stack(canvas, x, y, pad_length, top_layer_box):
-    """Via1 to Via3 on one spot, with Metal2 and Metal3 pads along the rail."""
+    """Via1 to Via3 on one spot, with Metal2 and Metal3 pads along the strap."""
     rule = canvas.tech.rule
     cut = rule("V1.a")
     pad_height = snap(cut + 2 * rule("Vn.c1"))
@@ -57,10 +57,11 @@ def draw(canvas, sites):
     # supply via stacks to the Metal4 pins
     stripe = t.tap_stripe_width
     pad_length = snap(math.ceil(rule("Mn.d") / snap(rule("V1.a") + 2 * rule("Vn.c1")) / 0.01 - 1e-9) * 0.01)
-    via_end = snap(rule("V1.a") / 2 + rule("Vn.c1"))
-    vss_box = (snap(t.tap_vss_x - stripe / 2), -via_end, snap(t.tap_vss_x + stripe / 2), snap(t.slice_height + via_end))
+    vss_box = (snap(t.tap_vss_x - stripe / 2), 0.0, snap(t.tap_vss_x + stripe / 2), t.slice_height)
     vdd_box = (snap(t.tap_vdd_x - stripe / 2), 0.0, snap(t.tap_vdd_x + stripe / 2), t.slice_height)
-    for y in (0.0, t.slice_height):
+    # VSS stacks land on the inner p+ straps, which Metal1 ties to the rails here, so that no
+    # Metal2 or Metal3 crosses the cell's top or bottom edge into a stacked neighbour
+    for y in (t.inner_p_bar.centre, t.row1(t.inner_p_bar).centre):
         via_stack(canvas, t.tap_vss_x, y, pad_length, vss_box)
     via_stack(canvas, t.tap_vdd_x, t.row_height, pad_length, vdd_box)
     canvas.pin("Metal4", "VSS", *vss_box)

@@ -1,0 +1,240 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+
+SCHEMATIC = Path(__file__).parents[1] / "cells" / "ogslice_dice_latch_1.spice"
+SUPPLIES = {"VDD", "VSS"}
+NODES = ("X0", "X1", "X2", "X3")
+PAIRS = (("X0", "X2"), ("X1", "X3"))
+PORTS_WITHOUT_DIFFUSION = {"D", "GATE"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    values: dict = field(default_factory=dict, compare=False, hash=False)
+
+    @property
+    def kind(self):
+        return "pmos" if "pmos" in self.model else "nmos"
+
+    @property
+    def diffusion(self):
+        return {self.drain, self.source}
+
+    def across(self, net):
+        """The diffusion net opposite `net`."""
+        return self.source if net == self.drain else self.drain
+
+
+def read_devices(path):
+    devices = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() != "X":
+            continue
+        name, drain, gate, source, bulk, model, *rest = words
+        values = dict(word.split("=", 1) for word in rest)
+        devices.append(Device(name, drain, gate, source, bulk, model, values))
+    return devices
+
+
+def diffusion_nets(devices):
+    return {net for device in devices for net in device.diffusion} - SUPPLIES
+
+
+def inverters(devices):
+    """Output net to input net of every plain inverter."""
+    found = {}
+    for pmos in devices:
+        if pmos.kind != "pmos" or pmos.source != "VDD":
+            continue
+        for nmos in devices:
+            if nmos.kind == "nmos" and nmos.source == "VSS" and (nmos.drain, nmos.gate) == (pmos.drain, pmos.gate):
+                found[pmos.drain] = pmos.gate
+    return found
+
+
+def clock_phases(devices):
+    return {output for output, data in inverters(devices).items() if data == "GATE"}
+
+
+def storage_devices(devices, node):
+    """Devices with one diffusion on `node`, the other on a supply, gated by another storage node."""
+    return [device for device in devices
+            if node in device.diffusion and device.across(node) in SUPPLIES and device.gate in NODES]
+
+
+def driver(devices, node):
+    """Devices reached from `node` through source and drain, less its storage pair.
+
+    The walk stops at the supplies and at the other storage nodes.
+    """
+    storage = set(storage_devices(devices, node))
+    reached = set()
+    frontier = [node]
+    seen = {node}
+    while frontier:
+        net = frontier.pop()
+        for device in devices:
+            if device in storage or device in reached or net not in device.diffusion:
+                continue
+            reached.add(device)
+            other = device.across(net)
+            if other not in seen and other not in SUPPLIES and other not in NODES:
+                seen.add(other)
+                frontier.append(other)
+    return reached
+
+
+def stacks(devices, output, kind, supply):
+    """Two devices of one kind in series from `output` to `supply`: (output device, supply device)."""
+    found = []
+    for first in devices:
+        if first.kind != kind or output not in first.diffusion:
+            continue
+        middle = first.across(output)
+        if middle in SUPPLIES:
+            continue
+        for second in devices:
+            if second is not first and second.kind == kind and second.diffusion == {middle, supply}:
+                found.append((first, second))
+    return found
+
+
+def terminal_nets(group):
+    return {net for device in group for net in (device.drain, device.gate, device.source)}
+
+
+def storage_violations(devices):
+    problems = []
+    for index, node in enumerate(NODES):
+        pulls = sorted((device.kind, device.gate, device.across(node)) for device in devices
+                       if device.drain == node and device.across(node) in SUPPLIES)
+        expected = [("nmos", NODES[(index + 1) % 4], "VSS"), ("pmos", NODES[(index - 1) % 4], "VDD")]
+        if pulls != expected:
+            problems.append(f"{node} is held by {pulls}, not {expected}")
+    return problems
+
+
+def driver_violations(devices):
+    problems = []
+    phases = clock_phases(devices)
+    for node in NODES:
+        ups = stacks(devices, node, "pmos", "VDD")
+        downs = stacks(devices, node, "nmos", "VSS")
+        if len(ups) != 1 or len(downs) != 1:
+            problems.append(f"{node} has {len(ups)} pmos and {len(downs)} nmos write stacks")
+            continue
+        (pmos_out, pmos_in), (nmos_out, nmos_in) = ups[0], downs[0]
+        if pmos_out.drain != node or nmos_out.drain != node:
+            problems.append(f"{node} is not the drain of its write driver's output pair")
+        if pmos_in.gate != nmos_in.gate:
+            problems.append(f"{node} write driver takes {pmos_in.gate} and {nmos_in.gate} as data")
+        if nmos_out.gate != "GATE" or pmos_out.gate not in phases:
+            problems.append(f"{node} write driver is clocked by {nmos_out.gate} and {pmos_out.gate}")
+        if driver(devices, node) != {pmos_out, pmos_in, nmos_out, nmos_in}:
+            problems.append(f"{node} write driver has devices other than its clocked inverter")
+    for first, second in PAIRS:
+        shared = diffusion_nets(driver(devices, first)) & diffusion_nets(driver(devices, second))
+        if shared:
+            problems.append(f"drivers of {first} and {second} share diffusion on {sorted(shared)}")
+    return problems
+
+
+def diffusion_violations(devices):
+    problems = []
+    diffused = diffusion_nets(devices)
+    for first, second in PAIRS:
+        shared = terminal_nets(driver(devices, first)) & terminal_nets(driver(devices, second)) & diffused
+        if shared:
+            problems.append(f"drivers of {first} and {second} both connect to {sorted(shared)}")
+    return problems
+
+
+def phase_violations(devices):
+    problems = []
+    phases = clock_phases(devices)
+    for first, second in PAIRS:
+        gates = [{device.gate for device in driver(devices, node)} & phases for node in (first, second)]
+        if gates[0] & gates[1]:
+            problems.append(f"drivers of {first} and {second} both take {sorted(gates[0] & gates[1])}")
+    return problems
+
+
+def planted(tmp_path, *edits):
+    text = SCHEMATIC.read_text()
+    for old, new in edits:
+        assert text.count(old) == 1, f"{old!r} is not once in the schematic"
+        text = text.replace(old, new)
+    path = tmp_path / SCHEMATIC.name
+    path.write_text(text)
+    return read_devices(path)
+
+
+@pytest.fixture(scope="module")
+def devices():
+    return read_devices(SCHEMATIC)
+
+
+def test_parser_reads_every_device(devices):
+    assert len(devices) == 38
+    assert len({device.name for device in devices}) == len(devices)
+    first = devices[0]
+    assert (first.name, first.drain, first.gate, first.source, first.bulk, first.model) == (
+        "XPS0", "X0", "X3", "VDD", "VDD", "sg13_lv_pmos")
+    assert first.values == {"w": "0.44u", "l": "0.13u", "ng": "1", "m": "1"}
+
+
+def test_storage_nodes_are_cross_coupled(devices):
+    assert storage_violations(devices) == []
+
+
+def test_each_node_has_its_own_write_driver(devices):
+    assert driver_violations(devices) == []
+    for node in NODES:
+        assert node in diffusion_nets(driver(devices, node))
+
+
+def test_clock_phases(devices):
+    assert clock_phases(devices) == {"GATE_BA", "GATE_BB"}
+
+
+def test_no_diffusion_net_on_both_drivers_of_a_pair(devices):
+    assert diffusion_violations(devices) == []
+    assert not PORTS_WITHOUT_DIFFUSION & diffusion_nets(devices)
+    # the ports do reach both drivers of a pair, which the rule allows
+    shared = terminal_nets(driver(devices, "X1")) & terminal_nets(driver(devices, "X3"))
+    assert shared - SUPPLIES == PORTS_WITHOUT_DIFFUSION
+
+
+def test_no_clock_phase_on_both_drivers_of_a_pair(devices):
+    assert phase_violations(devices) == []
+
+
+def test_output_follows_a_c_element_of_x0_and_x2(devices):
+    c_element = inverters(devices)["Q"]
+    ups = stacks(devices, c_element, "pmos", "VDD")
+    downs = stacks(devices, c_element, "nmos", "VSS")
+    assert len(ups) == 1 and len(downs) == 1
+    for stack in (ups[0], downs[0]):
+        assert {device.gate for device in stack} == {"X0", "X2"}
+
+
+def test_shared_clock_phase_fails_the_phase_rule(tmp_path):
+    devices = planted(tmp_path, ("XPW2B X2 GATE_BB W2P", "XPW2B X2 GATE_BA W2P"))
+    assert driver_violations(devices) == []
+    assert phase_violations(devices) == ["drivers of X0 and X2 both take ['GATE_BA']"]
+
+
+def test_shared_data_complement_fails_the_diffusion_rule(tmp_path):
+    devices = planted(tmp_path, ("XPW2A W2P DB2 VDD", "XPW2A W2P DB0 VDD"), ("XNW2A W2N DB2 VSS", "XNW2A W2N DB0 VSS"))
+    assert driver_violations(devices) == []
+    assert phase_violations(devices) == []
+    assert diffusion_violations(devices) == ["drivers of X0 and X2 both connect to ['DB0']"]
