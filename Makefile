@@ -3,9 +3,10 @@ PYTEST ?= .venv/bin/pytest
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(patsubst cells/%.py,%,$(wildcard cells/ogslice_*.py))
+SCHEMATICS := $(patsubst cells/%.spice,%,$(wildcard cells/ogslice_*.spice))
 SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
 
-.PHONY: all gds lef extract test balance signoff check clean
+.PHONY: all gds lef cdl pictures extract test balance signoff check clean
 
 all: gds lef extract
 
@@ -26,6 +27,18 @@ build/lef/%.lef: build/gds/%.gds scripts/write_lef.tcl verilog/%.v
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/write_lef.tcl $* $< build/lef > build/lef/$*.magic.log 2>&1 \
 		|| { cat build/lef/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; cat build/lef/$*.magic.log; exit 1; }
+
+cdl: $(SCHEMATICS:%=cdl/%.cdl)
+
+# the CDL views are committed, and tests/test_cdl.py fails when one differs from what the generator writes
+cdl/%.cdl: cells/%.spice verilog/%.v ogslice/views/cdl.py | $(PYTHON)
+	$(PYTHON) -m ogslice.views.cdl $< $@
+
+pictures: $(CELLS:%=build/pictures/%.png)
+
+build/pictures/%.png: build/gds/%.gds scripts/picture.py
+	@mkdir -p build/pictures
+	klayout -zz -r scripts/picture.py -rd gds=$< -rd png=$@
 
 extract: gds
 	signoff extract signoff/ogslice.toml

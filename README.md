@@ -2,13 +2,14 @@
 
 ogslice is a library of radiation-tolerant cells for IHP SG13G2, drawn as KLayout PCells with `klayout.db`. Its cells are double-height slices (7.56 um, rails VSS, VDD, VSS on a 0.48 um site) with rigid p+ and n+ guard rings. They tile into a clock and lock-detect macro and place and route in OpenROAD. Devices are sg13_lv_nmos and sg13_lv_pmos at 1.2 V, with ptap1 and ntap1 taps.
 
-The slice template is described in `doc/slice_template.rst` and the state of the design review in `doc/design_review.rst`.
+The slice template is described in `doc/slice_template.rst`, each built cell in `doc/cells/`, the cells still to come in `doc/planned_cells.rst`, and the state of the design review in `doc/design_review.rst`.
 
 ## Cells
 
 | cell | function | ports |
 |---|---|---|
 | ogslice_tapend | tap and row end, supply via stacks to Metal4 | VDD VSS |
+| ogslice_dice_latch_1 | DICE latch, transparent while GATE is high | D GATE Q VDD VSS |
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -35,7 +36,7 @@ make          # every cell's GDS, LEF and extracted netlist on the default corne
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`.
 
 The primitives load as the KLayout library `ogslice` in the GUI with
 
