@@ -6,7 +6,6 @@ from ..template import slice_template, snap
 
 # Via1 heights on the nmos and pmos drain stubs of row 0, each a Vn.c1 end cap from the stub's end
 DRAIN_Y = {"nmos": 0.955, "pmos": 2.685}
-VIA = 0.19
 VIA_END = 0.145
 METAL_SPACE = 0.21
 # least Metal2 and Metal3 length at 0.20 um width for Mn.d
@@ -59,6 +58,14 @@ class Layout:
     first_gate: float
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
+
+    def gate(self, index):
+        return snap(self.first_gate + index * self.pitch)
+
+
+def diffusion_xs(gate, length=0.13):
+    """x of the left and right source/drain contacts of a gate: half the gate, Cnt.f and half a contact off."""
+    return snap(gate - length / 2 - 0.19), snap(gate + length / 2 + 0.19)
 
 
 def gate_pin_side(column):
@@ -236,14 +243,13 @@ class Router:
         return True
 
 
-def free_columns(order, first_gate, pitch):
+def free_columns(layout):
     """Metal2 columns of empty slots, where jumpers may run."""
     xs = []
-    for columns in order:
+    for columns in layout.rows:
         for index, column in enumerate(columns):
             if column is None:
-                gate = snap(first_gate + index * pitch)
-                xs.extend([snap(gate - 0.255), snap(gate + 0.255)])
+                xs.extend(diffusion_xs(layout.gate(index)))
     return xs
 
 
@@ -257,22 +263,21 @@ def plan(rows, sites, edge_pins, spine_net, attempts=300):
     slots = max(len(row) for row in rows)
     if snap(first_gate + (slots - 1) * pitch + pitch / 2) > width:
         raise ValueError(f"sites: {sites} is too narrow for {slots} columns")
-    order = [list(row) + [None] * (slots - len(row)) for row in rows]
+    layout = Layout(width, [list(row) + [None] * (slots - len(row)) for row in rows], pitch, first_gate,
+                    list(edge_pins))
     tracks = [snap(0.25 + 0.41 * k) for k in range(18)]
     keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE)
-    pins = list(edge_pins)
-    for row, columns in enumerate(order):
+    for row, columns in enumerate(layout.rows):
         for index, column in enumerate(columns):
             if column is not None:
-                gate = snap(first_gate + index * pitch)
-                pins.extend(column_pins(column, row, snap(gate - column.l_n / 2 - 0.19),
-                                        snap(gate + column.l_n / 2 + 0.19)))
+                layout.pins.extend(column_pins(column, row, *diffusion_xs(layout.gate(index), column.l_n)))
     # jumpers keep Mn.b from the edge pins' stubs
     edges = [pin.x for pin in edge_pins]
-    columns = sorted(x for x in {pin.x for pin in pins if pin.low is None} | set(free_columns(order, first_gate, pitch))
+    columns = sorted(x for x in {pin.x for pin in layout.pins if pin.low is None} | set(free_columns(layout))
                      if all(abs(x - edge) >= 2 * 0.10 + METAL_SPACE for edge in edges))
-    router = Router(pins, tracks, columns, keep_left, {spine_net: snap(t.clock_spine_x - t.clock_spine_width / 2)})
-    routes = router.solve(attempts)
-    if routes is None:
+    router = Router(layout.pins, tracks, columns, keep_left,
+                    {spine_net: snap(t.clock_spine_x - t.clock_spine_width / 2)})
+    layout.tracks = router.solve(attempts)
+    if layout.tracks is None:
         raise ValueError(f"the router found no route in {attempts} attempts")
-    return Layout(width, order, pitch, first_gate, pins, routes)
+    return layout

@@ -1,7 +1,7 @@
 from ..primitives import contact_row, finger_stack
 from ..slices import draw_frame
 from ..template import slice_template, snap
-from .columns import DRAIN_Y, VIA_END, Column, Pin, gate_pin_side, plan
+from .columns import VIA_END, Column, Pin, diffusion_xs, gate_pin_side, plan
 
 STUB = 0.13
 PIN_LENGTH = 0.72
@@ -60,9 +60,8 @@ def draw_series_links(canvas, row, layout):
             continue
         if after is None or after.kind != "series_b":
             raise ValueError(f"column {column.name} needs a series_b column on its right")
-        gate = snap(layout.first_gate + index * layout.pitch)
-        start = snap(gate + column.l_n / 2 + 0.19 - STUB)
-        end = snap(gate + layout.pitch - after.l_n / 2 - 0.19 + STUB)
+        start = snap(diffusion_xs(layout.gate(index), column.l_n)[1] - STUB)
+        end = snap(diffusion_xs(layout.gate(index + 1), after.l_n)[0] + STUB)
         contact_low = snap(t.nmos_band.low + canvas.tech.rule("Cnt.c"))
         canvas.box("Metal1", start, contact_low, end, snap(contact_low + t.contact))
         contact_high = snap(t.pmos_band.high - (t.wp - t.contact) / 2)
@@ -93,10 +92,8 @@ def draw(canvas, sites, columns, rows, pins, spine):
         for index, column in enumerate(layout.rows[row]):
             if column is None:
                 continue
-            gate = snap(layout.first_gate + index * layout.pitch)
-            left = snap(gate - column.l_n / 2 - 0.19)
-            right = snap(gate + column.l_n / 2 + 0.19)
-            draw_column(canvas_row, column, gate, left, right)
+            gate = layout.gate(index)
+            draw_column(canvas_row, column, gate, *diffusion_xs(gate, column.l_n))
         draw_series_links(canvas_row, row, layout)
 
     # Via1 under every pin but the edge ones
