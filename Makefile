@@ -43,7 +43,7 @@ build/pictures/%.png: build/gds/%.gds scripts/picture.py
 extract: gds
 	signoff extract signoff/ogslice.toml
 
-test: gds | $(PYTHON)
+test: extract | $(PYTHON)
 	$(PYTEST) -q
 
 # the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use

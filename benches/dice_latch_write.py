@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogslice.spice import NUMBER, kit_file, run_ngspice
+from ogslice.spice import NUMBER, kit_inverter, required, run_ngspice, settled
 from ogslice.spice import SimulationError as BenchError
 
 CELL = "ogslice_dice_latch_1"
@@ -27,13 +27,9 @@ STOP_AFTER_PS = 100
 LOAD_FF = 5
 STEP_PS = 5
 RELTOL = 1e-4
-RAIL_FRACTION = 0.1
 
 PROBES = {"X0": "v(xdut.x0)", "X1": "v(xdut.x1)", "X2": "v(xdut.x2)", "X3": "v(xdut.x3)", "Q": "v(q)"}
 FOLLOWS_D = {"X0": True, "X1": False, "X2": True, "X3": False, "Q": True}
-
-
-
 
 
 @dataclass(frozen=True)
@@ -125,8 +121,7 @@ def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
         f"vgate gate 0 pwl({ramps(gate_edges, vdd)})",
         # D comes from an inverter of sg13g2_inv_1's size, its input an ideal ramp
         f"vdata d_bar 0 pwl({ramps([(time, not rising) for time, rising in d_edges], vdd)})",
-        "xdrivep d d_bar vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1",
-        "xdriven d d_bar 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1",
+        *kit_inverter("drive", "d", "d_bar"),
         f"xdut {' '.join(nets[port.upper()] for port in ports)} {CELL}",
         f"cload q 0 {LOAD_FF}f",
         # without uic these values hold only for the operating point, so the latch starts holding 0
@@ -158,17 +153,6 @@ def read_measures(text, names):
     return found
 
 
-def settled(volts, level, vdd):
-    """Whether every voltage seen in the judging window lies within 10 % of VDD of the rail of `level`."""
-    volts = list(volts)
-    if not volts:
-        raise BenchError("no voltage to judge")
-    if not all(math.isfinite(value) for value in volts):
-        raise BenchError("a voltage to judge is not a finite number")
-    rail = vdd if level else 0.0
-    return all(abs(value - rail) <= RAIL_FRACTION * vdd for value in volts)
-
-
 def judge(write, measures, vdd):
     """The nodes that did not settle at their level after `write`, each with its worst voltage."""
     wrong = {}
@@ -198,13 +182,6 @@ def count_failures(results):
     return sum(1 for wrong in results.values() if wrong)
 
 
-def required(environment, name):
-    value = environment.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def run(header, netlist, vdd, folder, width_ps=GATE_PULSE_PS, executable="ngspice"):
     """Every write in one ngspice run: ({write name: {node: volts}} of the failed nodes, ngspice runs)."""
     header = Path(header)
@@ -219,11 +196,6 @@ def run(header, netlist, vdd, folder, width_ps=GATE_PULSE_PS, executable="ngspic
     measures = read_measures(log, {measure_name(write, node, kind)
                                    for write in writes for node in PROBES for kind in ("min", "max")})
     return outcome(writes, measures, vdd), 1
-
-
-def kit_header(process, temp, vdd):
-    """Header lines like signoff's, from the kit's model library, for runs on the schematic."""
-    return f".lib {kit_file('models', 'cornerMOSlv.lib')} mos_{process}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
 def main(argv=None):

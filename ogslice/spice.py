@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import shutil
@@ -29,6 +30,11 @@ def kit_file(*parts):
     return path
 
 
+def kit_header(process, temp, vdd):
+    """Header lines like signoff's, from the kit's model library, for runs outside signoff."""
+    return f".lib {kit_file('models', 'cornerMOSlv.lib')} mos_{process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
 def spiceinit(folder, environment):
     """Copy the kit's start-up file into `folder` when no other one is set, so the OSDI models load."""
     if environment.get("SPICE_USERINIT_DIR"):
@@ -57,3 +63,33 @@ def run_ngspice(deck_path, executable="ngspice"):
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with code {done.returncode}; see {log}")
     return text
+
+
+RAIL_FRACTION = 0.1
+
+# the devices of sg13g2_inv_1, for benches that drive a cell's inputs as a kit cell would
+KIT_INVERTER = {"nmos": 0.74, "pmos": 1.12}
+
+
+def kit_inverter(name, output, input, supply="vdd", ground="0"):
+    """SPICE lines of an inverter with the kit's sg13g2_inv_1 device sizes."""
+    return [f"x{name}p {output} {input} {supply} {supply} sg13_lv_pmos w={KIT_INVERTER['pmos']}u l=0.13u ng=1 m=1",
+            f"x{name}n {output} {input} {ground} {ground} sg13_lv_nmos w={KIT_INVERTER['nmos']}u l=0.13u ng=1 m=1"]
+
+
+def settled(volts, level, vdd):
+    """Whether every voltage seen in a judging window lies within 10 % of VDD of the rail of `level`."""
+    volts = list(volts)
+    if not volts:
+        raise SimulationError("no voltage to judge")
+    if not all(math.isfinite(value) for value in volts):
+        raise SimulationError("a voltage to judge is not a finite number")
+    rail = vdd if level else 0.0
+    return all(abs(value - rail) <= RAIL_FRACTION * vdd for value in volts)
+
+
+def required(environment, name):
+    value = environment.get(name, "")
+    if not value:
+        raise SimulationError(f"{name} is not set")
+    return value

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from ogslice.spice import kit_header
+
 ROOT = Path(__file__).parents[1]
 spec = importlib.util.spec_from_file_location("dice_latch_write", ROOT / "benches" / "dice_latch_write.py")
 bench = importlib.util.module_from_spec(spec)
@@ -112,7 +114,7 @@ def fake_ngspice(folder, body):
 
 def test_garbled_or_failed_ngspice_run_fails(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text(bench.kit_header("tt", 27, 1.2))
+    header.write_text(kit_header("tt", 27, 1.2))
     garbled = fake_ngspice(tmp_path, "printf 'w1_x0_min = \\001\\002\\n'")
     with pytest.raises(bench.BenchError, match="not a number|printed no"):
         bench.run(header, SCHEMATIC, 1.2, tmp_path / "garbled", executable=garbled)
@@ -136,7 +138,7 @@ def signoff_environment(monkeypatch, tmp_path, header, netlist, vdd="1.2"):
 @pytest.mark.parametrize("missing", ["header", "netlist", "cell", "ports"])
 def test_missing_input_exits_with_a_message(tmp_path, monkeypatch, capsys, missing):
     header = tmp_path / "header.spice"
-    header.write_text(bench.kit_header("tt", 27, 1.2))
+    header.write_text(kit_header("tt", 27, 1.2))
     netlist = tmp_path / "cell.spice"
     netlist.write_text({"header": SCHEMATIC.read_text(), "netlist": "",
                         "cell": ".subckt ogslice_other D GATE Q VDD VSS\n.ends\n",
@@ -152,7 +154,7 @@ def test_missing_input_exits_with_a_message(tmp_path, monkeypatch, capsys, missi
 
 def test_writes_on_the_schematic_at_tt_27(tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
-    header.write_text(bench.kit_header("tt", 27, 1.2))
+    header.write_text(kit_header("tt", 27, 1.2))
     signoff_environment(monkeypatch, tmp_path, header, SCHEMATIC)
     assert bench.main([]) == 0
     out, err = capsys.readouterr()

@@ -1,8 +1,38 @@
+import re
+from dataclasses import dataclass, field
 from pathlib import Path
+
+SUPPLIES = ("VDD", "VSS")
 
 
 class NetlistError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Element:
+    """One line of a subcircuit body: its name, its nodes in order, its model and its parameters."""
+
+    name: str
+    nodes: tuple
+    model: str = ""
+    values: dict = field(default_factory=dict, compare=False, hash=False)
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    elements: list
+
+    def nets(self, without=SUPPLIES):
+        """Every net of the ports and elements, in the order first seen, less the named ones (any case)."""
+        left_out = {net.upper() for net in without}
+        seen = {}
+        for net in [*self.ports, *(node for element in self.elements for node in element.nodes)]:
+            if net.upper() not in left_out:
+                seen.setdefault(net.upper(), net)
+        return list(seen.values())
 
 
 def subckt_name(path):
@@ -17,3 +47,46 @@ def subckt_name(path):
                 raise NetlistError(f"{path}: .subckt line without a name")
             return words[1]
     raise NetlistError(f"{path}: netlist has no .subckt line")
+
+
+def element(words, where):
+    name = words[0]
+    kind = name[0].upper()
+    if kind in "XM":
+        # subcircuit or MOS instance: nodes, then the model, then name=value pairs
+        first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        plain, values = words[1:first], words[first:]
+        if len(plain) < 2 or not all("=" in word for word in values):
+            raise NetlistError(f"{where}: cannot read {' '.join(words)!r}")
+        return Element(name, tuple(plain[:-1]), plain[-1], dict(word.split("=", 1) for word in values))
+    if kind in "CRL":
+        if len(words) < 4:
+            raise NetlistError(f"{where}: cannot read {' '.join(words)!r}")
+        return Element(name, tuple(words[1:3]), "", {"value": words[3]})
+    raise NetlistError(f"{where}: unknown element {' '.join(words)!r}")
+
+
+def read_subckt(path, cell):
+    """The subcircuit `cell` of a SPICE or CDL file; every body line must be an element it can read."""
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise NetlistError(f"{path}: no netlist")
+    text = re.sub(r"\n[ \t]*\+", " ", path.read_text(errors="replace"))
+    found = None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if found is None:
+            if keyword == ".subckt" and len(words) >= 2 and words[1].lower() == cell.lower():
+                found = Subcircuit(words[1], [word for word in words[2:] if "=" not in word], [])
+            continue
+        if keyword == ".ends":
+            return found
+        if keyword.startswith("."):
+            raise NetlistError(f"{path}:{number}: {words[0]} inside .subckt {cell}")
+        found.elements.append(element(words, f"{path}:{number}"))
+    if found is None:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    raise NetlistError(f"{path}: .subckt {cell} has no .ends")

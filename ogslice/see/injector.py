@@ -51,13 +51,13 @@ class Strike:
         elapsed = t - self.delay
         return self.i0 * (math.exp(-elapsed / self.tau_f) - math.exp(-elapsed / self.tau_r))
 
-    def source_line(self, name, node, polarity):
+    def source_line(self, name, node, polarity, supply="VDD", ground="VSS"):
         """The ngspice current source of this strike at `node`, for an n+ ("n") or p+ ("p") drain."""
         # ngspice drives a current source's current from its first node through the source to its second.
         if polarity == "n":
-            first, second = node, "VSS"
+            first, second = node, ground
         elif polarity == "p":
-            first, second = "VDD", node
+            first, second = supply, node
         else:
             raise ValueError(f"polarity must be 'n' or 'p', not {polarity!r}")
         if not name.lower().startswith("i"):
