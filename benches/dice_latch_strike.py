@@ -49,9 +49,10 @@ def main(argv=None):
     if glitch is None:
         print(f"{name}: no strike was held, so no Q glitch is measured", file=sys.stderr)
     else:
-        widest = next(result for result in results if result.verdict == "held" and result.q_glitch == glitch)
-        print(f"{name}: widest Q glitch after {widest.target.net} struck ({widest.target.polarity}) "
-              f"holding {widest.holding}", file=sys.stderr)
+        if glitch > 0:
+            widest = next(result for result in results if result.verdict == "held" and result.q_glitch == glitch)
+            print(f"{name}: widest Q glitch after {widest.target.net} struck ({widest.target.polarity}) "
+                  f"holding {widest.holding}", file=sys.stderr)
         print(f"q_glitch_ps = {glitch * 1e12:.1f}")
     print(f"strikes = {len(results)}")
     print(f"ngspice_runs = {bench.runs}")

@@ -30,7 +30,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - The stored value is judged on the settled state 10 tau_f (6 ns) after the strike starts, with every storage node and Q within 10 % of a rail. A run that does not settle fails.
      - ``dice_latch_strike`` at ss 125 C read at 2 ns shows upsets and read at 6 ns shows none. The fault ``dice_wire_cut_both.patch`` still upsets at 6 ns.
-     - Waits for the DICE latch and its strike benches.
+     - Covered by ``dice_latch_strike``, which judges from 6 ns to 7.5 ns after each strike and counts an unsettled node as an upset. ``tests/test_strikes.py`` strikes X0 of the extracted latch at ss 125 C and reads it unsettled from 2 ns and held from 6 ns. The fault ``dice_wire_cut_both.patch`` gave 4 to 6 upsets at each combination in signoff's faults check.
    * - O4
      - Characterisation at the plan's first grids needed about 14,700 transients, about 56 minutes on 2 cores against a 15 minute budget.
      - major
@@ -48,13 +48,13 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - No internal net reaches more than one node of a same-value pair, and Q comes from a C-element on X0 and X2. A second bench strikes every net of the cell.
      - ``dice_latch_strike_all`` and ``dice_srlatch_strike_all``, with upsets held at 0 at every corner.
-     - Covered by the structure of ``ogslice_dice_latch_1``, which ``tests/test_dice_structure.py`` checks on its schematic. No net with diffusion reaches both nodes of a same-value pair, and Q comes from a C-element on X0 and X2. The strike bench ``dice_latch_strike_all`` of the strike issue will prove it.
+     - Covered for the nets inside ``ogslice_dice_latch_1``. ``dice_latch_strike_all`` strikes all 22 nets of the extracted latch at tt 27 C and ss 125 C, and every net inside the cell held, the clock-phase and data-complement nets among them. It counts 2 upsets at each corner, both from a strike on the driver of GATE, which is case S1 below and stands in the pending list.
    * - L2
      - A strike on the node that drives Q left Q wrong for about 1.9 ns. On the SR latch this is a false LOCK pulse.
      - major
      - The settled-state read of O3, and Q from a C-element. The widest Q transient is printed as ``q_glitch_ps``.
      - The strike benches at ss 125 C and ss 150 C, with ``q_glitch_ps`` in the report.
-     - Waits for the DICE latch and its strike benches.
+     - Covered for the DICE latch. ``dice_latch_strike`` gives ``q_glitch_ps`` = 0 at every combination, because the C-element holds Q while X0 and X2 disagree. ``dice_latch_strike_all`` gives about 3 ns at tt 27 C and 3.6 ns at ss 125 C, from strikes on the output stage, whose nets QB and Q have one driver each. The SR latch waits for its issue.
    * - L3
      - The kit's Liberty gives a rise minus fall delay of 12 to 34 ps on sg13g2_slgcp_1 and sg13g2_mux2_1 at every corner, so the first glitch check would flag every cycle there too.
      - major
@@ -78,7 +78,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - Each storage node has its own clocked-inverter write driver, so D and its complement reach only gates. The clock-phase nets are split, and the write-path nets join the strike list and the spacing pairs.
      - ``dice_latch_strike`` on the extracted latch at ss 27 C with D driven by a kit inverter, and ``dice_latch_strike_all``.
-     - Covered by the structure of ``ogslice_dice_latch_1``, checked by ``tests/test_dice_structure.py``. Each node has its own clocked inverter, D's complement is made once for X0 and once for X2, and the clock phase once for each row. The strike benches ``dice_latch_strike`` and ``dice_latch_strike_all`` of the strike issue will prove it.
+     - Covered. Each node has its own clocked inverter, D's complement is made once for X0 and once for X2, and the clock phase once for each row, which ``tests/test_dice_structure.py`` checks on the schematic. With D from a kit-sized inverter, equal to and opposite the stored value, ``dice_latch_strike`` counts no upset on X0 to X3 at any of the 8 combinations, ss 27 C among them, and ``dice_latch_strike_all`` counts none on D, the complements or the write-path nets.
    * - B2
      - The DICE latch needs about six nets across its rows. Metal1 cannot cross the VDD rail and the first plan kept Metal2 out of the VDD band for data tracks, so no layer was left for them.
      - blocker
@@ -102,7 +102,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - The settled-state read of O3.
      - The runs of O3.
-     - Waits for the DICE latch and its strike benches.
+     - Covered by the judge and the test of O3.
 
 Second review of the plan
 -------------------------
@@ -149,3 +149,73 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - Make every latch in both chains a DICE latch, and strike the mux at both levels of each clock.
      - Strikes on every latch node of the clock mux with each clock held high and held low.
      - Not built yet. The case is on the pending list.
+
+Review of the changes to the plan
+---------------------------------
+
+A later review of the plan, made after the DICE latch was built, read the parts that changed (the SR latch, the
+clock mux, the column generator, node spacing, LEF pins and the order of work). It simulated the extracted DICE
+latch and an SR latch netlist written from the plan. The ids C1 to C5 are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - C1
+     - The CI budget left out the clock mux's every-net strike bench and its glitch sweep, either of which alone breaks 60 minutes on 2 cores.
+     - blocker
+     - The budget is rebuilt from the cost of runs on extracted netlists. The every-net mux strikes and the critical charge of the sensitive pairs run in ``make study`` only.
+     - Each stage prints its run count. CI time is given in each closing note.
+     - Open for the parts still to come. ``dice_latch_strike`` makes 8 ngspice runs at each of its 8 combinations and ``dice_latch_strike_all`` 10 at each of its 2 corners, when nothing upsets.
+   * - C2
+     - The sensitive-pair list was shorter than its own definition. X0 with W2P, and (W0N, W2N) and (W1N, W3N), flip the extracted latch when struck together, and no hand list held them.
+     - major
+     - Pairs are derived from the schematic, every cross pair of the driving sets of a same-value pair.
+     - The node spacing check on the DICE latch, and ``qcrit_pairs`` in ``make study``.
+     - Waits for the node spacing check, on the pending list.
+   * - C3
+     - With SA alone acting on X1 of the SR latch, SA held high and SB low left X0 floating, and leakage set the cell after 9.6 us at ss 150 C.
+     - major
+     - A pair of pins that disagree drives no node. Each set stack holds SA, SB and the node's own reset pin in series, and each reset pull-up holds both reset pins in series.
+     - The SR latch's hold bench, each single pin asserted for 100 us.
+     - Waits for the SR latch, on the pending list.
+   * - C4
+     - A deadline of two periods of the new clock fails a correct clock mux, whose first pulse after a switch can come 2.5 periods after S.
+     - major
+     - The deadline is one period of the clock being left, plus 1.5 periods of the new clock, plus two latch setups and the gate delays, from the last S edge.
+     - Sweep tests just inside and just past the deadline.
+     - Waits for the glitch sweep and the clock mux, on the pending list.
+   * - C5
+     - The node spacing check came after the redraw of the latch, although the built latch already fails the 2.0 um rule in p+.
+     - major
+     - The check comes before the redraw, and lists the first latch's pairs as misses until the redraw passes.
+     - The node spacing check in CI from its issue on.
+     - Waits for the node spacing check, on the pending list.
+
+Findings of the strike benches
+------------------------------
+
+The strike benches found one case that the reviews did not list. The id S1 is this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - S1
+     - The standard strike on the driver of GATE, a kit-sized inverter, while the DICE latch holds with D opposite its value, lifts GATE past VDD/2 for about 1.4 ns at tt 27 C and 1.9 ns at ss 125 C. All four write drivers open together and the latch takes D.
+     - major
+     - None in the latch as drawn. Every write driver takes GATE or its inverted phases, and the strike holds GATE open far longer than the least write pulse. A second GATE pin whose transistor lies in series in every write driver would need both pins open to write, as the SR latch doubles its control pins. That changes the cell's ports, so it is left to the plan.
+     - ``dice_latch_strike_all`` at tt 27 C and ss 125 C.
+     - Open. The pending row of ``dice_latch_strike_all`` holds the 2 upsets at each corner and the struck net.

@@ -94,7 +94,7 @@ def dips(widths):
 
 
 @pytest.mark.parametrize("widths", [(0.2, 0.5), (0.5, 0.2)])
-def test_widest_excursion_by_hand(widths):
+def test_widest_excursion_of_written_dips(widths):
     times, volts = dips(widths)
     assert widest_excursion(times, volts, True, VDD, 0, 5e-9) == pytest.approx(0.6e-9)
     assert widest_excursion(times, volts, True, VDD, 0, 3e-9) == pytest.approx((widths[0] + 0.1) * 1e-9)
@@ -253,3 +253,17 @@ def test_q_glitch_against_ngspice_measure(tmp_path):
                 for name in ("width", "struck")}
     assert result.q_glitch == pytest.approx(measured["width"], rel=0.02)
     assert result.struck_glitch == pytest.approx(measured["struck"], rel=0.02)
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
+def test_bench_without_its_inputs_exits_with_a_message(tmp_path, monkeypatch, capsys, missing):
+    header = tmp_path / "header.spice"
+    header.write_text(kit_header("tt", 27, 1.2))
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": tmp_path / "none.spice",
+                        "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": tmp_path / "run"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.delenv(missing)
+    assert bench.main([]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.startswith("dice_latch_strike: ")

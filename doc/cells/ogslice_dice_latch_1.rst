@@ -135,8 +135,15 @@ The results below are those of ``signoff run signoff/ogslice.toml`` on this comm
    * - dice_latch_write, the write bench ``benches/dice_latch_write.py`` on the extracted netlist
      - pass, no write of either value left a storage node or Q off its rail, at tt 1.2 V and ss 1.08 V, each at
        -40, 27, 125 and 150 C
+   * - dice_latch_strike, the standard strike on each storage node
+     - pass, no upset at tt and ss, each at -40, 27, 125 and 150 C, and no Q glitch
+   * - dice_latch_strike_all, the standard strike on every net but the supplies
+     - fails with 2 upsets at tt 27 C and at ss 125 C, both from a strike on the driver of GATE
 
-The write bench applies the shortest GATE pulse that the latch must accept, 700 ps from 50 % to 50 %.
+The write bench applies the shortest GATE pulse that the latch must accept, 700 ps from 50 % to 50 %. The
+Single-event study describes the strike benches and their results. A strike on the driver of GATE holds GATE
+open for over a nanosecond and writes D, which no node of the latch can prevent. The Design review keeps this as
+case S1, and the pending list holds it.
 
-The strike benches ``dice_latch_strike`` and ``dice_latch_strike_all``, the critical charge, the Liberty views,
-the specify block of the Verilog model and the node spacing check are not built yet.
+The critical charge, the Liberty views, the specify block of the Verilog model and the node spacing check are not
+built yet.

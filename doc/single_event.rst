@@ -1,0 +1,167 @@
+Single-event study
+==================
+
+This page describes how ogslice strikes its cells and what the strikes showed. The method follows the ogslice
+architecture, section Single-event study, and the injected current is equation (2) of Radiation-Hardened VLSI SoC
+and RAM: Design Features for Bulk Silicon CMOS Technologies.
+
+Injector
+--------
+
+A strike is the double-exponential current
+
+I(t) = I0 (exp(-t / tau_f) - exp(-t / tau_r)), with alpha = tau_r / tau_f and Q = I0 (tau_f - tau_r).
+
+Its peak is I0 (alpha^(alpha / (1 - alpha)) - alpha^(1 / (1 - alpha))) at
+t = tau_r tau_f ln(tau_f / tau_r) / (tau_f - tau_r). ``ogslice/see/injector.py`` computes both and writes the
+ngspice source ``EXP(0 I0 td tau_r td tau_f)``. The source lies between the struck net and the bulk of the
+junction that collects the charge. A net that is high is struck toward VSS, as an n+ drain in the substrate
+collects. A net that is low is struck toward VDD, as a p+ drain in NWell collects.
+
+``tests/test_injector.py`` checks the closed-form peak against the sampled current, 0.70 I0 at alpha = 0.1 and
+0.54 I0 at alpha = 0.2 within 1 %. It runs the source into a resistor in ngspice and compares the peak and the
+integrated charge with the closed forms within 1 %, and checks both polarities. It refuses tau_r >= tau_f, a
+negative or zero I0 and a missing ngspice.
+
+The standard strike is I0 = 2.0 mA, tau_r = 100 ps and tau_f = 600 ps, which carries 1.0 pC. It is the pulse of
+Fig. 10 of the reference paper.
+
+Strike benches
+--------------
+
+The benches run on the netlist that ``signoff extract`` writes, as signoff ``[[bench]]`` entries. Both use
+``benches/dice_latch_strike.py`` and the bench code in ``ogslice/see/strikes.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - nets struck
+     - corners
+     - figures
+   * - ``dice_latch_strike``
+     - the storage nodes X0 to X3
+     - tt and ss, each at -40, 27, 125 and 150 C
+     - ``upsets``, ``q_glitch_ps``, ``strikes``, ``ngspice_runs``
+   * - ``dice_latch_strike_all``
+     - every net of the extracted cell but VDD and VSS, 22 nets
+     - tt at 27 C and ss at 125 C
+     - the same
+
+Holding states
+~~~~~~~~~~~~~~
+
+The latch holds each stored value with GATE low, once with D equal to the value and once with D opposite it,
+which gives four holding states. D and GATE each come from an inverter with the device sizes of sg13g2_inv_1, so a
+strike on either net meets a real driver and not an ideal source, which would absorb it. Q drives 5 fF. The
+storage nodes start from ``.ic`` values, which hold only for the operating point.
+
+Strikes
+~~~~~~~
+
+A first run of 1 ns without strikes reads the level of every net in each holding state. Each net is then struck
+in the polarity that pulls it away from that level. All strikes of one holding state follow each other on one
+instance in one transient, the first at 1 ns and the next ones 8 ns apart, so each lands at least 1 ns after the
+last input edge and after the previous strike has settled. When a strike leaves the cell not held, the strikes
+after it start again in a new run from the held state, so no strike lands on a disturbed cell. Each run uses
+one ngspice thread, its own folder under the bench's run folder, reltol = 1e-4 and a 10 ps step.
+
+Judging
+~~~~~~~
+
+Every storage node and Q is judged from 6 ns (10 tau_f) to 7.5 ns after its strike starts, when the injector
+carries under 0.1 uA. A node is held when every sample lies within 10 % of VDD of its rail, flipped when every
+sample lies within 10 % of VDD of the other rail, and unsettled otherwise. A strike upsets the cell when any node
+is flipped or unsettled, so a run that does not settle never passes. Before the first strike each run checks that
+the cell holds its state from 0.5 to 1 ns, and stops with an error when it does not.
+
+``q_glitch_ps`` is the widest time that Q spends past VDD/2 on the wrong side after a strike that the cell held,
+with the crossings interpolated linearly. A strike that upsets the cell leaves Q wrong for good, and is counted
+in ``upsets``, not here. For every upset the log names the struck net, the holding state, the time the struck
+net spent past VDD/2 and the nodes that were off their rail.
+
+Results
+-------
+
+The figures below are from the signoff run ``signoff run signoff/ogslice.toml`` of 2026-12-20 on the commit that
+added the benches, as its report and the benches' logs under ``build/signoff/ogslice/spec/`` give them.
+
+.. list-table:: dice_latch_strike, 16 strikes and 8 ngspice runs at each combination
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 125 C
+     - 150 C
+   * - tt, 1.20 V, upsets
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ss, 1.08 V, upsets
+     - 0
+     - 0
+     - 0
+     - 0
+
+``q_glitch_ps`` is 0 at every combination. The C-element keeps QB while X0 and X2 disagree, so a strike on one
+storage node never reaches Q.
+
+.. list-table:: dice_latch_strike_all, 88 strikes and 10 ngspice runs at each corner
+   :header-rows: 1
+
+   * - corner
+     - upsets
+     - q_glitch_ps
+     - struck nets that upset the cell
+   * - tt, 1.20 V, 27 C
+     - 2
+     - 2991
+     - GATE, holding 1 with D low and holding 0 with D high
+   * - ss, 1.08 V, 125 C
+     - 2
+     - 3632
+     - GATE, as at tt
+
+Every net inside the cell held at both corners, the write-path nets, the clock-phase nets, the data complements
+and the C-element's nets among them. The widest Q glitch comes from strikes on the output stage, where QB and Q
+have one driver each.
+
+A strike on GATE lifts the output of GATE's driving inverter past VDD/2 for about 1.4 ns at tt and 1.9 ns at ss,
+as the logged time of the struck net shows. Every write driver takes GATE or its inverted phases, so all four
+drivers open together and the latch takes D. The latch has one GATE pin, and no node of it is hardened against a
+transient on that pin. The Design review keeps this as case S1, and the pending list holds the row with these
+figures.
+
+Early read
+~~~~~~~~~~
+
+Review findings O3 and B5 found that reading 2 ns after the strike counts upsets in a latch that recovers.
+``tests/test_strikes.py`` strikes X0 of the extracted latch at ss 125 C while it holds 1, once judged from 2 ns
+and once from 6 ns. Judged from 2 ns the strike reads unsettled, with X0 still off its rail. Judged from 6 ns it
+reads held.
+
+Fault
+~~~~~
+
+``tests/faults/dice_wire_cut_both.patch`` cuts the wire from X3 to the gate of the pmos that pulls X0 up, in the
+schematic and in the layout, and ties that gate to X1. LVS still matches and the stored values are the same, but
+X0 becomes a plain inverter of X1. In signoff's faults check ``dice_latch_strike`` counted 4 to 6 upsets at each
+of its 8 combinations on the patched copy, so the fault is caught.
+
+Q glitch against a second measure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_strikes.py`` strikes QB of the extracted latch at ss 125 C while it holds 1 with D high, and compares
+the bench's Q glitch and the struck net's excursion with ngspice's own ``meas`` of the time between the two
+crossings of VDD/2 in the same run, within 2 %. The Q glitch there is about 3.4 ns.
+
+Not covered
+-----------
+
+* Nets are struck only in the polarity that pulls them away from their level. A net that floats between the
+  rails while the cell holds is struck toward the rail it is farther from.
+* Strikes land only while the latch holds. Strikes while it is transparent, or near a GATE edge, are not run.
+* The DICE SR latch and its strike benches, the critical charge per node and per sensitive pair, and the node
+  spacing check are not built yet, and stand in ``signoff/pending``.

@@ -2,7 +2,7 @@
 
 ogslice is a library of radiation-tolerant cells for IHP SG13G2, drawn as KLayout PCells with `klayout.db`. Its cells are double-height slices (7.56 um, rails VSS, VDD, VSS on a 0.48 um site) with rigid p+ and n+ guard rings. They tile into a clock and lock-detect macro and place and route in OpenROAD. Devices are sg13_lv_nmos and sg13_lv_pmos at 1.2 V, with ptap1 and ntap1 taps.
 
-The slice template is described in `doc/slice_template.rst`, each built cell in `doc/cells/`, the cells still to come in `doc/planned_cells.rst`, and the state of the design review in `doc/design_review.rst`.
+The slice template is described in `doc/slice_template.rst`, each built cell in `doc/cells/`, the cells still to come in `doc/planned_cells.rst`, the strike benches and their results in `doc/single_event.rst`, and the state of the design review in `doc/design_review.rst`.
 
 ## Cells
 
