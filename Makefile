@@ -6,7 +6,7 @@ CELLS := $(patsubst cells/%.py,%,$(wildcard cells/ogslice_*.py))
 SCHEMATICS := $(patsubst cells/%.spice,%,$(wildcard cells/ogslice_*.spice))
 SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
 
-.PHONY: all gds lef cdl pictures extract test balance signoff check clean
+.PHONY: all gds lef cdl pictures extract test balance spacing-case signoff check clean
 
 all: gds lef extract
 
@@ -49,6 +49,12 @@ test: extract | $(PYTHON)
 # the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use
 balance: | $(PYTHON)
 	$(PYTHON) benches/drive_balance.py --run-dir build/runs/drive_balance
+
+# the node spacing check on its test structure, whose same-value pairs lie three column pitches apart
+spacing-case: | $(PYTHON)
+	$(PYTHON) tests/cases/spacing_pair.py build/cases/spacing_pair.gds
+	$(PYTHON) -m ogslice.checks.node_spacing --gds build/cases/spacing_pair.gds --cell spacing_pair \
+		--schematic tests/cases/spacing_pair.cdl --run-dir build/cases/spacing_pair_lvs --rule
 
 signoff: gds lef
 	signoff run signoff/ogslice.toml

@@ -142,7 +142,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
      - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
-     - Open. ``ogslice_dice_latch_1`` draws the GATE_BA inverter in row 0 and the GATE_BB inverter in row 1, whose nmos drains lie about 5.7 um apart, but the node spacing check and ``qcrit_pairs`` that would hold this are not built yet. The case is on the pending list.
+     - Open. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair and measures it 5.701 um apart in n+ and 1.467 um in p+ on ``ogslice_dice_latch_1``, under the rule until the redraw. ``qcrit_pairs`` is not built yet. The case is on the pending list.
    * - R5
      - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
      - major
@@ -178,7 +178,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - Pairs are derived from the schematic, every cross pair of the driving sets of a same-value pair.
      - The node spacing check on the DICE latch, and ``qcrit_pairs`` in ``make study``.
-     - Waits for the node spacing check, on the pending list.
+     - Covered for the spacing. ``ogslice/checks/node_spacing.py`` derives the pairs from the schematic, and ``tests/test_node_spacing.py`` finds (X0, W2P), (W0N, W2N) and (W1N, W3N) among the latch's 40 pairs. ``qcrit_pairs`` waits for the critical-charge issue.
    * - C3
      - With SA alone acting on X1 of the SR latch, SA held high and SB low left X0 floating, and leakage set the cell after 9.6 us at ss 150 C.
      - major
@@ -196,7 +196,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - The check comes before the redraw, and lists the first latch's pairs as misses until the redraw passes.
      - The node spacing check in CI from its issue on.
-     - Waits for the node spacing check, on the pending list.
+     - Covered. The signoff bench ``node_spacing`` runs in CI and gives the built latch 1.300 um, which the pending list holds as a miss until the redraw.
 
 Findings of the strike benches
 ------------------------------

@@ -157,11 +157,79 @@ Q glitch against a second measure
 the bench's Q glitch and the struck net's excursion with ngspice's own ``meas`` of the time between the two
 crossings of VDD/2 in the same run, within 2 %. The Q glitch there is about 3.4 ns.
 
+Node spacing
+------------
+
+Two nets with diffusion whose joint disturbance writes the cell form a sensitive pair. One ion can disturb both
+when their diffusions lie close, so the project's rule holds the two nets of every sensitive pair at least
+2.0 um apart. ``ogslice/checks/node_spacing.py`` derives the pairs from the cell's schematic and measures them
+in its layout.
+
+Pairs
+~~~~~
+
+The storage nodes are found as the DICE ring, the nets that are pulled up to VDD by a pmos and down to VSS by an
+nmos, each gated by another net of the ring. A node and the node two steps on around the ring hold the same
+value, which gives the same-value pairs (X0, X2) and (X1, X3).
+
+The driving set of a storage node holds the node and every net with diffusion that can pull it when struck. From
+each device on the node that the ring does not gate, the check follows the series stack to the supplies and takes
+the series nodes, and the gate nets of that stack that have diffusion in the cell. The ring's own pull-up and
+pull-down devices are the storage itself and are left out. Every net of one driving set paired with every net of
+the other gives the sensitive pairs of a same-value pair. The check prints the pairs with their distances, and
+the DICE latch's reference page lists them.
+
+Distances
+~~~~~~~~~
+
+The check runs the kit's KLayout LVS on the cell's GDS against its CDL view, the form of the schematic that the
+kit's deck reads, and fails unless the netlists match. It reads the LVS database with ``klayout.db``, names each
+layout net by the schematic net that the cross-reference pairs with it, and takes the source and drain shapes of
+every MOS terminal on the net, n+ for sg13_lv_nmos and p+ for sg13_lv_pmos. For each pair and each kind that both
+nets have, it measures the least edge-to-edge distance. A pair whose nets share no kind of diffusion, such as
+(W0N, W2P), is listed as not measured, because the rule is stated for n+ against n+ and p+ against p+, with the
+guard bars between the two. The figure is the least distance over all pairs, printed as ``CELL = um``, and the
+log names its pair.
+
+The check fails with a message on a schematic without a DICE ring of four nodes, a device that is not a MOS, a
+failed or mismatched kit LVS run, a report without a cross-reference, a net that the cross-reference lacks and a
+net without source or drain diffusion.
+
+Results
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - layout
+     - pairs
+     - least distance
+     - pair
+   * - ``ogslice_dice_latch_1``
+     - 40, 36 of them measured
+     - 1.300 um in p+, under the rule
+     - DB0, DB2, with 13 other pairs under 2.0 um
+   * - test structure ``tests/cases/spacing_pair.py``
+     - 2
+     - 3.015 um in p+
+     - X0, X2
+
+The latch figures are those of the signoff bench ``node_spacing`` in the run of 2026-12-20, and the test structure's
+those of ``make spacing-case`` on the same day. The row ``node_spacing_latch`` of the signoff configuration holds
+the latch to 2.0 um, and stands in the pending list until the latch is redrawn.
+
+The test structure is the four storage nodes of a DICE cell without drivers, drawn by the latch's generator with
+X0 and X2 three column pitches apart, as are X1 and X3. ``tests/test_node_spacing.py`` compares its (X0, X2)
+distance with the distance computed from the generator's gate positions and the template's PMOS band, within
+1 nm. The fault ``tests/faults/node_pair_closer.patch`` moves X2 next to X0, which puts the pair 1.467 um apart,
+and ``make spacing-case`` must then fail and name the pair in signoff's faults check.
+
 Not covered
 -----------
 
 * Nets are struck only in the polarity that pulls them away from their level. A net that floats between the
   rails while the cell holds is struck toward the rail it is farther from.
 * Strikes land only while the latch holds. Strikes while it is transparent, or near a GATE edge, are not run.
-* The DICE SR latch and its strike benches, the critical charge per node and per sensitive pair, and the node
-  spacing check are not built yet, and stand in ``signoff/pending``.
+* The DICE SR latch and its strike benches, and the critical charge per node and per sensitive pair, are not built
+  yet, and stand in ``signoff/pending``.
+* The node spacing check measures only same-kind diffusion, and only in cells that it can read flat.

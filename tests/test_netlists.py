@@ -47,3 +47,44 @@ def test_kit_taps_cell_must_agree_with_netlist(tmp_path, capsys):
                  "--cell-of", str(netlist)]
     assert kit_taps.main(arguments) == 1
     assert "differs" in capsys.readouterr().err
+
+
+def test_read_subckt_joins_continuations_and_lists_nets(tmp_path):
+    from ogslice.checks.netlists import read_subckt
+
+    path = tmp_path / "cell.spice"
+    path.write_text("* cell\n.subckt cell A Y VDD VSS\nX0 Y A VDD VDD sg13_lv_pmos w=1u\n+ l=0.13u\n"
+                    "M1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nC0 Y VSS 1f\n.ends\n")
+    subckt = read_subckt(path, "CELL")
+    assert subckt.ports == ["A", "Y", "VDD", "VSS"]
+    assert [(element.name, element.nodes, element.model) for element in subckt.elements] == [
+        ("X0", ("Y", "A", "VDD", "VDD"), "sg13_lv_pmos"), ("M1", ("Y", "A", "VSS", "VSS"), "sg13_lv_nmos"),
+        ("C0", ("Y", "VSS"), "")]
+    assert subckt.elements[0].values == {"w": "1u", "l": "0.13u"}
+    assert subckt.nets() == ["A", "Y"]
+
+
+@pytest.mark.parametrize("body, message", [
+    ("Q0 c b e npn\n.ends\n", "unknown element"), ("X0 Y A VDD sg13_lv_pmos w=1u VSS\n.ends\n", "cannot read"),
+    (".include other.spice\n.ends\n", "inside .subckt"), ("X0 Y A VDD VDD sg13_lv_pmos\n", "no .ends")])
+def test_read_subckt_refuses_what_it_cannot_read(tmp_path, body, message):
+    from ogslice.checks.netlists import read_subckt
+
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt cell A Y VDD VSS\n" + body)
+    with pytest.raises(NetlistError, match=message):
+        read_subckt(path, "cell")
+
+
+def test_chosen_cell_agrees_with_its_netlist(tmp_path):
+    from ogslice.checks.netlists import chosen_cell
+
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt ogslice_tapend VDD VSS\n.ends\n")
+    assert chosen_cell(None, path) == "ogslice_tapend"
+    assert chosen_cell("ogslice_tapend", path) == "ogslice_tapend"
+    assert chosen_cell("ogslice_tapend", None) == "ogslice_tapend"
+    with pytest.raises(NetlistError, match="differs"):
+        chosen_cell("ogslice_other", path)
+    with pytest.raises(NetlistError, match="no cell"):
+        chosen_cell(None, None)

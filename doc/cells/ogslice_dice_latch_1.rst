@@ -139,11 +139,170 @@ The results below are those of ``signoff run signoff/ogslice.toml`` on this comm
      - pass, no upset at tt and ss, each at -40, 27, 125 and 150 C, and no Q glitch
    * - dice_latch_strike_all, the standard strike on every net but the supplies
      - fails with 2 upsets at tt 27 C and at ss 125 C, both from a strike on the driver of GATE
+   * - node_spacing, the least distance between the diffusions of a sensitive pair
+     - fails with 1.300 um against the 2.0 um rule
 
 The write bench applies the shortest GATE pulse that the latch must accept, 700 ps from 50 % to 50 %. The
 Single-event study describes the strike benches and their results. A strike on the driver of GATE holds GATE
 open for over a nanosecond and writes D, which no node of the latch can prevent. The Design review keeps this as
 case S1, and the pending list holds it.
 
-The critical charge, the Liberty views, the specify block of the Verilog model and the node spacing check are not
-built yet.
+The critical charge, the Liberty views and the specify block of the Verilog model are not built yet.
+
+Sensitive pairs
+---------------
+
+The node spacing check derives 40 sensitive pairs from the schematic, as the Single-event study describes in
+section Node spacing. The driving set of each storage node is the node, the series nodes of its write driver and
+the clock-phase and data-complement nets on the driver's gates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - storage node
+     - driving set
+   * - X0
+     - X0, W0P, W0N, GATE_BA, DB0
+   * - X1
+     - X1, W1P, W1N, GATE_BA
+   * - X2
+     - X2, W2P, W2N, GATE_BB, DB2
+   * - X3
+     - X3, W3P, W3N, GATE_BB
+
+Every net of X0's set paired with every net of X2's, and every net of X1's with every net of X3's, gives the
+pairs below with their least edge-to-edge distances in um, least first. The distances come from the signoff
+bench ``node_spacing`` as ``python -m ogslice.checks.node_spacing`` ran it on this layout on 2026-12-20, and
+"none" marks a kind of diffusion that one of the two nets does not have.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair
+     - n+
+     - p+
+   * - DB0, DB2
+     - 5.660
+     - 1.300
+   * - GATE_BB, X1
+     - 5.660
+     - 1.300
+   * - W0P, X2
+     - none
+     - 1.300
+   * - W1P, W3P
+     - none
+     - 1.300
+   * - W2P, X0
+     - none
+     - 1.300
+   * - X1, X3
+     - 5.660
+     - 1.300
+   * - W0P, W2P
+     - none
+     - 1.306
+   * - W1P, X3
+     - none
+     - 1.306
+   * - W3P, X1
+     - none
+     - 1.306
+   * - DB0, GATE_BB
+     - 5.701
+     - 1.467
+   * - DB0, X2
+     - 5.701
+     - 1.467
+   * - GATE_BA, GATE_BB
+     - 5.701
+     - 1.467
+   * - GATE_BA, X3
+     - 5.701
+     - 1.467
+   * - X0, X2
+     - 5.701
+     - 1.467
+   * - DB2, GATE_BA
+     - 5.910
+     - 2.140
+   * - GATE_BA, X2
+     - 5.910
+     - 2.140
+   * - GATE_BB, X0
+     - 5.910
+     - 2.140
+   * - GATE_BA, W2P
+     - none
+     - 2.530
+   * - GATE_BB, W0P
+     - none
+     - 2.530
+   * - DB2, X0
+     - 6.280
+     - 3.015
+   * - DB2, W0P
+     - none
+     - 3.445
+   * - DB0, W2P
+     - none
+     - 4.406
+   * - GATE_BA, W3P
+     - none
+     - 4.406
+   * - GATE_BB, W1P
+     - none
+     - 5.389
+   * - W0N, X2
+     - 5.660
+     - none
+   * - W1N, W3N
+     - 5.660
+     - none
+   * - W2N, X0
+     - 5.660
+     - none
+   * - W0N, W2N
+     - 5.661
+     - none
+   * - W1N, X3
+     - 5.661
+     - none
+   * - W3N, X1
+     - 5.661
+     - none
+   * - GATE_BA, W2N
+     - 6.062
+     - none
+   * - GATE_BB, W0N
+     - 6.062
+     - none
+   * - DB2, W0N
+     - 6.497
+     - none
+   * - DB0, W2N
+     - 7.054
+     - none
+   * - GATE_BA, W3N
+     - 7.054
+     - none
+   * - GATE_BB, W1N
+     - 7.706
+     - none
+   * - W0N, W2P
+     - none
+     - none
+   * - W0P, W2N
+     - none
+     - none
+   * - W1N, W3P
+     - none
+     - none
+   * - W1P, W3N
+     - none
+     - none
+
+The latch fails the project's 2.0 um rule. 14 pairs lie under it, all in p+, because the two rows' PMOS bands
+face each other 1.30 um apart across the VDD rail and the columns of each of those pairs lie within one column
+pitch of each other in x. The least is 1.300 um. The latch keeps its columns until the shared-diffusion issue
+redraws it, and the pending list holds the row with these figures.

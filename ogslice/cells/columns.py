@@ -266,7 +266,8 @@ def plan(rows, sites, edge_pins, spine_net, attempts=300):
     layout = Layout(width, [list(row) + [None] * (slots - len(row)) for row in rows], pitch, first_gate,
                     list(edge_pins))
     tracks = [snap(0.25 + 0.41 * k) for k in range(18)]
-    keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE)
+    # a cell without a clock spine may use the spine's column for tracks
+    keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE) if spine_net else 0.0
     for row, columns in enumerate(layout.rows):
         for index, column in enumerate(columns):
             if column is not None:
@@ -276,7 +277,7 @@ def plan(rows, sites, edge_pins, spine_net, attempts=300):
     columns = sorted(x for x in {pin.x for pin in layout.pins if pin.low is None} | set(free_columns(layout))
                      if all(abs(x - edge) >= 2 * 0.10 + METAL_SPACE for edge in edges))
     router = Router(layout.pins, tracks, columns, keep_left,
-                    {spine_net: snap(t.clock_spine_x - t.clock_spine_width / 2)})
+                    {spine_net: snap(t.clock_spine_x - t.clock_spine_width / 2)} if spine_net else {})
     layout.tracks = router.solve(attempts)
     if layout.tracks is None:
         raise ValueError(f"the router found no route in {attempts} attempts")

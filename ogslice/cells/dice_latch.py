@@ -82,7 +82,7 @@ def draw_routes(canvas, layout):
                                     lower=False, upper=False)
 
 
-def draw(canvas, sites, columns, rows, pins, spine):
+def draw(canvas, sites, columns, rows, pins, spine=None):
     t = slice_template()
     made = make_columns(columns)
     width = draw_frame(canvas, sites)
@@ -127,6 +127,8 @@ def draw(canvas, sites, columns, rows, pins, spine):
                         upper=False)
 
     # clock spine
+    if spine is None:
+        return width
     spine_low = t.metal2_keepout
     spine_high = snap(t.slice_height - t.metal2_keepout)
     spine_left = snap(t.clock_spine_x - t.clock_spine_width / 2)

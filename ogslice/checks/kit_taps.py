@@ -1,66 +1,14 @@
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 from ..cells import ROOT
-from ..tech import KitError, kit_path
-from .netlists import NetlistError, subckt_name
+from .kit_lvs import KitLvsError as KitTapsError
+from .kit_lvs import lvs_match, outputs, read_report, run_kit_lvs
+from .netlists import NetlistError, chosen_cell
 
 TAPS = ("ptap1", "ntap1")
 ELEMENTS = "RCDQMLX"
-MATCH = "Congratulations! Netlists match."
-MISMATCH = "Netlists don't match"
-
-
-class KitTapsError(Exception):
-    """A figure that cannot be measured: missing input, failed kit run, missing or unreadable output."""
-
-
-def run_lvs_script():
-    try:
-        script = kit_path() / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
-    except KitError as error:
-        raise KitTapsError(str(error)) from None
-    if not script.is_file():
-        raise KitTapsError(f"the kit's LVS runner {script} is missing")
-    return script
-
-
-def interpreter():
-    """$PYTHON_EXE, or the Python running this check when that variable is unset."""
-    if "PYTHON_EXE" not in os.environ:
-        return sys.executable
-    python = os.environ["PYTHON_EXE"]
-    if not python.strip():
-        raise KitTapsError("PYTHON_EXE is set but empty")
-    return python
-
-
-def outputs(gds, run_dir):
-    """(report, deck log, extracted netlist) that run_lvs.py writes for `gds` into `run_dir`."""
-    # run_lvs.py names its outputs after the GDS name up to its first dot.
-    stem = Path(gds).name.split(".")[0]
-    run_dir = Path(run_dir)
-    return run_dir / f"{stem}.lvsdb", run_dir / f"{stem}.log", run_dir / f"{stem}_extracted.cir"
-
-
-def check_inputs(gds, cell, netlist):
-    gds, netlist = Path(gds), Path(netlist)
-    if not gds.is_file():
-        raise KitTapsError(f"{gds}: no such GDS file")
-    if not netlist.is_file():
-        raise KitTapsError(f"{netlist}: no such netlist")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise KitTapsError(f"{gds}: unreadable GDS: {error}") from None
-    if not layout.has_cell(cell):
-        raise KitTapsError(f"{gds}: no cell {cell}")
 
 
 def logical_lines(path):
@@ -161,13 +109,7 @@ def count_taps(extracted_netlist_path, cell=None):
 def report_taps(report_path, cell):
     """{'ptap1': n, 'ntap1': n} in `cell` of the layout netlist that an .lvsdb holds."""
     path = Path(report_path)
-    if not path.is_file():
-        raise KitTapsError(f"{path}: no LVS report")
-    database = db.LayoutVsSchematic()
-    try:
-        database.read(str(path))
-    except RuntimeError as error:
-        raise KitTapsError(f"{path}: unreadable LVS report: {error}") from None
+    database = read_report(path)
     netlist = database.netlist()
     if netlist is None or netlist.circuit_by_name(cell) is None:
         raise KitTapsError(f"{path}: LVS report holds no layout circuit {cell}")
@@ -180,47 +122,12 @@ def report_taps(report_path, cell):
     return totals
 
 
-def lvs_match(log_path):
-    """1 when the deck's log says the netlists match, 0 when it says they differ."""
-    path = Path(log_path)
-    if not path.is_file():
-        raise KitTapsError(f"{path}: no LVS log")
-    text = path.read_text(errors="replace")
-    matched, differs = MATCH in text, MISMATCH in text
-    if matched == differs:
-        raise KitTapsError(f"{path}: LVS log states neither {MATCH!r} nor {MISMATCH!r} alone")
-    return int(matched)
-
-
 def run(gds, cell, netlist, run_dir=None):
     """{'ptap1': n, 'ntap1': n, 'lvs_match': 0 or 1} from the kit's LVS of `cell` against `netlist`."""
-    check_inputs(gds, cell, netlist)
-    script = run_lvs_script()
-    python = interpreter()
-    run_dir = Path(run_dir or ROOT / "build" / "kit_taps" / cell).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    report, log, extracted = outputs(gds, run_dir)
-
-    # clear earlier outputs
-    # A failed run leaves no new files, and results of an earlier run must not stand in for them.
-    for stale in (report, log, extracted):
-        stale.unlink(missing_ok=True)
-
-    # run the kit's LVS
     # Parallel reduction folds the two ptap1 rings on the one substrate net into a single device,
     # so it is turned off to keep one device per tap region.
-    command = [python, str(script), f"--layout={Path(gds).resolve()}", f"--netlist={Path(netlist).resolve()}",
-               f"--topcell={cell}", f"--run_dir={run_dir}", "--run_mode=deep", "--no_parallel_res"]
-    transcript = run_dir / "run_lvs.out"
-    with open(transcript, "w") as stream:
-        try:
-            finished = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=run_dir)
-        except OSError as error:
-            raise KitTapsError(f"cannot start {python}: {error}") from None
-    if finished.returncode != 0:
-        raise KitTapsError(f"run_lvs.py exited with code {finished.returncode}; its output is in {transcript}")
-
-    # read the results
+    report, log, extracted = run_kit_lvs(gds, cell, netlist, run_dir or ROOT / "build" / "kit_taps" / cell,
+                                         ["--no_parallel_res"])
     taps = count_taps(extracted, cell)
     stored = report_taps(report, cell)
     if stored != taps:
@@ -238,15 +145,7 @@ def main(argv=None):
     parser.add_argument("--run-dir", help="folder for the kit's LVS outputs (default: build/kit_taps/CELL)")
     args = parser.parse_args(argv)
     try:
-        cell = args.cell
-        if args.cell_of:
-            named = subckt_name(args.cell_of)
-            if cell and cell != named:
-                raise KitTapsError(f"--cell {cell} differs from cell {named} of {args.cell_of}")
-            cell = named
-        if not cell:
-            raise KitTapsError("no cell: give --cell or --cell-of")
-        args.cell = cell
+        cell = args.cell = chosen_cell(args.cell, args.cell_of)
         figures = run(args.gds, cell, args.netlist, args.run_dir)
     except (KitTapsError, NetlistError) as error:
         print(f"kit_taps: {error}", file=sys.stderr)

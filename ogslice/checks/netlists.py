@@ -49,6 +49,18 @@ def subckt_name(path):
     raise NetlistError(f"{path}: netlist has no .subckt line")
 
 
+def chosen_cell(cell, netlist):
+    """The cell given by name, or by the .subckt line of `netlist`; when both are given they must agree."""
+    if netlist:
+        named = subckt_name(netlist)
+        if cell and cell != named:
+            raise NetlistError(f"--cell {cell} differs from cell {named} of {netlist}")
+        cell = named
+    if not cell:
+        raise NetlistError("no cell: give --cell or --cell-of")
+    return cell
+
+
 def element(words, where):
     name = words[0]
     kind = name[0].upper()

@@ -1,0 +1,206 @@
+import math
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from ogslice.cells import ROOT, build_cell, dice_latch
+from ogslice.cells.columns import plan
+from ogslice.checks import node_spacing
+from ogslice.checks.node_spacing import (Measure, NodeSpacingError, distance, least, read_devices,
+                                         sensitive_pairs, storage_ring, under_rule)
+from ogslice.draw import new_layout
+from ogslice.tech import technology
+from ogslice.template import slice_template
+
+LATCH = "ogslice_dice_latch_1"
+SCHEMATIC = ROOT / "cells" / f"{LATCH}.spice"
+CDL = ROOT / "cdl" / f"{LATCH}.cdl"
+CASE = ROOT / "tests" / "cases" / "spacing_pair.cdl"
+
+
+def box_region(x1, y1, x2, y2):
+    return db.Region(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+
+
+def test_latch_driving_sets_and_pairs():
+    devices = read_devices(SCHEMATIC, LATCH)
+    following = storage_ring(devices)
+    assert following == {"X0": "X1", "X1": "X2", "X2": "X3", "X3": "X0"}
+    ring, diffused = set(following), node_spacing.diffusion_nets(devices)
+    sets = {node: node_spacing.driving_set(node, devices, ring, diffused) for node in following}
+    assert sets == {"X0": {"X0", "W0P", "W0N", "GATE_BA", "DB0"}, "X1": {"X1", "W1P", "W1N", "GATE_BA"},
+                    "X2": {"X2", "W2P", "W2N", "GATE_BB", "DB2"}, "X3": {"X3", "W3P", "W3N", "GATE_BB"}}
+    pairs = sensitive_pairs(devices)
+    assert len(pairs) == 40
+    # the pairs of the later review, which no hand list held, and the split clock phase of case R4
+    for pair in (("W2P", "X0"), ("W0N", "W2N"), ("W1N", "W3N"), ("X0", "X2"), ("X1", "X3"), ("GATE_BA", "GATE_BB")):
+        assert pair in pairs
+    assert ("X0", "X1") not in pairs and ("D", "X1") not in pairs
+
+
+def test_test_structure_pairs():
+    assert sensitive_pairs(read_devices(CASE, "spacing_pair")) == [("X0", "X2"), ("X1", "X3")]
+
+
+@pytest.mark.parametrize("change, message", [
+    (("MNS3 X3 X0 VSS", "MNS3 X3 X0 X9"), "no DICE ring"),
+    (("MPS0 X0 X3 VDD VDD sg13_lv_pmos", "RPS0 X0 X3 1k"), "not a MOS device"),
+    (("MNS0 X0 X1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1",
+      "MNS0 X0 X1 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1\nMNS9 X0 X3 VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u"),
+     "1 pull-up and 2 pull-down gates"),
+])
+def test_schematic_without_a_clean_ring_fails(tmp_path, change, message):
+    path = tmp_path / "case.cdl"
+    text = CASE.read_text()
+    assert change[0] in text
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(NodeSpacingError, match=message):
+        sensitive_pairs(read_devices(path, "spacing_pair"))
+
+
+@pytest.mark.parametrize("gap, under", [(1.99, True), (2.01, False)])
+def test_rule_just_either_side(gap, under):
+    first, second = box_region(0, 0, 0.34, 0.44), box_region(0.34 + gap, 0, 0.68 + gap, 0.44)
+    measured = Measure("X0", "X2", "p+", distance(first, second) * 0.001)
+    assert measured.distance == pytest.approx(gap, abs=1e-9)
+    assert under_rule(measured) is under
+
+
+def test_diagonal_distance_is_corner_to_corner():
+    first, second = box_region(0, 0, 0.34, 0.44), box_region(1.0, 1.74, 1.34, 2.18)
+    assert distance(first, second) * 0.001 == pytest.approx(math.hypot(0.66, 1.30))
+    assert distance(second, first) * 0.001 == pytest.approx(math.hypot(0.66, 1.30))
+    assert distance(first, box_region(0.34, 0, 0.68, 0.44)) == 0
+    assert distance(first, box_region(0.2, 0.2, 0.68, 0.64)) == 0
+    with pytest.raises(NodeSpacingError):
+        distance(first, db.Region())
+
+
+def test_least_in_both_orders():
+    near, far = Measure("X1", "X3", "p+", 1.30), Measure("X0", "X2", "p+", 1.47)
+    assert least([near, far]) == near
+    assert least([far, near]) == near
+    assert least([Measure("X0", "X2", "n+", 5.7), far]) == far
+    with pytest.raises(NodeSpacingError):
+        least([])
+
+
+def test_measure_skips_kinds_that_one_net_lacks():
+    diffusion = {"W0N": {"n+": box_region(0, 0, 1, 1), "p+": db.Region()},
+                 "W2P": {"n+": db.Region(), "p+": box_region(0, 3, 1, 4)},
+                 "X2": {"n+": box_region(0, 5, 1, 6), "p+": box_region(3, 3, 4, 4)}}
+    measures = node_spacing.measure([("W0N", "W2P"), ("W0N", "X2"), ("W2P", "X2")], diffusion, 0.001)
+    assert [(item.first, item.second, item.kind) for item in measures] == [("W0N", "X2", "n+"), ("W2P", "X2", "p+")]
+    assert [round(item.distance, 6) for item in measures] == [4.0, 2.0]
+
+
+@pytest.fixture(scope="module")
+def spacing_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spacing_pair")
+    gds = folder / "spacing_pair.gds"
+    subprocess.run([sys.executable, str(ROOT / "tests" / "cases" / "spacing_pair.py"), str(gds)], check=True)
+    report, log, _ = node_spacing.run_kit_lvs(gds, "spacing_pair", CASE, folder / "lvs")
+    return gds, report, log
+
+
+@pytest.fixture(scope="module")
+def latch_report(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("latch")
+    layout = new_layout()
+    build_cell(layout, LATCH)
+    gds = folder / f"{LATCH}.gds"
+    layout.write(str(gds))
+    report, _, _ = node_spacing.run_kit_lvs(gds, LATCH, CDL, folder / "lvs")
+    return gds, report
+
+
+def test_case_distance_against_the_generators_coordinates(spacing_case, case):
+    _, report, _ = spacing_case
+    diffusion, dbu = node_spacing.layout_diffusion(report, "spacing_pair", ["X0", "X2"])
+    measured = distance(diffusion["X0"]["p+"], diffusion["X2"]["p+"]) * dbu
+    # X0's drain is the right diffusion of slot 0 in row 0, X2's that of slot 3 in row 1. Each runs from
+    # its gate's edge for Cnt.f, Cnt.a and Cnt.c, and the two pmos bands face each other across VDD.
+    parameters = case("spacing_pair").PARAMETERS
+    assert parameters["rows"][0][0] == "S0" and parameters["rows"][1][3] == "S2"
+    columns = dice_latch.make_columns(parameters["columns"])
+    grid = plan([[columns[name] if name else None for name in row] for row in parameters["rows"]],
+                parameters["sites"], [], None)
+    rule = technology().rule
+    t = slice_template()
+    x0_right = grid.gate(0) + 0.13 / 2 + rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
+    x2_left = grid.gate(3) + 0.13 / 2
+    gap_y = 2 * t.row_height - 2 * t.pmos_band.high
+    assert measured == pytest.approx(math.hypot(x2_left - x0_right, gap_y), abs=0.001)
+
+
+def test_case_passes_the_rule(spacing_case, capsys):
+    gds, _, _ = spacing_case
+    arguments = ["--gds", str(gds), "--cell", "spacing_pair", "--schematic", str(CASE),
+                 "--run-dir", str(gds.parent / "main"), "--rule"]
+    assert node_spacing.main(arguments) == 0
+    out, err = capsys.readouterr()
+    assert out == "spacing_pair = 3.015\n"
+    assert "2 sensitive pairs, least X0 X2 (p+) at 3.015 um" in err
+
+
+def test_latch_figure_and_worst_pair(latch_report, capsys):
+    gds, _ = latch_report
+    arguments = ["--gds", str(gds), "--cell", LATCH, "--schematic", str(SCHEMATIC), "--netlist", str(CDL),
+                 "--run-dir", str(gds.parent / "main")]
+    assert node_spacing.main(arguments) == 0
+    out, err = capsys.readouterr()
+    assert out == f"{LATCH} = 1.300\n"
+    assert "X0 X2 (p+) at 1.467 um" in err and "X1 X3 (p+) at 1.300 um" in err
+    assert "40 sensitive pairs, least DB0 DB2 (p+) at 1.300 um" in err
+    assert node_spacing.main(arguments + ["--rule"]) == 1
+    assert "is under the 2.0 um rule" in capsys.readouterr().err
+
+
+def test_net_that_the_layout_lacks_fails(latch_report):
+    _, report = latch_report
+    with pytest.raises(NodeSpacingError, match="no layout net for X9"):
+        node_spacing.layout_diffusion(report, LATCH, ["X0", "X9"])
+
+
+def test_net_without_diffusion_fails(latch_report):
+    _, report = latch_report
+    with pytest.raises(NodeSpacingError, match="GATE has no source or drain diffusion"):
+        node_spacing.layout_diffusion(report, LATCH, ["GATE"])
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(NodeSpacingError, match="no LVS report"):
+        node_spacing.layout_diffusion(tmp_path / "none.lvsdb", LATCH, ["X0"])
+    garbled = tmp_path / "garbled.lvsdb"
+    garbled.write_text("#%lvsdb-klayout\nJ(\x01\x02 garbled\n")
+    with pytest.raises(NodeSpacingError, match="unreadable"):
+        node_spacing.layout_diffusion(garbled, LATCH, ["X0"])
+
+
+def test_report_without_cross_reference_fails(latch_report, tmp_path):
+    _, report = latch_report
+    text = report.read_text()
+    assert "\nZ(" in text
+    layout_only = tmp_path / "layout_only.lvsdb"
+    layout_only.write_text(text[:text.index("\nZ(")] + "\n")
+    with pytest.raises(NodeSpacingError, match="cross-reference"):
+        node_spacing.layout_diffusion(layout_only, LATCH, ["X0"])
+
+
+def test_mismatch_or_failed_kit_run_fails(spacing_case, tmp_path, monkeypatch, capsys):
+    gds, _, _ = spacing_case
+    wrong = tmp_path / "wrong.cdl"
+    wrong.write_text(CASE.read_text().replace("MNS3 X3 X0 VSS VSS", "MNS3 X3 X1 VSS VSS"))
+    arguments = ["--gds", str(gds), "--cell", "spacing_pair", "--schematic", str(CASE), "--netlist", str(wrong),
+                 "--run-dir", str(tmp_path / "mismatch")]
+    assert node_spacing.main(arguments) == 1
+    assert "differ" in capsys.readouterr().err
+    runner = tmp_path / "failing_python"
+    runner.write_text("#!/bin/sh\nexit 4\n")
+    runner.chmod(0o755)
+    monkeypatch.setenv("PYTHON_EXE", str(runner))
+    arguments[arguments.index("--netlist") + 1] = str(CASE)
+    assert node_spacing.main(arguments) == 1
+    assert "exited with code 4" in capsys.readouterr().err

@@ -36,7 +36,7 @@ make          # every cell's GDS, LEF and extracted netlist on the default corne
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure.
 
 The primitives load as the KLayout library `ogslice` in the GUI with
 
