@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from ogslice.cells import ROOT, build_cell
-from ogslice.checks.kit_taps import KitTapsError, count_taps, lvs_match, main, outputs
+from ogslice.checks.kit_lvs import lvs_match, outputs
+from ogslice.checks.kit_taps import KitTapsError, count_taps, main
 from ogslice.draw import new_layout
 from ogslice.tech import technology
 from ogslice.template import slice_template

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from ogslice.see import strikes
-from ogslice.see.strikes import (FLIPPED, HELD, UNSETTLED, Bench, Holding, Result, StrikeError, Target,
+from ogslice.see.strikes import (FLIPPED, HELD, UNSETTLED, Bench, Result, StrikeError, Target,
                                  count_upsets, verdict, widest_excursion, widest_glitch, worst)
 from ogslice.spice import NUMBER, kit_header, run_ngspice
 

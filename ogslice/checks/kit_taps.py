@@ -4,7 +4,7 @@ from pathlib import Path
 
 from ..cells import ROOT
 from .kit_lvs import KitLvsError as KitTapsError
-from .kit_lvs import lvs_match, outputs, read_report, run_kit_lvs
+from .kit_lvs import lvs_match, read_report, run_kit_lvs
 from .netlists import NetlistError, chosen_cell
 
 TAPS = ("ptap1", "ntap1")

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..checks.netlists import NetlistError, read_subckt
-from ..spice import RAIL_FRACTION, SimulationError, kit_inverter, run_ngspice, settled
+from ..spice import SimulationError, kit_inverter, run_ngspice, settled
 from .injector import STANDARD
 
 FIRST_STRIKE = 1e-9
