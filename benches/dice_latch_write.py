@@ -13,10 +13,10 @@ CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
 
 # The shortest GATE pulse, 50 % to 50 %, that the latch must accept at every corner. On the netlist that
-# signoff extracts, the least pulse that wrote both values lay between 400 and 500 ps at ss 1.08 V, both at
-# -40 C and at 150 C (100 ps steps), so 700 ps leaves at least 200 ps. The schematic alone wrote at 185 ps,
-# because the storage nodes' wiring (about 11 fF on X0) slows the write.
-GATE_PULSE_PS = 700
+# signoff extracts from the 20-site layout, the least pulse that wrote both values, in 25 ps steps, was 425 ps
+# at ss 1.08 V at -40, 125 and 150 C and 400 ps at ss 27 C, and 250 to 300 ps at tt. 450 ps keeps one step
+# above the worst of them. The write drivers have one finger each.
+GATE_PULSE_PS = 450
 RESTORE_PULSE_PS = 1000
 EDGE_PS = 50
 SETUP_PS = 400

@@ -1,37 +1,40 @@
-GENERATOR = "dice_latch"
+GENERATOR = "column_cell"
 
-# one column is an nmos under a pmos on a shared gate x: (kind, nmos gate, pmos gate, drain or series nodes)
+# one column is an nmos under a pmos on a shared gate x:
+# (nmos gate, pmos gate, nmos source and drain nets from left to right, the same for the pmos[, fingers])
 COLUMNS = {
-    "GA": ("inv", "GATE", "GATE", "GATE_BA"),
-    "GB": ("inv", "GATE", "GATE", "GATE_BB"),
-    "D0": ("inv", "D", "D", "DB0"),
-    "D2": ("inv", "D", "D", "DB2"),
-    "W0A": ("series_a", "DB0", "DB0", "W0N W0P"),
-    "W0B": ("series_b", "GATE", "GATE_BA", "X0"),
-    "W1A": ("series_a", "D", "D", "W1N W1P"),
-    "W1B": ("series_b", "GATE", "GATE_BA", "X1"),
-    "W2A": ("series_a", "DB2", "DB2", "W2N W2P"),
-    "W2B": ("series_b", "GATE", "GATE_BB", "X2"),
-    "W3A": ("series_a", "D", "D", "W3N W3P"),
-    "W3B": ("series_b", "GATE", "GATE_BB", "X3"),
-    "S0": ("inv", "X1", "X3", "X0"),
-    "S1": ("inv", "X2", "X0", "X1"),
-    "S2": ("inv", "X3", "X1", "X2"),
-    "S3": ("inv", "X0", "X2", "X3"),
-    "CA": ("series_a", "X0", "X0", "CN CP"),
-    "CB": ("series_b", "X2", "X2", "QB"),
-    "OUT": ("inv", "QB", "QB", "Q"),
+    "D0": ("D", "D", "DB0 VSS", "DB0 VDD"),
+    "W0A": ("DB0", "DB0", "VSS W0N", "VDD W0P"),
+    "W0B": ("GATE", "GATE_BA", "W0N X0", "W0P X0"),
+    "S0": ("X1", "X3", "X0 VSS", "X0 VDD"),
+    "C0": ("X0", "X0", "VSS CN", "VDD CP"),
+    "C2": ("X2", "X2", "CN QB", "CP QB"),
+    "W3A": ("D", "D", "VSS W3N", "VDD W3P"),
+    "W3B": ("GATE", "GATE_BB", "W3N X3", "W3P X3"),
+    "S3": ("X0", "X2", "X3 VSS", "X3 VDD"),
+    "GB": ("GATE", "GATE", "VSS GATE_BB", "VDD GATE_BB"),
+    "GA": ("GATE", "GATE", "GATE_BA VSS", "GATE_BA VDD"),
+    "W1A": ("D", "D", "VSS W1N", "VDD W1P"),
+    "W1B": ("GATE", "GATE_BA", "W1N X1", "W1P X1"),
+    "S1": ("X2", "X0", "X1 VSS", "X1 VDD"),
+    "OUT": ("QB", "QB", "VSS Q", "VDD Q"),
+    "S2": ("X3", "X1", "VSS X2", "VDD X2"),
+    "W2B": ("GATE", "GATE_BB", "X2 W2N", "X2 W2P"),
+    "W2A": ("DB2", "DB2", "W2N VSS", "W2P VDD"),
+    "D2": ("D", "D", "VSS DB2", "VDD DB2"),
 }
 
-# X0 and X1 in row 0, X2 and X3 in row 1; the order is the first that the router completed, and the
-# empty slots at the right carry the Metal2 jumpers between the rows
+# Each row is an Euler path of shared strips. X0's drivers sit at the left of row 0 and X2's at the right
+# of row 1, X1's at the left of row 1 and X3's at the right of row 0, so that each same-value pair lies
+# diagonally across the VDD rail; the C-element and the output inverter stand between them.
 PARAMETERS = {
-    "sites": 25,
+    "sites": 20,
     "columns": COLUMNS,
     "rows": (
-        ("W1A", "W1B", "S0", "W0A", "W0B", "GA", "S1", "D0", "CA", "CB", None),
-        ("W3A", "W3B", "W2A", "W2B", "S3", "OUT", "GB", "D2", "S2", None, None),
+        ("D0", "W0A", "W0B", "S0", "C0", "C2", "W3A", "W3B", "S3", "GB"),
+        ("GA", "W1A", "W1B", "S1", "OUT", "S2", "W2B", "W2A", "D2"),
     ),
     "pins": {"GATE": ("left", 0.84), "D": ("right", 2.94), "Q": ("right", 6.72)},
     "spine": "GATE",
+    "sensitive": True,
 }

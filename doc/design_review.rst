@@ -142,7 +142,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
      - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
-     - Open. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair and measures it 5.701 um apart in n+ and 1.467 um in p+ on ``ogslice_dice_latch_1``, under the rule until the redraw. ``qcrit_pairs`` is not built yet. The case is on the pending list.
+     - Open. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair, and the redrawn ``ogslice_dice_latch_1`` keeps every sensitive pair at 2.360 um or more, the two inverters at opposite ends of the two rows. ``qcrit_pairs`` is not built yet. The case is on the pending list.
    * - R5
      - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
      - major
@@ -196,7 +196,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - The check comes before the redraw, and lists the first latch's pairs as misses until the redraw passes.
      - The node spacing check in CI from its issue on.
-     - Covered. The signoff bench ``node_spacing`` runs in CI and gives the built latch 1.300 um, which the pending list holds as a miss until the redraw.
+     - Covered. The signoff bench ``node_spacing`` runs in CI. It gave the first latch 1.300 um, a listed miss until the redraw, and gives the latch redrawn with shared diffusion 2.360 um, which passes.
 
 Findings of the strike benches
 ------------------------------
@@ -219,3 +219,57 @@ The strike benches found one case that the reviews did not list. The id S1 is th
      - None in the latch as drawn. Every write driver takes GATE or its inverted phases, and the strike holds GATE open far longer than the least write pulse. A second GATE pin whose transistor lies in series in every write driver would need both pins open to write, as the SR latch doubles its control pins. That changes the cell's ports, so it is left to the plan.
      - ``dice_latch_strike_all`` at tt 27 C and ss 125 C.
      - Open. The pending row of ``dice_latch_strike_all`` holds the 2 upsets at each corner and the struck net.
+
+Review of the shared-diffusion redraw
+-------------------------------------
+
+Redrawing the DICE latch on the column generator with shared diffusion changed the plan's layout method, so it
+had the same review. The cases below were found by the kit's DRC and LVS, signoff's abutment check and the
+router's own failures while the latch was redrawn. The ids D1 to D6 are this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - D1
+     - The tap and end slice ran its Metal4 supply stripes to its top and bottom edges. A tap and end slice of the next row that sits a site or more to the side meets them in a notch under M4.b, which signoff's abutment check found once the latch's width changed its sample rows.
+     - major
+     - The stripes stop 0.105 um short of the edges, like the data pins, and the supply stripes laid over a column of tap and end slices join them.
+     - signoff's abutment check.
+     - Covered. abutment passes in ``signoff run signoff/ogslice.toml``.
+   * - D2
+     - A gate pad whose Via1 lies beside an output drain of another net can leave its pad row only outwards, onto the track beside the rail. There GATE's own pads took the whole track, and the X2 gate of the C-element could not be routed.
+     - major
+     - An output drain keeps one Metal2 lane (0.41 um) from the Via1 of every other net's gate pad beside it, except the clock spine's net, whose outer track meets the spine.
+     - ``tests/test_columns.py`` routes the latch, and signoff's lvs passes.
+     - Covered.
+   * - D3
+     - The nmos and pmos drains of one net, placed each by its own band, lay 0.395 um apart in x. No Metal2 lane could join them without a notch.
+     - major
+     - Drains of one net that face each other across a row share one x, the greater of the two.
+     - signoff's drc and lvs on the latch.
+     - Covered.
+   * - D4
+     - Via2s where a Metal3 jog meets a track, and Via2s of one net on neighbouring lanes, broke M3.c1 and V2.b in the kit's DRC.
+     - major
+     - Every Via2 carries its end caps across its track, and the router keeps two Via2s of one net on one track a lane apart.
+     - signoff's drc on the latch and on the fault ``node_pair_closer``'s layout.
+     - Covered.
+   * - D5
+     - The latch is 20 sites wide, where the plan aims at 13 and the issue at 14 or fewer.
+     - major
+     - None found yet. The pad row, the drains' Metal2 lanes and the crossing of the VDD rail past both rows of pmos gate pads set the width, as the latch's reference page describes in section Width.
+     - ``tests/test_columns.py::test_too_narrow_a_cell_fails`` at 18 sites.
+     - Open, on the pending list as ``plan:area:dice_latch``.
+   * - D6
+     - The least write pulse on the extracted latch is 425 ps at ss, where the plan aims at 200 ps at ss 125 C.
+     - minor
+     - None tried yet. A second finger on each write driver would add four gates to each row.
+     - The write bench's sweep with ``--width-ps``, as the latch's reference page lists it.
+     - Open, on the pending list as ``plan:speed:dice_latch_write``.

@@ -207,22 +207,26 @@ Results
      - pair
    * - ``ogslice_dice_latch_1``
      - 40, 36 of them measured
-     - 1.300 um in p+, under the rule
-     - DB0, DB2, with 13 other pairs under 2.0 um
+     - 2.360 um in p+
+     - X0, X2
    * - test structure ``tests/cases/spacing_pair.py``
      - 2
-     - 3.015 um in p+
+     - 2.019 um in p+
      - X0, X2
 
-The latch figures are those of the signoff bench ``node_spacing`` in the run of 2026-12-20, and the test structure's
-those of ``make spacing-case`` on the same day. The row ``node_spacing_latch`` of the signoff configuration holds
-the latch to 2.0 um, and stands in the pending list until the latch is redrawn.
+The latch figure is that of the signoff bench ``node_spacing`` in ``signoff run signoff/ogslice.toml`` on the
+commit that redrew the latch with shared diffusion, and the test structure's that of ``make spacing-case`` on the
+same commit. The row ``node_spacing_latch`` of the signoff configuration holds the latch to 2.0 um. The first
+drawing of the latch, one device per column without shared diffusion, gave 1.300 um, for DB0 and DB2 across the
+VDD rail.
 
-The test structure is the four storage nodes of a DICE cell without drivers, drawn by the latch's generator with
-X0 and X2 three column pitches apart, as are X1 and X3. ``tests/test_node_spacing.py`` compares its (X0, X2)
-distance with the distance computed from the generator's gate positions and the template's PMOS band, within
-1 nm. The fault ``tests/faults/node_pair_closer.patch`` moves X2 next to X0, which puts the pair 1.467 um apart,
-and ``make spacing-case`` must then fail and name the pair in signoff's faults check.
+The test structure is the four storage nodes of a DICE cell without drivers, drawn by the column generator with
+X0 and X2 two empty slots apart, as are X1 and X3, which puts the pair just past the rule.
+``tests/test_node_spacing.py`` compares its (X0, X2) distance with the distance computed from the generator's
+gate positions, its diffusion ends and the template's PMOS band, within 1 nm. The fault
+``tests/faults/node_pair_closer.patch`` draws the latch two sites wider with two empty slots at the start of row
+0, which moves X0's drivers towards X2's and puts the pair 1.590 um apart, and the row ``node_spacing_latch``
+must then fail in signoff's faults check.
 
 Not covered
 -----------

@@ -217,14 +217,17 @@ It carries the supply to Metal4 for stripes laid over a column of tap and end sl
      - via stacks
    * - VSS
      - 0.16 to 0.56
-     - 0 to 7.56
+     - 0.105 to 7.455
      - Via1 to Via3 on the inner p+ straps at y = 1.43 and 6.13
    * - VDD
      - 0.88 to 1.28
-     - 0 to 7.56
+     - 0.105 to 7.455
      - Via1 to Via3 on the VDD rail
 
 The stripes are 0.40 wide and 0.32 apart (Mn.e applies above 0.39). Each via stack has Metal2 and Metal3 pads
 0.50 long and 0.29 tall (Mn.d, and Vn.c1 on the long sides). The VSS stacks stand on the inner p+ straps, which
 the slice ties to its rails in Metal1, because stacks on the outer rails would put Metal2 and Metal3 across the
-slice edge into a stacked neighbour. Stacked tap and end slices join their Metal4 stripes end to end.
+slice edge into a stacked neighbour. The stripes stop 0.105 short of the top and bottom edges, like the data
+pins, because a tap and end slice of the next row that sits a site or more to the side would otherwise meet them
+in a notch under M4.b, as signoff's abutment check found. The supply stripes laid over a column of tap and end
+slices join them.

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import pytest
 
 from ogslice.checks import guard_contacts
 from ogslice.checks.netlists import NetlistError, subckt_name
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_subckt_name(tmp_path):
@@ -88,3 +92,41 @@ def test_chosen_cell_agrees_with_its_netlist(tmp_path):
         chosen_cell("ogslice_other", path)
     with pytest.raises(NetlistError, match="no cell"):
         chosen_cell(None, None)
+
+
+def wiring_case():
+    from ogslice.checks.netlists import read_subckt
+
+    return read_subckt(CASES / "wiring.spice", "wiring")
+
+
+def test_wiring_capacitance_against_a_hand_sum():
+    from ogslice.checks.netlists import wiring_capacitance
+
+    # A: 1 fF to ground and 2.5 fF to B; B: 2.5 fF to A and 3 fF to ground; a capacitor from A to A adds nothing
+    assert wiring_capacitance(wiring_case(), "A") == pytest.approx(3.5e-15)
+    assert wiring_capacitance(wiring_case(), "b") == pytest.approx(5.5e-15)
+
+
+def test_wiring_capacitance_of_a_missing_net_fails():
+    from ogslice.checks.netlists import wiring_capacitance
+
+    with pytest.raises(NetlistError, match="no net Z"):
+        wiring_capacitance(wiring_case(), "Z")
+
+
+@pytest.mark.parametrize("text, value", [("1f", 1e-15), ("2.5e-15", 2.5e-15), ("0.003p", 3e-15), ("1meg", 1e6),
+                                         ("4FF", 4e-15)])
+def test_spice_numbers(text, value):
+    from ogslice.checks.netlists import number
+
+    assert number(text, "case") == pytest.approx(value)
+
+
+def test_garbled_capacitor_value_fails(tmp_path):
+    from ogslice.checks.netlists import main
+
+    path = tmp_path / "garbled.spice"
+    path.write_text((CASES / "wiring.spice").read_text().replace("C1 A 0 1f", "C1 A 0 onef"))
+    assert main([str(path), "A"]) == 1
+    assert main([str(CASES / "wiring.spice"), "A", "B"]) == 0

@@ -5,13 +5,11 @@ import sys
 import klayout.db as db
 import pytest
 
-from ogslice.cells import ROOT, build_cell, dice_latch
-from ogslice.cells.columns import plan
+from ogslice.cells import ROOT, build_cell, column_cell
 from ogslice.checks import node_spacing
 from ogslice.checks.node_spacing import (Measure, NodeSpacingError, distance, least, read_devices,
                                          sensitive_pairs, storage_ring, under_rule)
 from ogslice.draw import new_layout
-from ogslice.tech import technology
 from ogslice.template import slice_template
 
 LATCH = "ogslice_dice_latch_1"
@@ -120,17 +118,15 @@ def test_case_distance_against_the_generators_coordinates(spacing_case, case):
     _, report, _ = spacing_case
     diffusion, dbu = node_spacing.layout_diffusion(report, "spacing_pair", ["X0", "X2"])
     measured = distance(diffusion["X0"]["p+"], diffusion["X2"]["p+"]) * dbu
-    # X0's drain is the right diffusion of slot 0 in row 0, X2's that of slot 3 in row 1. Each runs from
-    # its gate's edge for Cnt.f, Cnt.a and Cnt.c, and the two pmos bands face each other across VDD.
+    # X0's drain is the right diffusion of S0, the first column of row 0, and X2's that of S2, the last of row 1.
+    # X0's runs from its gate's edge to the end of its Activ, X2's starts at its gate's edge, and the two pmos
+    # bands face each other across VDD.
     parameters = case("spacing_pair").PARAMETERS
-    assert parameters["rows"][0][0] == "S0" and parameters["rows"][1][3] == "S2"
-    columns = dice_latch.make_columns(parameters["columns"])
-    grid = plan([[columns[name] if name else None for name in row] for row in parameters["rows"]],
-                parameters["sites"], [], None)
-    rule = technology().rule
+    assert parameters["rows"][0][0] == "S0" and parameters["rows"][1][-1] == "S2"
+    layout = column_cell.planned("spacing_pair", **parameters)
     t = slice_template()
-    x0_right = grid.gate(0) + 0.13 / 2 + rule("Cnt.f") + rule("Cnt.a") + rule("Cnt.c")
-    x2_left = grid.gate(3) + 0.13 / 2
+    x0_right = layout.rows[0].islands["pmos"][0].right
+    x2_left = layout.rows[1].positions[-1] + 0.13 / 2
     gap_y = 2 * t.row_height - 2 * t.pmos_band.high
     assert measured == pytest.approx(math.hypot(x2_left - x0_right, gap_y), abs=0.001)
 
@@ -141,8 +137,8 @@ def test_case_passes_the_rule(spacing_case, capsys):
                  "--run-dir", str(gds.parent / "main"), "--rule"]
     assert node_spacing.main(arguments) == 0
     out, err = capsys.readouterr()
-    assert out == "spacing_pair = 3.015\n"
-    assert "2 sensitive pairs, least X0 X2 (p+) at 3.015 um" in err
+    assert out == "spacing_pair = 2.019\n"
+    assert "2 sensitive pairs, least X0 X2 (p+) at 2.019 um" in err
 
 
 def test_latch_figure_and_worst_pair(latch_report, capsys):
@@ -151,11 +147,11 @@ def test_latch_figure_and_worst_pair(latch_report, capsys):
                  "--run-dir", str(gds.parent / "main")]
     assert node_spacing.main(arguments) == 0
     out, err = capsys.readouterr()
-    assert out == f"{LATCH} = 1.300\n"
-    assert "X0 X2 (p+) at 1.467 um" in err and "X1 X3 (p+) at 1.300 um" in err
-    assert "40 sensitive pairs, least DB0 DB2 (p+) at 1.300 um" in err
-    assert node_spacing.main(arguments + ["--rule"]) == 1
-    assert "is under the 2.0 um rule" in capsys.readouterr().err
+    assert out == f"{LATCH} = 2.360\n"
+    assert "X1 X3 (p+) at 3.173 um" in err and "GATE_BA X2 (n+) at 4.120 um" in err
+    assert "40 sensitive pairs, least X0 X2 (p+) at 2.360 um" in err
+    assert node_spacing.main(arguments + ["--rule"]) == 0
+    assert "under the 2.0 um rule" not in capsys.readouterr().err
 
 
 def test_net_that_the_layout_lacks_fails(latch_report):

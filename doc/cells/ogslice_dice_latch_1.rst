@@ -65,8 +65,8 @@ X1 and X3 carry its complement, so X0 with X2 and X1 with X3 are the same-value 
 
 Each node has its own write driver, a clocked inverter that drives the node while GATE is high. The drivers of X1
 and X3 take D directly. The drivers of X0 and X2 each take their own complement of D, DB0 for X0 and DB2 for X2.
-The inverted clock phase is also made twice, GATE_BA for the drivers of X0 and X1 in row 0 and GATE_BB for the
-drivers of X2 and X3 in row 1. No net with diffusion therefore serves both nodes of a same-value pair. A strike
+The inverted clock phase is also made twice, GATE_BA for the drivers of X0 and X1 and GATE_BB for the drivers
+of X2 and X3. No net with diffusion therefore serves both nodes of a same-value pair. A strike
 on such a shared net rewrote an earlier form of the latch, as the Design review records in case L1.
 
 Q is taken from a C-element on X0 and X2, followed by an output inverter. While X0 and X2 agree, the C-element
@@ -79,15 +79,16 @@ transistors in all.
 Layout
 ------
 
-The cell is 25 sites (12.00 um) wide and 7.56 um tall, 90.72 um2. That is 2.9 times the area of sg13g2_dlhq_1,
-the kit's positive latch of 8.16 x 3.78 um.
+The cell is 20 sites (9.60 um) wide and 7.56 um tall, 72.58 um2. That is 2.35 times the area of sg13g2_dlhq_1,
+the kit's positive latch of 8.16 x 3.78 um (30.84 um2). The plan aims at 13 sites and the shared-diffusion issue
+at 14 or fewer, so the pending list holds the width with what stood in the way, which section Width describes.
 
-Each column holds one nmos and one pmos on a shared gate x, with the nmos on the VSS side of its row, at a column
-pitch of 1.02 um. An inverter takes one column. A clocked inverter takes two, the data-input transistors on the
-left with their sources on the rails and the clock transistors on the right with the storage node on their
-drains, and Metal1 bars join the series nodes between them. The C-element takes two columns in the same way.
-Row 0 holds the nodes X0 and X1 with their drivers, and row 1, the mirror of row 0 about the VDD rail, holds X2
-and X3.
+The column generator (``ogslice/cells/columns.py``) draws it. Each column holds one nmos and one pmos on a shared
+gate x, the nmos on the VSS side of its row. Neighbouring columns whose facing source or drain is the same net
+share one contacted strip, and the series transistors of a clocked inverter or of the C-element share an
+uncontacted strip at the least gate spacing of 0.31 um (Gat.a1 plus Gat.b). The column order of each row is the
+Euler path written in ``cells/ogslice_dice_latch_1.py``. Each row has one break in its diffusion, the least that
+its devices allow.
 
 .. list-table::
    :header-rows: 1
@@ -95,18 +96,47 @@ and X3.
    * - row
      - columns from left to right
    * - 0
-     - X1 driver, X0 pull-up and pull-down, X0 driver, GATE_BA inverter, X1 pull-up and pull-down, DB0
-       inverter, C-element, one free column
+     - DB0 inverter, X0 driver, X0 pull-up and pull-down, C-element, then after the break the X3 driver, X3
+       pull-up and pull-down and the GATE_BB inverter
    * - 1
-     - X3 driver, X2 driver, X3 pull-up and pull-down, output inverter, GATE_BB inverter, DB2 inverter, X2
-       pull-up and pull-down, two free columns
+     - GATE_BA inverter, X1 driver, X1 pull-up and pull-down, output inverter, then after the break the X2
+       pull-up and pull-down, the X2 driver and the DB2 inverter
 
-Gate pads and drains reach Metal2 through Via1, and the nets run on horizontal Metal3 tracks. A net that serves
-both rows crosses the VDD rail on Metal2, either as a drop from its one track or as a jumper in a free column
-between a track in each row. D, QB and X0 to X3 cross the rail this way. GATE takes a track in each row, and
-both tracks join the clock spine on Metal3.
+X0's drivers sit at the left of row 0 and X2's at the right of row 1, X1's at the left of row 1 and X3's at the
+right of row 0, so each same-value pair lies diagonally across the VDD rail with the C-element or the output
+inverter between them. The generator refuses a diffusion that holds both nets of a sensitive pair, which it
+derives from the schematic as the node spacing check does.
 
-The layout picture is built by ``make pictures`` into ``build/pictures/`` and is not committed.
+Every gate has its own Metal1 pad with a Via1 in the pad row beside its rail. Every Via1 lies on a grid of
+0.205 um, half a Metal2 lane, and an output drain keeps a whole lane (0.41 um) from the gate pads beside it.
+The router (``ogslice/cells/router.py``) joins the pins on vertical Metal2 lanes and horizontal Metal3 tracks,
+with short Metal3 jogs between tracks where the nets cross the VDD rail. It routes net by net in a fixed order,
+rips up the nets that stand in the way of one that finds no path, and stops with the name of the net when one is
+ripped up more than ten times. GATE reaches its pins from the Metal3 clock spine.
+
+.. image:: ../../build/pictures/ogslice_dice_latch_1.png
+   :alt: layout of ogslice_dice_latch_1
+
+The picture is built by ``make pictures`` into ``build/pictures/`` and is not committed.
+
+The wiring capacitance of each storage node is below, on the netlist that ``make extract`` writes, summed over
+every capacitor with one end on the node by ``python -m ogslice.checks.netlists
+build/extracted/ogslice_dice_latch_1.spice X0 X1 X2 X3``. The first drawing, without shared diffusion, had about
+11 fF on X0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - wiring capacitance, fF
+   * - X0
+     - 5.59
+   * - X1
+     - 6.87
+   * - X2
+     - 6.73
+   * - X3
+     - 6.57
 
 Results
 -------
@@ -140,12 +170,36 @@ The results below are those of ``signoff run signoff/ogslice.toml`` on this comm
    * - dice_latch_strike_all, the standard strike on every net but the supplies
      - fails with 2 upsets at tt 27 C and at ss 125 C, both from a strike on the driver of GATE
    * - node_spacing, the least distance between the diffusions of a sensitive pair
-     - fails with 1.300 um against the 2.0 um rule
+     - pass, 2.360 um against the 2.0 um rule
 
-The write bench applies the shortest GATE pulse that the latch must accept, 700 ps from 50 % to 50 %. The
-Single-event study describes the strike benches and their results. A strike on the driver of GATE holds GATE
-open for over a nanosecond and writes D, which no node of the latch can prevent. The Design review keeps this as
-case S1, and the pending list holds it.
+The write bench applies the shortest GATE pulse that the latch must accept, 450 ps from 50 % to 50 %. The least
+pulse that wrote both values is below, found by running the bench with ``--width-ps`` on the netlist of ``make
+extract``, in 25 ps steps at ss and 50 ps steps at tt. The plan aims at 200 ps at ss 125 C, and the pending list
+holds the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C
+     - 27 C
+     - 125 C
+     - 150 C
+   * - tt 1.2 V
+     - 250 ps
+     - 250 ps
+     - 300 ps
+     - 300 ps
+   * - ss 1.08 V
+     - 425 ps
+     - 400 ps
+     - 425 ps
+     - 425 ps
+
+The Single-event study describes the strike benches. A strike on the driver of GATE holds GATE past VDD/2 for
+1381 ps at tt 27 C and 1846 ps at ss 125 C and writes D, which no node of the latch can prevent. The Design
+review keeps this as case S1, and the pending list holds it. The widest Q glitch among the strikes that the latch
+held is 2862 ps at tt 27 C and 3440 ps at ss 125 C, from strikes on QB.
 
 The critical charge, the Liberty views and the specify block of the Verilog model are not built yet.
 
@@ -172,7 +226,7 @@ the clock-phase and data-complement nets on the driver's gates.
 
 Every net of X0's set paired with every net of X2's, and every net of X1's with every net of X3's, gives the
 pairs below with their least edge-to-edge distances in um, least first. The distances come from the signoff
-bench ``node_spacing`` as ``python -m ogslice.checks.node_spacing`` ran it on this layout on 2026-12-20, and
+bench ``node_spacing`` as ``python -m ogslice.checks.node_spacing`` ran it on this layout, and
 "none" marks a kind of diffusion that one of the two nets does not have.
 
 .. list-table::
@@ -181,113 +235,113 @@ bench ``node_spacing`` as ``python -m ogslice.checks.node_spacing`` ran it on th
    * - pair
      - n+
      - p+
-   * - DB0, DB2
-     - 5.660
-     - 1.300
-   * - GATE_BB, X1
-     - 5.660
-     - 1.300
-   * - W0P, X2
-     - none
-     - 1.300
-   * - W1P, W3P
-     - none
-     - 1.300
-   * - W2P, X0
-     - none
-     - 1.300
-   * - X1, X3
-     - 5.660
-     - 1.300
-   * - W0P, W2P
-     - none
-     - 1.306
-   * - W1P, X3
-     - none
-     - 1.306
+   * - X0, X2
+     - 5.993
+     - 2.360
    * - W3P, X1
      - none
-     - 1.306
-   * - DB0, GATE_BB
-     - 5.701
-     - 1.467
-   * - DB0, X2
-     - 5.701
-     - 1.467
-   * - GATE_BA, GATE_BB
-     - 5.701
-     - 1.467
-   * - GATE_BA, X3
-     - 5.701
-     - 1.467
-   * - X0, X2
-     - 5.701
-     - 1.467
-   * - DB2, GATE_BA
-     - 5.910
-     - 2.140
+     - 2.893
+   * - W2P, X0
+     - none
+     - 3.033
+   * - X1, X3
+     - 6.357
+     - 3.173
+   * - W0P, X2
+     - none
+     - 3.219
+   * - W1P, W3P
+     - none
+     - 3.790
+   * - W0P, W2P
+     - none
+     - 3.936
+   * - W1P, X3
+     - none
+     - 4.083
    * - GATE_BA, X2
-     - 5.910
-     - 2.140
+     - 4.120
+     - 4.120
+   * - DB2, X0
+     - 6.882
+     - 4.125
+   * - DB0, X2
+     - 7.001
+     - 4.320
    * - GATE_BB, X0
-     - 5.910
-     - 2.140
+     - 4.555
+     - 4.555
+   * - GATE_BB, X1
+     - 7.265
+     - 4.737
+   * - GATE_BA, W2N
+     - 4.890
+     - none
    * - GATE_BA, W2P
      - none
-     - 2.530
-   * - GATE_BB, W0P
-     - none
-     - 2.530
-   * - DB2, X0
-     - 6.280
-     - 3.015
-   * - DB2, W0P
-     - none
-     - 3.445
-   * - DB0, W2P
-     - none
-     - 4.406
+     - 4.890
    * - GATE_BA, W3P
      - none
-     - 4.406
+     - 4.910
+   * - DB0, W2P
+     - none
+     - 5.060
+   * - DB2, W0P
+     - none
+     - 5.060
+   * - GATE_BA, X3
+     - 7.582
+     - 5.210
+   * - GATE_BB, W0N
+     - 5.530
+     - none
+   * - GATE_BB, W0P
+     - none
+     - 5.530
    * - GATE_BB, W1P
      - none
-     - 5.389
-   * - W0N, X2
-     - 5.660
-     - none
-   * - W1N, W3N
-     - 5.660
+     - 5.681
+   * - DB2, GATE_BA
+     - 6.065
+     - 6.065
+   * - DB0, DB2
+     - 8.296
+     - 6.203
+   * - W3N, X1
+     - 6.222
      - none
    * - W2N, X0
-     - 5.660
+     - 6.288
      - none
+   * - W0N, X2
+     - 6.380
+     - none
+   * - W1N, W3N
+     - 6.686
+     - none
+   * - DB0, GATE_BB
+     - 6.705
+     - 6.705
    * - W0N, W2N
-     - 5.661
+     - 6.770
      - none
+   * - GATE_BA, GATE_BB
+     - 8.775
+     - 6.830
    * - W1N, X3
-     - 5.661
-     - none
-   * - W3N, X1
-     - 5.661
-     - none
-   * - GATE_BA, W2N
-     - 6.062
-     - none
-   * - GATE_BB, W0N
-     - 6.062
-     - none
-   * - DB2, W0N
-     - 6.497
-     - none
-   * - DB0, W2N
-     - 7.054
+     - 6.857
      - none
    * - GATE_BA, W3N
-     - 7.054
+     - 7.379
+     - none
+   * - DB0, W2N
+     - 7.480
+     - none
+   * - DB2, W0N
+     - 7.480
      - none
    * - GATE_BB, W1N
-     - 7.706
+     - 7.913
      - none
    * - W0N, W2P
      - none
@@ -302,7 +356,15 @@ bench ``node_spacing`` as ``python -m ogslice.checks.node_spacing`` ran it on th
      - none
      - none
 
-The latch fails the project's 2.0 um rule. 14 pairs lie under it, all in p+, because the two rows' PMOS bands
-face each other 1.30 um apart across the VDD rail and the columns of each of those pairs lie within one column
-pitch of each other in x. The least is 1.300 um. The latch keeps its columns until the shared-diffusion issue
-redraws it, and the pending list holds the row with these figures.
+Every pair keeps the project's 2.0 um rule. The least is X0 and X2 in p+ at 2.360 um, across the VDD rail.
+
+Width
+-----
+
+Three things set the width. Every gate needs its own Metal1 pad of 0.43 um (M1.d at one Via1 of height) in the
+one pad row beside its rail, since poly cannot cross the guard straps, so a row of ten gates needs at least
+6.1 um of pad row with M1.b between the pads. Each output drain keeps a Metal2 lane from the gate pads beside it,
+so that those gates reach the inner tracks, which widens the strip beside each clocked inverter's clock
+transistor. And the nets that cross the VDD rail must pass both rows of pmos gate pads, which stand on either
+side of the rail. The placement fits 19 sites, but there the router found no way for all the crossing nets with
+any of the four edge-pin positions tried.

@@ -1,44 +1,109 @@
-import random
+import math
 from dataclasses import dataclass, field
+from functools import lru_cache
+from itertools import product
 
 from ..slices import slice_width
+from ..tech import technology
 from ..template import slice_template, snap
+from .router import Router
 
+BANDS = ("nmos", "pmos")
+RAILS = {"nmos": "VSS", "pmos": "VDD"}
+SIDES = ("left", "right")
 # Via1 heights on the nmos and pmos drain stubs of row 0, each a Vn.c1 end cap from the stub's end
 DRAIN_Y = {"nmos": 0.955, "pmos": 2.685}
 VIA_END = 0.145
 METAL_SPACE = 0.21
-# least Metal2 and Metal3 length at 0.20 um width for Mn.d
-METAL2_LENGTH = 0.72
+WIRE_HALF = 0.10
+# least distance between two Via1 pins on one row of pads: one Metal2 width plus Mn.b
+LANE = 0.41
+# The pin grid: half a lane, from the first x right of the clock spine's keep-out where Metal3 may start
+PIN_STEP = 0.205
+PIN_ORIGIN = 0.355
+# weight, in um of row length, of a gate Via1 crowded by an output strip in the placement's choice
+CROWDING = 0.2
+TRACKS = tuple(snap(0.25 + 0.41 * k) for k in range(18))
 
 
-def stretched(low, high):
-    """A Metal2 interval grown about its middle to the least length, kept inside the edge keep-outs."""
+class PlanError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rules:
+    """Pitches and clearances of the column rows, from the kit's rule values."""
+
+    length: float
+    contacted: float
+    uncontacted: float
+    end: float
+    broken: float
+    poly_pad: float
+    jog: float
+    poly_clear: float
+    poly_pad_space: float
+    pad_inner: float
+    pad_length: float
+    pad_space: float
+    stub_half: float
+    contact_half: float
+
+
+@lru_cache(maxsize=None)
+def rules():
+    rule = technology().rule
     t = slice_template()
-    if high - low < METAL2_LENGTH:
-        middle = (low + high) / 2
-        low, high = middle - METAL2_LENGTH / 2, middle + METAL2_LENGTH / 2
-    shift = max(0.0, t.metal2_keepout - low) - max(0.0, high - (t.slice_height - t.metal2_keepout))
-    return low + shift, high + shift
+    length = rule("Gat.a1")
+    contact = rule("Cnt.a")
+    poly_pad = snap(contact + 2 * rule("Cnt.d"))
+    end = snap(rule("Cnt.f") + contact + rule("Cnt.c"))
+    return Rules(
+        length=length,
+        contacted=snap(length + 2 * rule("Cnt.f") + contact),
+        uncontacted=snap(length + rule("Gat.b")),
+        end=end,
+        broken=snap(length + 2 * end + rule("Act.b")),
+        poly_pad=poly_pad,
+        jog=snap((poly_pad - length) / 2),
+        poly_clear=snap(poly_pad / 2 + length / 2 + rule("Gat.b")),
+        poly_pad_space=snap(poly_pad + rule("Gat.b")),
+        pad_inner=snap(contact / 2 + rule("M1.c1")),
+        pad_length=t.gate_pad_width,
+        pad_space=rule("M1.b"),
+        stub_half=snap(t.stub_width / 2),
+        contact_half=snap(contact / 2),
+    )
 
 
-@dataclass
+@dataclass(frozen=True)
 class Column:
-    """One nmos under one pmos on a shared gate x.
+    """A device column: an nmos and a pmos on shared gate x positions, each with `fingers` gates.
 
-    kind: 'inv' (left diffusion on the rails, right diffusion the drain, gates on the left),
-    'series_a' (left on the rails, right a series node, gates on the right),
-    'series_b' (left a series node, right the drain, gates on the left).
+    nets[band] lists the source and drain nets from left to right, fingers + 1 of them.
     """
-    kind: str
-    gate_n: str
-    gate_p: str
-    drain: str = ""
-    series_n: str = ""
-    series_p: str = ""
-    l_n: float = 0.13
-    l_p: float = 0.13
-    name: str = ""
+    name: str
+    gates: dict
+    nets: dict
+    fingers: int = 1
+
+
+def make_columns(table):
+    """Columns from a cell's table {name: (nmos gate, pmos gate, nmos nets, pmos nets[, fingers])}."""
+    made = {}
+    for name, entry in table.items():
+        if len(entry) not in (4, 5):
+            raise PlanError(f"column {name}: needs two gates, two net lists and an optional finger count")
+        gate_n, gate_p, nets_n, nets_p = entry[:4]
+        fingers = entry[4] if len(entry) == 5 else 1
+        if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
+            raise PlanError(f"column {name}: finger count {fingers!r} is not a positive count")
+        nets = {"nmos": tuple(nets_n.split()), "pmos": tuple(nets_p.split())}
+        for band in BANDS:
+            if len(nets[band]) != fingers + 1:
+                raise PlanError(f"column {name}: {band} lists {len(nets[band])} nets for {fingers} fingers")
+        made[name] = Column(name, {"nmos": gate_n, "pmos": gate_p}, nets, fingers)
+    return made
 
 
 @dataclass
@@ -51,234 +116,471 @@ class Pin:
 
 
 @dataclass
+class Gate:
+    """One column's gates in one band, with its contacts, Metal1 pad and the pad's Via1."""
+    net: str
+    xs: list
+    contacts: list
+    pad: tuple
+    via: float
+
+
+@dataclass
+class Strip:
+    net: str
+    x: float
+    contacted: bool
+
+
+@dataclass
+class Island:
+    left: float
+    right: float
+    strips: list
+
+
+@dataclass
+class Row:
+    columns: list
+    positions: list
+    gates: dict = field(default_factory=dict)
+    islands: dict = field(default_factory=dict)
+
+
+@dataclass
 class Layout:
     width: float
     rows: list
-    pitch: float
-    first_gate: float
     pins: list = field(default_factory=list)
     tracks: dict = field(default_factory=dict)
-
-    def gate(self, index):
-        return snap(self.first_gate + index * self.pitch)
-
-
-def diffusion_xs(gate, length=0.13):
-    """x of the left and right source/drain contacts of a gate: half the gate, Cnt.f and half a contact off."""
-    return snap(gate - length / 2 - 0.19), snap(gate + length / 2 + 0.19)
-
-
-def gate_pin_side(column):
-    return "right" if column.kind == "series_a" else "left"
 
 
 def row_y(row, y):
     return y if row == 0 else snap(2 * slice_template().row_height - y)
 
 
-def column_pins(column, row, x_left, x_right):
-    t = slice_template()
-    pins = []
-    gate_x = x_right if gate_pin_side(column) == "right" else x_left
-    pins.append(Pin(column.gate_n, gate_x, row_y(row, t.nmos_gate_pad.centre)))
-    pins.append(Pin(column.gate_p, gate_x, row_y(row, t.pmos_gate_pad.centre)))
-    if column.kind in ("inv", "series_b"):
-        pins.append(Pin(column.drain, x_right, row_y(row, DRAIN_Y["nmos"])))
-        pins.append(Pin(column.drain, x_right, row_y(row, DRAIN_Y["pmos"])))
-    return pins
+def series_nets(columns, ports):
+    """Nets that join exactly two neighbouring devices and nothing else; their shared strip needs no contact."""
+    count = {}
+    for column in columns:
+        for band in BANDS:
+            for index, net in enumerate(column.nets[band]):
+                # an inner strip of a fingered device joins two fingers and is contacted
+                weight = 2 if 0 < index < column.fingers else 1
+                count.setdefault(net, {})
+                count[net][band] = count[net].get(band, 0) + weight
+    gates = {net for column in columns for net in column.gates.values()}
+    return {net for net, bands in count.items() if list(bands.values()) == [2] and net not in gates
+            and net not in ports and net not in RAILS.values()}
 
 
-class Router:
-    """Metal3 tracks and Metal2 drops for every net, checked for spacing.
+def boundary(left, right, band, series):
+    """'uncontacted', 'contacted' or 'broken' between two neighbouring columns in one band."""
+    facing = left.nets[band][-1]
+    if facing != right.nets[band][0]:
+        return "broken"
+    return "uncontacted" if facing in series else "contacted"
 
-    A net takes one track, or one track in each row joined by a Metal2 jumper at a free column.
-    A net on the clock spine takes one track in each row and needs no jumper.
+
+def pitch_of(kind):
+    r = rules()
+    return {"uncontacted": r.uncontacted, "contacted": r.contacted, "broken": r.broken}[kind]
+
+
+def pad_extents(side):
+    """Reach of a gate's Metal1 pad to the left and to the right of its contact."""
+    r = rules()
+    far = snap(r.pad_length - r.pad_inner)
+    return (far, r.pad_inner) if side == "left" else (r.pad_inner, far)
+
+
+def choices(column, series=()):
+    """(pad side, poly jog) choices of a column's gate pad; only a gate beside an uncontacted strip jogs."""
+    r = rules()
+    beside = any(net in series for band in BANDS for net in (column.nets[band][0], column.nets[band][-1]))
+    jogs = (0.0, -r.jog, r.jog) if column.fingers == 1 and beside else (0.0,)
+    return [(side, jog) for side in SIDES for jog in jogs]
+
+
+def poly_pitch(choice_a, choice_b):
+    """Least gate pitch between the last gate of one column and the first of the next, in one band,
+    from the gate contacts' poly pads."""
+    r = rules()
+    (_, jog_a), (_, jog_b) = choice_a, choice_b
+    return max(snap(r.poly_pad_space + jog_a - jog_b), snap(r.poly_clear - jog_b), snap(r.poly_clear + jog_a))
+
+
+def margins(edge_pins, width):
+    """{(row, band): (device keep-out, Metal1 left limit, right device keep-out, Metal1 right limit)}.
+
+    Activ keeps the device keep-out from the edges. Where an edge pin's Metal1 pad faces a band, the
+    band's stubs and gate pads keep M1.b from it.
     """
-
-    def __init__(self, pins, tracks, columns, keep_left, spine_nets):
-        self.pins = pins
-        self.tracks = tracks
-        self.columns = columns
-        self.keep_left = keep_left
-        self.spine_nets = spine_nets
-        self.edge_xs = {pin.x for pin in pins if pin.low is not None}
-        self.middle = slice_template().row_height
-        # nets on an edge pin first, then nets within one row, since they have the fewest ways through
-        def crossing(net):
-            return len({pin.y > self.middle for pin in pins if pin.net == net})
-
-        def edge(net):
-            return any(pin.low is not None for pin in pins if pin.net == net)
-
-        self.nets = sorted({pin.net for pin in pins},
-                           key=lambda net: (not edge(net), crossing(net), sum(p.net == net for p in pins), net))
-
-    def drops(self, net, track_of):
-        """Metal2 intervals per x that join each pin to its track, or None when an edge pin misses it."""
-        spans = {}
-        for pin in self.pins:
-            if pin.net != net:
-                continue
-            track = track_of(pin.y)
-            if pin.low is not None:
-                if not (pin.low + VIA_END <= track <= pin.high - VIA_END):
-                    return None
-                continue
-            spans.setdefault(pin.x, []).append(stretched(min(pin.y, track) - VIA_END, max(pin.y, track) + VIA_END))
-        return spans
-
-    def extent(self, net, xs):
-        # an edge pin's track ends on the pin's own Metal3 pad, one track width wide
-        reach = [0.10 if x in self.edge_xs else VIA_END for x in xs]
-        low = min(x - r for x, r in zip(xs, reach))
-        high = max(x + r for x, r in zip(xs, reach))
-        if high - low < METAL2_LENGTH:
-            middle = (low + high) / 2
-            low, high = middle - METAL2_LENGTH / 2, middle + METAL2_LENGTH / 2
-        if net in self.spine_nets:
-            low = min(low, self.spine_nets[net])
-        return low, high
-
-    def candidates(self, net):
-        pins = [pin for pin in self.pins if pin.net == net]
-        rows = {pin.y > self.middle for pin in pins}
-        ys = sorted(pin.y for pin in pins)
-        centre = ys[len(ys) // 2]
-        for track in sorted(self.tracks, key=lambda y: abs(y - centre)):
-            spans = self.drops(net, lambda y: track)
-            if spans is not None:
-                yield {track: [pin.x for pin in pins]}, spans
-        if len(rows) < 2:
-            return
-        low_tracks = [y for y in self.tracks if y < self.middle]
-        high_tracks = [y for y in self.tracks if y > self.middle]
-        low_centre = sorted(pin.y for pin in pins if pin.y < self.middle)[0]
-        high_centre = sorted(pin.y for pin in pins if pin.y > self.middle)[-1]
-        pairs = sorted(((a, b) for a in low_tracks for b in high_tracks),
-                       key=lambda pair: abs(pair[0] - low_centre) + abs(pair[1] - high_centre))
-        for low, high in pairs:
-            spans = self.drops(net, lambda y: low if y < self.middle else high)
-            if spans is None:
-                continue
-            low_xs = [pin.x for pin in pins if pin.y < self.middle]
-            high_xs = [pin.x for pin in pins if pin.y > self.middle]
-            if net in self.spine_nets:
-                yield {low: low_xs, high: high_xs}, spans
-                continue
-            for x in self.columns:
-                if any(pin.x == x and pin.net != net for pin in self.pins):
-                    continue
-                jumped = {key: list(value) for key, value in spans.items()}
-                jumped.setdefault(x, []).append((low - VIA_END, high + VIA_END))
-                yield {low: low_xs + [x], high: high_xs + [x]}, jumped
-
-    def solve(self, attempts=300, seed=1):
-        """Greedy placement in net order, restarted with shuffled candidates (fixed seed) until every net fits."""
-        generator = random.Random(seed)
-        order = list(self.nets)
-        options = {net: [(tracks, self.merged(spans)) for tracks, spans in self.candidates(net)] for net in order}
-        for attempt in range(attempts):
-            # the edge pins' stubs are Metal2 of their nets from the start
-            metal2 = {}
-            for pin in self.pins:
-                if pin.low is not None:
-                    metal2.setdefault(pin.x, []).append((pin.low, pin.high, pin.net))
-            metal3 = {}
-            placed = {}
-            for net in order:
-                choices = options[net]
-                if attempt:
-                    head = choices[:40]
-                    generator.shuffle(head)
-                    choices = head + choices[40:]
-                for tracks, spans in choices:
-                    if self.fits(net, tracks, spans, metal2, metal3):
-                        extents = {track: self.extent(net, xs) for track, xs in tracks.items()}
-                        for track, extent in extents.items():
-                            metal3.setdefault(track, []).append(extent)
-                        for x, intervals in spans.items():
-                            metal2.setdefault(x, []).extend((low, high, net) for low, high in intervals)
-                        placed[net] = (extents, spans)
-                        break
-                else:
-                    # try the net that failed first on the next attempt
-                    order.insert(0, order.pop(order.index(net)))
-                    break
-            else:
-                return placed
-        return None
-
-    @staticmethod
-    def merged(spans):
-        result = {}
-        for x, intervals in spans.items():
-            intervals = sorted(intervals)
-            joined = [list(intervals[0])]
-            for low, high in intervals[1:]:
-                if low <= joined[-1][1]:
-                    joined[-1][1] = max(joined[-1][1], high)
-                else:
-                    joined.append([low, high])
-            result[x] = joined
-        return result
-
-    def fits(self, net, tracks, spans, metal2, metal3):
-        for track, xs in tracks.items():
-            low, high = self.extent(net, xs)
-            if net not in self.spine_nets and low < self.keep_left:
-                return False
-            for other_low, other_high in metal3.get(track, []):
-                if low < other_high + METAL_SPACE and other_low < high + METAL_SPACE:
-                    return False
-        # Metal2 of another net on any column closer than one width plus Mn.b
-        reach = 2 * 0.10 + METAL_SPACE - 1e-9
-        for x, intervals in spans.items():
-            for other_x, others in metal2.items():
-                if abs(other_x - x) >= reach:
-                    continue
-                for a_low, a_high in intervals:
-                    for b_low, b_high, other in others:
-                        if other != net and a_low < b_high + METAL_SPACE and b_low < a_high + METAL_SPACE:
-                            return False
-        return True
-
-
-def free_columns(layout):
-    """Metal2 columns of empty slots, where jumpers may run."""
-    xs = []
-    for columns in layout.rows:
-        for index, column in enumerate(columns):
-            if column is None:
-                xs.extend(diffusion_xs(layout.gate(index)))
-    return xs
-
-
-def plan(rows, sites, edge_pins, spine_net, attempts=300):
-    """Column x grid and routes for the two rows of columns, in the order given."""
     t = slice_template()
+    rule = technology().rule
+    space = rule("M1.b")
+    pin_half = snap(rule("V1.a") / 2 + rule("V1.c"))
+    pin_reach = snap(t.gate_pad_width / 2)
+    reaches = {"nmos": (t.nmos_gate_pad.low, t.inner_p_bar.low), "pmos": (t.inner_n_bar.high, t.pmos_gate_pad.high)}
+    limits = {}
+    for row in (0, 1):
+        for band in BANDS:
+            low, high = sorted(row_y(row, y) for y in reaches[band])
+            left, right = t.metal1_keepout, snap(width - t.metal1_keepout)
+            for pin in edge_pins:
+                if pin.y + pin_reach + space <= low or pin.y - pin_reach - space >= high:
+                    continue
+                if pin.x < width / 2:
+                    left = max(left, snap(pin.x + pin_half + space))
+                else:
+                    right = min(right, snap(pin.x - pin_half - space))
+            limits[(row, band)] = (t.device_keepout, left, snap(width - t.device_keepout), right)
+    return limits
+
+
+class Grid:
+    """Positions on which Via1 pins may lie: every `step` from `origin`."""
+
+    def __init__(self, origin=0.0, step=0.005):
+        self.origin = origin
+        self.step = step
+
+    def up(self, x):
+        return snap(self.origin + self.step * math.ceil((x - self.origin) / self.step - 1e-6))
+
+    def down(self, x):
+        return snap(self.origin + self.step * math.floor((x - self.origin) / self.step + 1e-6))
+
+    def on(self, x):
+        return abs(self.up(x) - x) < 1e-6
+
+
+@dataclass
+class Band:
+    """One column's gate and left strips in one band, as placed; activ_left is set where a diffusion starts."""
+    gate: Gate
+    left: Strip
+    inner: list
+    activ_left: float = None
+
+
+def pad_and_via(column, band, first, choice, grid):
+    """The gate's contacts, its Metal1 pad and the lane of its Via1, the pad grown to reach the lane."""
+    r = rules()
+    side, jog = choice
+    xs = [snap(first + k * r.contacted) for k in range(column.fingers)]
+    contacts = [snap(x + jog) for x in xs]
+    left_reach, right_reach = pad_extents(side)
+    low, high = snap(contacts[0] - left_reach), snap(contacts[-1] + right_reach)
+    # the Via1 sits at the pad's far end, or on the grid position nearest to it
+    if side == "left":
+        window = (snap(low + VIA_END), snap(contacts[-1] + r.pad_inner - VIA_END))
+        via = grid.up(window[0])
+        if via > window[1] + 1e-9:
+            via = grid.down(window[0])
+            low = snap(via - VIA_END)
+    else:
+        window = (snap(contacts[0] - r.pad_inner + VIA_END), snap(high - VIA_END))
+        via = grid.down(window[1])
+        if via < window[0] - 1e-9:
+            via = grid.up(window[1])
+            high = snap(via + VIA_END)
+    return Gate(column.gates[band], xs, contacts, (low, high), via)
+
+
+def output(net, band, series):
+    return net != RAILS[band] and net not in series
+
+
+def wedged(gate, net, spine):
+    """True where a gate's Via1 must keep a lane from an output strip of `net`: the gate's Metal2 could
+    otherwise leave its pad only outwards. A spine net's gates may, since the outer track meets the spine."""
+    return gate.net != net and gate.net != spine
+
+
+def realise(column, band, first, choice, before, grid, series, spine):
+    """A column's gate and strips in one band at gate x `first`, after the placed `before`. An output strip's
+    contact keeps a lane from the Via1s on either side of it."""
+    r = rules()
+    gate = pad_and_via(column, band, first, choice, grid)
+    net = column.nets[band][0]
+    xs = gate.xs
+    if before is not None and before.column.nets[band][-1] == net:
+        last = before.last_gate
+        if net in series:
+            left = Strip(net, snap((last + xs[0]) / 2), False)
+        elif output(net, band, series):
+            x = snap(last + r.contacted / 2)
+            previous = before.bands[band].gate
+            if wedged(previous, net, spine):
+                x = max(x, snap(previous.via + LANE))
+            left = Strip(net, grid.up(x), True)
+        else:
+            left = Strip(net, snap((last + xs[0]) / 2), True)
+        activ_left = None
+    else:
+        x = snap(xs[0] - r.contacted / 2)
+        if output(net, band, series):
+            if wedged(gate, net, spine):
+                x = min(x, snap(gate.via - LANE))
+            x = grid.down(x)
+        left = Strip(net, x, True)
+        activ_left = snap(x - r.contact_half - technology().rule("Cnt.c"))
+    inner = []
+    for k in range(1, column.fingers):
+        inner.append(Strip(column.nets[band][k], snap((xs[k - 1] + xs[k]) / 2), True))
+    return Band(gate, left, inner, activ_left)
+
+
+class Slot:
+    """A column placed at gate x `first` with one pad choice per band, and what the next column needs of it."""
+
+    def __init__(self, column, first, choice, before, grid, series, spine=None, apart=False):
+        r = rules()
+        self.spine = spine
+        self.column = column
+        self.first = first
+        self.choice = choice
+        self.last_gate = snap(first + (column.fingers - 1) * r.contacted)
+        self.before = before
+        self.bands = {band: realise(column, band, first, choice[k], None if apart else before, grid, series, spine)
+                      for k, band in enumerate(BANDS)}
+        # an nmos and a pmos drain of one net share an x, so that one Metal2 lane joins them
+        lefts = [self.bands[band].left for band in BANDS]
+        if lefts[0].net == lefts[1].net and all(strip.contacted for strip in lefts):
+            starts = [self.bands[band].activ_left for band in BANDS]
+            x = min(strip.x for strip in lefts) if None not in starts else max(strip.x for strip in lefts)
+            for band in BANDS:
+                self.bands[band].left.x = x
+                if self.bands[band].activ_left is not None:
+                    self.bands[band].activ_left = snap(x - rules().contact_half - technology().rule("Cnt.c"))
+        self.crowded = (before.crowded if before else 0) + sum(self.crowding(band, grid, series) for band in BANDS)
+
+    def crowding(self, band, grid, series):
+        """1 where the gate's Via1 lies closer than a lane to an output strip of another net in its band,
+        so that the gate can reach only the track outside its pad row."""
+        here = self.bands[band]
+        strips = [here.left] + here.inner + [Strip(self.column.nets[band][-1], self.right_end(band, grid, series)[0],
+                                                    True)]
+        return int(any(strip.contacted and output(strip.net, band, series) and strip.net != here.gate.net
+                       and abs(strip.x - here.gate.via) < LANE - 1e-9 for strip in strips))
+
+    def cost(self):
+        return snap(self.first + CROWDING * self.crowded)
+
+    def right_end(self, band, grid, series):
+        """(contact x, Activ right edge) of the strip that ends the column's diffusion on the right."""
+        r = rules()
+        xs = {}
+        for each in BANDS:
+            net = self.column.nets[each][-1]
+            x = snap(self.last_gate + r.contacted / 2)
+            if output(net, each, series):
+                gate = self.bands[each].gate
+                if wedged(gate, net, self.spine):
+                    x = max(x, snap(gate.via + LANE))
+                x = grid.up(x)
+            xs[each] = x
+        if self.column.nets["nmos"][-1] == self.column.nets["pmos"][-1]:
+            xs[band] = max(xs.values())
+        return xs[band], snap(xs[band] + r.contact_half + technology().rule("Cnt.c"))
+
+
+def shortfall(slot, before, limits, grid, series, pin_left, spine):
+    """How far the slot's gate must move right to clear every rule with `before` and the left edge."""
+    r = rules()
+    rule = technology().rule
+    need = 0.0
+    for k, band in enumerate(BANDS):
+        here = slot.bands[band]
+        gate = here.gate
+        if gate.net != spine:
+            need = max(need, pin_left - gate.via)
+        if before is None:
+            keepout, metal1, _, _ = limits[band]
+            if here.activ_left is not None:
+                need = max(need, keepout - here.activ_left)
+                need = max(need, metal1 - (here.left.x - r.stub_half))
+                if output(here.left.net, band, series) and here.left.net != spine:
+                    need = max(need, pin_left - here.left.x)
+            need = max(need, metal1 - gate.pad[0])
+            continue
+        previous = before.bands[band]
+        need = max(need, previous.gate.pad[1] + r.pad_space - gate.pad[0])
+        if previous.gate.net != gate.net:
+            need = max(need, previous.gate.via + LANE - gate.via)
+        if here.activ_left is None:
+            if here.left.contacted:
+                need = max(need, here.left.x + r.contacted / 2 - slot.first)
+                if output(here.left.net, band, series) and wedged(gate, here.left.net, spine):
+                    need = max(need, here.left.x + LANE - gate.via)
+        else:
+            _, right = before.right_end(band, grid, series)
+            need = max(need, right + rule("Act.b") - here.activ_left)
+        for strip in here.inner:
+            if output(strip.net, band, series) and not grid.on(strip.x):
+                need = max(need, grid.up(strip.x) - strip.x)
+    return snap(need)
+
+
+def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps=None):
+    """Gate x of every column and the pad choice of each band, with the least row length.
+
+    A dynamic programme over the columns: the state is the pad choice (side and poly jog) in each band,
+    kept with the least gate x that clears every rule with the column before it. Each Via1 pin lies on a
+    lane of the grid, so the pads grow and the gates move until it does.
+    """
+    r = rules()
+    if not columns:
+        return []
+    bands = {band: limits[(row, band)] for band in BANDS}
+
+    gaps = gaps or [0.0] * len(columns)
+
+    def settle(column, first, choice, before, apart=False):
+        for _ in range(200):
+            slot = Slot(column, first, choice, before, grid, series, spine, apart)
+            move = shortfall(slot, before, bands, grid, series, pin_left, spine)
+            if move <= 1e-9:
+                return slot
+            first = snap(first + max(move, 0.005))
+        raise PlanError(f"column {column.name} does not settle")
+
+    states = {}
+    for choice in product(choices(columns[0], series), choices(columns[0], series)):
+        states[choice] = settle(columns[0], 0.0, choice, None)
+        if gaps[0]:
+            states[choice] = settle(columns[0], snap(states[choice].first + gaps[0]), choice, None)
+    history = [states]
+    for index in range(1, len(columns)):
+        before_column, column = columns[index - 1], columns[index]
+        kinds = {boundary(before_column, column, band, series) for band in BANDS}
+        if gaps[index]:
+            kinds = {"broken"}
+        diffusion = snap(max(pitch_of(kind) for kind in kinds) + gaps[index])
+        new = {}
+        for choice in product(choices(column, series), choices(column, series)):
+            best = None
+            for previous in states.values():
+                if previous is None:
+                    continue
+                pitch = max([diffusion] + [poly_pitch(previous.choice[k], choice[k]) for k in range(2)])
+                slot = settle(column, snap(previous.last_gate + pitch), choice, previous, bool(gaps[index]))
+                # series devices keep the least gate spacing
+                if kinds == {"uncontacted"} and slot.first - previous.last_gate > diffusion + 1e-9:
+                    continue
+                if best is None or slot.cost() < best.cost() - 1e-9:
+                    best = slot
+            new[choice] = best
+        states = new
+        history.append(states)
+
+    def overrun(slot):
+        worst = -math.inf
+        for band in BANDS:
+            _, _, keepout, metal1 = bands[band]
+            x, activ = slot.right_end(band, grid, series)
+            worst = max(worst, activ - keepout, x + r.stub_half - metal1, slot.bands[band].gate.pad[1] - metal1)
+        return snap(worst)
+
+    finals = [slot for slot in states.values() if slot is not None]
+    if not finals:
+        raise PlanError(f"row {row}: no pad choice fits the gates of series devices at the least spacing")
+    fitting = [slot for slot in finals if overrun(slot) <= 1e-9]
+    final = min(fitting or finals, key=lambda slot: (slot.crowded, overrun(slot), slot.choice))
+    if overrun(final) > 1e-9:
+        raise PlanError(f"row {row} needs {overrun(final)} um more than the cell's width; the cell is too narrow")
+    placed = [final]
+    while placed[-1].before is not None:
+        placed.append(placed[-1].before)
+    return placed[::-1]
+
+
+def islands_of(slots, band, grid, series):
+    """The diffusion islands of one band, from the placed columns."""
+    islands = []
+    for index, slot in enumerate(slots):
+        here = slot.bands[band]
+        if here.activ_left is not None:
+            islands.append(Island(here.activ_left, 0.0, [here.left]))
+        else:
+            islands[-1].strips[-1] = here.left
+        islands[-1].strips.extend(here.inner)
+        x, right = slot.right_end(band, grid, series)
+        islands[-1].strips.append(Strip(slot.column.nets[band][-1], x, True))
+        islands[-1].right = right
+    for island in islands:
+        for strip in (island.strips[0], island.strips[-1]):
+            if strip.net in series:
+                raise PlanError(f"{band} net {strip.net} ends a diffusion but joins only two devices")
+    return islands
+
+
+def check_separation(islands, separate, row, band):
+    for island in islands:
+        nets = {strip.net for strip in island.strips}
+        for first, second in separate:
+            if first in nets and second in nets:
+                raise PlanError(f"row {row} {band}: one diffusion joins {first} and {second}, a sensitive pair")
+
+
+def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spine=None, grid=None):
+    """Gate positions, diffusion islands and pins of the two rows of columns, in the order given."""
+    t = slice_template()
+    rows = [list(row) for row in rows]
+    grid = grid or Grid()
     width = slice_width(sites)
-    l_max = max(max(c.l_n, c.l_p) for row in rows for c in row if c is not None)
-    pitch = snap(0.89 + l_max)
-    first_gate = 0.93
-    slots = max(len(row) for row in rows)
-    if snap(first_gate + (slots - 1) * pitch + pitch / 2) > width:
-        raise ValueError(f"sites: {sites} is too narrow for {slots} columns")
-    layout = Layout(width, [list(row) + [None] * (slots - len(row)) for row in rows], pitch, first_gate,
-                    list(edge_pins))
-    tracks = [snap(0.25 + 0.41 * k) for k in range(18)]
-    # a cell without a clock spine may use the spine's column for tracks
-    keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE) if spine_net else 0.0
-    for row, columns in enumerate(layout.rows):
-        for index, column in enumerate(columns):
-            if column is not None:
-                layout.pins.extend(column_pins(column, row, *diffusion_xs(layout.gate(index), column.l_n)))
-    # jumpers keep Mn.b from the edge pins' stubs
-    edges = [pin.x for pin in edge_pins]
-    columns = sorted(x for x in {pin.x for pin in layout.pins if pin.low is None} | set(free_columns(layout))
-                     if all(abs(x - edge) >= 2 * 0.10 + METAL_SPACE for edge in edges))
-    router = Router(layout.pins, tracks, columns, keep_left,
-                    {spine_net: snap(t.clock_spine_x - t.clock_spine_width / 2)} if spine_net else {})
-    layout.tracks = router.solve(attempts)
-    if layout.tracks is None:
-        raise ValueError(f"the router found no route in {attempts} attempts")
+    limits = margins(edge_pins, width)
+    # an empty slot (None) in a row leaves one contacted pitch of bare space before the next column
+    gaps = []
+    for index, entries in enumerate(rows):
+        columns, spaces, space = [], [], 0.0
+        for entry in entries:
+            if entry is None:
+                space = snap(space + rules().contacted)
+                continue
+            columns.append(entry)
+            spaces.append(space)
+            space = 0.0
+        rows[index] = columns
+        gaps.append(spaces)
+    everything = [column for row in rows for column in row]
+    series = series_nets(everything, set(ports) | {pin.net for pin in edge_pins})
+    pin_left = snap(keep_left(spine) + VIA_END) if spine else 0.0
+    layout = Layout(width, [], list(edge_pins))
+    pad_y = {"nmos": t.nmos_gate_pad.centre, "pmos": t.pmos_gate_pad.centre}
+    for index, columns in enumerate(rows):
+        slots = place_row(columns, series, limits, index, grid, pin_left, spine, gaps[index])
+        row = Row(list(columns), [slot.first for slot in slots])
+        for band in BANDS:
+            row.gates[band] = [slot.bands[band].gate for slot in slots]
+            row.islands[band] = islands_of(slots, band, grid, series)
+            check_separation(row.islands[band], separate, index, band)
+            for gate in row.gates[band]:
+                layout.pins.append(Pin(gate.net, gate.via, row_y(index, pad_y[band])))
+            for island in row.islands[band]:
+                for strip in island.strips:
+                    if strip.contacted and strip.net != RAILS[band]:
+                        layout.pins.append(Pin(strip.net, strip.x, row_y(index, DRAIN_Y[band])))
+        layout.rows.append(row)
+    return layout
+
+
+def keep_left(spine):
+    """Least x of any Metal3 but the spine's own, in a cell with a clock spine."""
+    t = slice_template()
+    return snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE)
+
+
+def plan(rows, sites, edge_pins, spine_net, separate=(), order=()):
+    """Placement and routes of a two-row column cell. Every Via1 pin lies on the pin grid, which the router's
+    Metal2 lanes follow, so that pins and wires of one row line up with those of the other."""
+    t = slice_template()
+    grid = Grid(PIN_ORIGIN, PIN_STEP)
+    layout = plan_rows(rows, sites, edge_pins, separate, spine=spine_net, grid=grid)
+    left = keep_left(spine_net) if spine_net else 0.0
+    lanes = [snap(PIN_ORIGIN + PIN_STEP * k) for k in range(int(layout.width / PIN_STEP) + 1)]
+    lanes = [x for x in lanes if t.metal2_keepout + WIRE_HALF <= x <= layout.width - t.metal2_keepout - WIRE_HALF]
+    spine = (spine_net, t.clock_spine_x) if spine_net else None
+    layout.tracks = Router(layout.pins, TRACKS, lanes, layout.width, left, spine, order).solve()
     return layout

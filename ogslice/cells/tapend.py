@@ -57,8 +57,11 @@ def draw(canvas, sites):
     # supply via stacks to the Metal4 pins
     stripe = t.tap_stripe_width
     pad_length = snap(math.ceil(rule("Mn.d") / snap(rule("V1.a") + 2 * rule("Vn.c1")) / 0.01 - 1e-9) * 0.01)
-    vss_box = (snap(t.tap_vss_x - stripe / 2), 0.0, snap(t.tap_vss_x + stripe / 2), t.slice_height)
-    vdd_box = (snap(t.tap_vdd_x - stripe / 2), 0.0, snap(t.tap_vdd_x + stripe / 2), t.slice_height)
+    # The stripes stop half of Mn.b short of the top and bottom edges, like the data pins: a tap and end
+    # slice of the next row that sits a site or more to the side would otherwise meet them in a notch.
+    low, high = t.metal2_keepout, snap(t.slice_height - t.metal2_keepout)
+    vss_box = (snap(t.tap_vss_x - stripe / 2), low, snap(t.tap_vss_x + stripe / 2), high)
+    vdd_box = (snap(t.tap_vdd_x - stripe / 2), low, snap(t.tap_vdd_x + stripe / 2), high)
     # VSS stacks land on the inner p+ straps, which Metal1 ties to the rails here, so that no
     # Metal2 or Metal3 crosses the cell's top or bottom edge into a stacked neighbour
     for y in (t.inner_p_bar.centre, t.row1(t.inner_p_bar).centre):

@@ -1,4 +1,6 @@
+import argparse
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -102,3 +104,51 @@ def read_subckt(path, cell):
     if found is None:
         raise NetlistError(f"{path}: no .subckt {cell}")
     raise NetlistError(f"{path}: .subckt {cell} has no .ends")
+
+
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def number(text, where):
+    """A SPICE number with an optional scale suffix."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?[a-zA-Z]*", text.strip(),
+                         re.IGNORECASE)
+    if not found:
+        raise NetlistError(f"{where}: {text!r} is not a number")
+    return float(found.group(1)) * SCALES.get((found.group(2) or "").lower(), 1.0)
+
+
+def wiring_capacitance(subckt, net):
+    """Farads of every capacitor with one terminal on `net` (any case) and the other elsewhere."""
+    name = net.upper()
+    if name not in {node.upper() for element in subckt.elements for node in element.nodes}:
+        raise NetlistError(f"{subckt.name} has no net {net}")
+    total = 0.0
+    for element in subckt.elements:
+        if element.name[0].upper() != "C":
+            continue
+        ends = [node.upper() for node in element.nodes]
+        if ends.count(name) == 1:
+            total += number(element.values["value"], f"{subckt.name} {element.name}")
+    return total
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ogslice.checks.netlists",
+                                     description="wiring capacitance of nets in an extracted netlist")
+    parser.add_argument("netlist")
+    parser.add_argument("nets", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        subckt = read_subckt(args.netlist, subckt_name(args.netlist))
+        values = {net: wiring_capacitance(subckt, net) for net in args.nets}
+    except NetlistError as error:
+        print(f"netlists: {error}", file=sys.stderr)
+        return 1
+    for net, farads in values.items():
+        print(f"{net} = {farads * 1e15:.2f} fF")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

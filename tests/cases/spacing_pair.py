@@ -1,8 +1,8 @@
 import sys
 from pathlib import Path
 
-from ogslice.cells import dice_latch
-from ogslice.cells.columns import DRAIN_Y, diffusion_xs, plan, row_y
+from ogslice.cells import column_cell
+from ogslice.cells.columns import DRAIN_Y, row_y
 from ogslice.draw import Canvas, new_layout
 
 CELL = "spacing_pair"
@@ -10,14 +10,13 @@ SCHEMATIC = Path(__file__).with_name("spacing_pair.cdl")
 
 # the four storage nodes of a DICE cell, no drivers; each column pulls its node up and down
 COLUMNS = {
-    "S0": ("inv", "X1", "X3", "X0"),
-    "S1": ("inv", "X2", "X0", "X1"),
-    "S2": ("inv", "X3", "X1", "X2"),
-    "S3": ("inv", "X0", "X2", "X3"),
+    "S0": ("X1", "X3", "VSS X0", "VDD X0"),
+    "S1": ("X2", "X0", "VSS X1", "VDD X1"),
+    "S2": ("X3", "X1", "VSS X2", "VDD X2"),
+    "S3": ("X0", "X2", "VSS X3", "VDD X3"),
 }
 
-# X0 at the left of row 0 and X2 at the right of row 1, three column pitches apart, and X1 and X3 the other
-# way round
+# X0 at the left of row 0 and X2 at the right of row 1, two empty slots apart, and X1 and X3 the other way round
 PARAMETERS = {
     "sites": 10,
     "columns": COLUMNS,
@@ -28,14 +27,13 @@ PARAMETERS = {
 
 def drains(parameters=PARAMETERS):
     """{node: (x, y)} of each node's nmos drain contact, where the node's label goes."""
-    made = dice_latch.make_columns(parameters["columns"])
-    rows = [[made[name] if name else None for name in row] for row in parameters["rows"]]
-    layout = plan(rows, parameters["sites"], [], None)
+    layout = column_cell.planned(CELL, **parameters)
     found = {}
-    for row, columns in enumerate(layout.rows):
-        for index, column in enumerate(columns):
-            if column is not None:
-                found[column.drain] = (diffusion_xs(layout.gate(index), column.l_n)[1], row_y(row, DRAIN_Y["nmos"]))
+    for index, row in enumerate(layout.rows):
+        for island in row.islands["nmos"]:
+            for strip in island.strips:
+                if strip.net != "VSS":
+                    found[strip.net] = (strip.x, row_y(index, DRAIN_Y["nmos"]))
     return found
 
 
@@ -43,7 +41,7 @@ def build(path):
     layout = new_layout()
     cell = layout.create_cell(CELL)
     canvas = Canvas(layout, cell)
-    dice_latch.draw(canvas, **PARAMETERS)
+    column_cell.draw(canvas, **PARAMETERS)
     # The four nodes are alike but for their names, so each carries a label, which the kit's LVS takes
     # as a port; without them its net matching could give any node the name of another.
     for node, (x, y) in drains().items():

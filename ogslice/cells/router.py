@@ -1,0 +1,603 @@
+import heapq
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..template import slice_template, snap
+
+METAL2, METAL3 = 2, 3
+SPACE = 0.21
+HALF = 0.10
+VIA_END = 0.145
+# Mn.d; a group of pieces with less area grows along its longest wire or widens to WIDE_HALF over WIDE_LENGTH
+AREA = 0.144
+LENGTH = 0.72
+WIDE_HALF = 0.15
+WIDE_LENGTH = 0.48
+VIA_COST = 0.3
+JOG_COST = 0.3
+CHANNEL_WEIGHT = 4.0
+# cost of crossing another net's wire while looking for the nets to rip up
+CROSSING_COST = 20.0
+RIP_LIMIT = 10
+# added to the cost of each place where one net had to rip up another
+HISTORY_COST = 4.0
+BUCKET = 0.5
+
+
+class RouteError(ValueError):
+    def __init__(self, net, message):
+        super().__init__(f"net {net}: {message}")
+        self.net = net
+
+
+class Blocked(Exception):
+    def __init__(self, where, nets=(), box=None, layer=None):
+        super().__init__(where)
+        self.where = where
+        self.nets = set(nets)
+        self.box = box
+        self.layer = layer
+
+
+@dataclass
+class Route:
+    """One net's wires: Metal2 boxes, Metal3 boxes and Via2 positions (x, track)."""
+    metal2: list = field(default_factory=list)
+    metal3: list = field(default_factory=list)
+    vias: list = field(default_factory=list)
+
+
+def clash(net_a, a, net_b, b):
+    """True where two boxes (x1, y1, x2, y2) on one metal break Mn.b: shapes of two nets closer than the
+    space, or shapes of one net apart by less than the space without touching."""
+    x_gap = max(b[0] - a[2], a[0] - b[2])
+    y_gap = max(b[1] - a[3], a[1] - b[3])
+    if x_gap >= SPACE - 1e-9 or y_gap >= SPACE - 1e-9:
+        return False
+    return net_a != net_b or x_gap > 1e-9 or y_gap > 1e-9
+
+
+def touching(a, b):
+    return a[0] <= b[2] + 1e-9 and b[0] <= a[2] + 1e-9 and a[1] <= b[3] + 1e-9 and b[1] <= a[3] + 1e-9
+
+
+class Shapes:
+    """Boxes of each net on one metal, bucketed by x for the spacing checks."""
+
+    def __init__(self):
+        self.buckets = {}
+
+    def _keys(self, box):
+        for i in range(int((box[0] - SPACE) // BUCKET), int((box[2] + SPACE) // BUCKET) + 1):
+            for j in range(int((box[1] - SPACE) // BUCKET), int((box[3] + SPACE) // BUCKET) + 1):
+                yield i, j
+
+    def add(self, net, box):
+        item = (net, box)
+        for key in self._keys(box):
+            self.buckets.setdefault(key, []).append(item)
+
+    def remove(self, net):
+        for key, items in self.buckets.items():
+            self.buckets[key] = [item for item in items if item[0] != net]
+
+    def near(self, box):
+        found = {}
+        for key in self._keys(box):
+            for item in self.buckets.get(key, ()):
+                found[id(item)] = item
+        return list(found.values())
+
+    def blockers(self, net, box, own=False):
+        """Nets whose boxes break Mn.b with the box. With `own`, the box's own net too where it leaves a gap
+        under Mn.b to a box of the net on another vertical line that no third box of the net bridges."""
+        nearby = self.near(box)
+        mine = [shape for other, shape in nearby if other == net]
+        middle = box[0] + box[2]
+        found = set()
+        for other, shape in nearby:
+            if not clash(net, box, other, shape):
+                continue
+            if other != net:
+                found.add(other)
+            elif own and abs(shape[0] + shape[2] - middle) > 1e-9 \
+                    and not any(touching(third, box) and touching(third, shape) for third in mine):
+                found.add(net)
+        return found
+
+
+class Router:
+    """Maze routing of every net on Metal2 lanes and Metal3 tracks, with rip-up and reroute.
+
+    Each net grows as a tree from its first pin: the cheapest path to the next pin over free lanes and
+    tracks joins the tree, by the A* method on wire length plus a cost per Via2 and per Metal3 jog. Pins
+    are Via1 positions (x, y) or edge pins, whose Metal2 stub meets a track. A spine net starts from its
+    Metal3 spine, which meets every track at its x. No net but the spine's may place Metal3 left of
+    keep_left. A net that finds no path rips up the nets that stand in its way, which are routed again
+    after it, and the places fought over cost more from then on, as in negotiated-congestion routing. A net
+    ripped up more than RIP_LIMIT times ends the routing with a RouteError.
+    """
+
+    def __init__(self, pins, tracks, lanes, width, keep_left=0.0, spine=None, order=()):
+        t = slice_template()
+        self.pins = pins
+        self.tracks = sorted(tracks)
+        # a lane beside an edge pin's stub could only clash with it or put two Via2s of one net too close
+        edges = [pin.x for pin in pins if pin.low is not None]
+        lanes = [x for x in lanes if all(abs(x - edge) >= 2 * HALF + SPACE - 1e-9 for edge in edges)]
+        self.lanes = sorted(set(lanes) | {pin.x for pin in pins if pin.low is None})
+        self.keep_left = keep_left
+        self.spine = spine
+        self.bottom = t.metal2_keepout
+        self.top = snap(t.slice_height - t.metal2_keepout)
+        # metal keeps half of Mn.b from the right edge, as from the top and bottom
+        self.right = snap(width - t.metal2_keepout)
+        nets = {pin.net for pin in pins}
+        unknown = [net for net in order if net not in nets]
+        if unknown:
+            raise RouteError(unknown[0], "is in the routing order but no pin carries it")
+
+        def key(net):
+            mine = [pin for pin in pins if pin.net == net]
+            return (not any(pin.low is not None for pin in mine), -len(mine), net)
+
+        self.nets = list(order) + sorted(nets - set(order), key=key)
+        # The two tracks beside the VDD rail are where nets cross between the rows, and the two beside the VSS
+        # rails are the only way out for a gate pad wedged against a drain, so running along them costs more.
+        middle = t.row_height
+        kept = sorted(self.tracks, key=lambda y: abs(y - middle))[:2] + [self.tracks[0], self.tracks[-1]]
+        self.weight = {track: CHANNEL_WEIGHT for track in kept}
+        self.stops = {}
+        for x in self.lanes:
+            self.stops[x] = sorted(set(self.tracks) | {pin.y for pin in pins if pin.low is None and pin.x == x})
+
+    def metal2_box(self, x, low, high):
+        return (snap(x - HALF), snap(low - VIA_END), snap(x + HALF), snap(high + VIA_END))
+
+    def metal3_box(self, net, track, left, right, edge=None):
+        low = snap(left - VIA_END)
+        high = snap(right + VIA_END)
+        if self.spine is not None and net == self.spine[0] and abs(left - self.spine[1]) < 1e-9:
+            low = snap(self.spine[1] - HALF)
+        if edge is not None:
+            low, high = (snap(edge - HALF), high) if abs(left - edge) < 1e-9 else (low, snap(edge + HALF))
+        return (low, snap(track - HALF), high, snap(track + HALF))
+
+    def pin_box(self, pin):
+        if pin.low is None:
+            return self.metal2_box(pin.x, pin.y, pin.y)
+        return (snap(pin.x - HALF), pin.low, snap(pin.x + HALF), pin.high)
+
+    def solve(self):
+        """{net: Route} for every net."""
+        self.fixed2, self.fixed3 = Shapes(), Shapes()
+        self.wired2, self.wired3 = Shapes(), Shapes()
+        for pin in self.pins:
+            self.fixed2.add(pin.net, self.pin_box(pin))
+        if self.spine is not None:
+            self.fixed3.add(self.spine[0], (snap(self.spine[1] - HALF), self.bottom, snap(self.spine[1] + HALF),
+                                            self.top))
+        self.history = {}
+        self.ripped = ripped = {}
+        routes = {}
+        queue = list(self.nets)
+        while queue:
+            net = queue.pop(0)
+            try:
+                routes[net] = self.route(net)
+                continue
+            except Blocked as blocked:
+                where, standing = blocked.where, blocked.nets
+                if blocked.box is not None:
+                    self.penalise(blocked.box, blocked.layer)
+            self.rip(net)
+            standing = standing or self.standing(net)
+            if not standing:
+                raise RouteError(net, f"finds no free path to {where}, even through other nets")
+            for other in sorted(standing):
+                ripped[other] = ripped.get(other, 0) + 1
+                if ripped[other] > RIP_LIMIT:
+                    raise RouteError(net, f"finds no free path to {where} without ripping up {other} "
+                                          f"more than {RIP_LIMIT} times")
+                self.rip(other)
+                del routes[other]
+            queue = [net] + queue + sorted(standing)
+        return {net: routes[net] for net in self.nets}
+
+    def penalise(self, box, layer):
+        """Raise the cost of every node under a box where metal could not be added."""
+        for x, ys in self.stops.items():
+            if box[0] - HALF <= x <= box[2] + HALF:
+                for y in ys:
+                    if box[1] - HALF <= y <= box[3] + HALF:
+                        self.history[(x, y, layer)] = self.history.get((x, y, layer), 0.0) + HISTORY_COST
+
+    def rip(self, net):
+        self.wired2.remove(net)
+        self.wired3.remove(net)
+
+    def standing(self, net):
+        """The routed nets that the net's cheapest path would cross."""
+        try:
+            self.route(net, crossing=True)
+        except Blocked as blocked:
+            self.rip(net)
+            return blocked.nets
+        crossed = self.crossed
+        # the places fought over cost more from now on, so that nets that keep displacing each other part
+        for state in self.contested:
+            self.history[state] = self.history.get(state, 0.0) + HISTORY_COST
+        self.rip(net)
+        return crossed
+
+    def route(self, net, crossing=False):
+        pins = [pin for pin in self.pins if pin.net == net]
+        inner = [pin for pin in pins if pin.low is None]
+        edges = [pin for pin in pins if pin.low is not None]
+        tree = {}
+        if self.spine is not None and net == self.spine[0]:
+            for track in self.tracks:
+                tree[(self.spine[1], track)] = {METAL3}
+            targets = inner + edges
+        else:
+            if not inner:
+                raise RouteError(net, "has no Via1 pin to start from")
+            tree[(inner[0].x, inner[0].y)] = {METAL2}
+            targets = inner[1:] + edges
+        self.crossed = set()
+        self.contested = []
+        wires2, wires3, jogs, vias = set(), set(), set(), set()
+        self.net_vias = vias
+        # nearest pins first, so the tree grows outwards
+        while targets:
+            targets.sort(key=lambda pin: (min(abs(pin.x - x) + abs(pin.y - y) for x, y in tree), pin.x, pin.y))
+            pin = targets.pop(0)
+            path = self.search(net, pin, tree, crossing)
+            if path is None:
+                where = f"the edge pin at x = {pin.x}" if pin.low is not None else f"the pin at ({pin.x}, {pin.y})"
+                raise Blocked(where)
+            self.commit(net, path, tree, wires2, wires3, jogs, vias, pin)
+        if crossing:
+            return None
+        return self.finish(net, wires2, wires3, jogs, vias, edges)
+
+    def metal2_free(self, net, box, crossing):
+        """(allowed, nets crossed) for a Metal2 box."""
+        # a gap to the net's own metal is filled when the net is finished
+        if self.fixed2.blockers(net, box) - {net}:
+            return False, set()
+        crossed = self.wired2.blockers(net, box) - {net}
+        if crossed and not crossing:
+            return False, set()
+        return True, crossed
+
+    def metal3_free(self, net, box, crossing):
+        if self.fixed3.blockers(net, box):
+            return False, set()
+        crossed = self.wired3.blockers(net, box)
+        if crossed and not crossing:
+            return False, set()
+        return True, crossed
+
+    def search(self, net, pin, tree, crossing):
+        """Cheapest path of states (x, y, layer) from the tree to the pin, or None."""
+        spine_net = self.spine is not None and net == self.spine[0]
+        if pin.low is None:
+            goals = {(pin.x, pin.y, METAL2)}
+        else:
+            goals = {(pin.x, track, METAL3) for track in self.tracks if pin.low + VIA_END <= track <= pin.high - VIA_END}
+        if not goals:
+            return None
+        lanes = list(self.lanes)
+        if pin.low is not None:
+            lanes = sorted(set(lanes) | {pin.x})
+        if spine_net:
+            lanes = sorted(set(lanes) | {self.spine[1]})
+        index = {x: k for k, x in enumerate(lanes)}
+        edge_pin = pin.x if pin.low is not None else None
+        goal_ys = [state[1] for state in goals]
+
+        # A*: the Manhattan distance to the pin never exceeds the cost left, so the first path found is cheapest
+        def estimate(x, y):
+            return abs(x - pin.x) + min(abs(y - goal) for goal in goal_ys)
+
+        heap, best, before, crossed_at = [], {}, {}, {}
+        for (x, y), layers in tree.items():
+            for layer in layers:
+                best[(x, y, layer)] = 0.0
+                heap.append((estimate(x, y), 0.0, x, y, layer))
+        heapq.heapify(heap)
+        while heap:
+            _, cost, x, y, layer = heapq.heappop(heap)
+            state = (x, y, layer)
+            if cost > best.get(state, float("inf")) + 1e-12:
+                continue
+            if state in goals:
+                path = [state]
+                while path[-1] in before:
+                    if crossed_at.get(path[-1]):
+                        self.crossed |= crossed_at[path[-1]]
+                        self.contested.append(path[-1])
+                    path.append(before[path[-1]])
+                return path[::-1]
+            moves = []
+            if layer == METAL2:
+                ys = self.stops.get(x, self.tracks)
+                k = ys.index(y)
+                for other in (k - 1, k + 1):
+                    if 0 <= other < len(ys) and x != edge_pin and not (spine_net and x == self.spine[1]):
+                        low, high = sorted((y, ys[other]))
+                        box = self.metal2_box(x, low, high)
+                        if box[1] < self.bottom - 1e-9 or box[3] > self.top + 1e-9:
+                            continue
+                        allowed, crossed = self.metal2_free(net, box, crossing)
+                        if allowed:
+                            moves.append((high - low, (x, ys[other], METAL2), crossed))
+                if y in self.tracks and self.metal3_allowed(net, x) and self.via_apart(x, y):
+                    allowed, crossed = self.metal3_free(net, self.cap(x, y), crossing)
+                    if allowed:
+                        moves.append((VIA_COST, (x, y, METAL3), crossed))
+            else:
+                k = index.get(x)
+                if k is not None:
+                    for other in (k - 1, k + 1):
+                        if not 0 <= other < len(lanes):
+                            continue
+                        left, right = sorted((x, lanes[other]))
+                        if not (self.metal3_allowed(net, left, edge_pin) or (spine_net and left == self.spine[1])):
+                            continue
+                        if not self.metal3_allowed(net, right, edge_pin) and right != edge_pin:
+                            continue
+                        box = self.metal3_box(net, y, left, right, edge_pin if edge_pin in (left, right) else None)
+                        allowed, crossed = self.metal3_free(net, box, crossing)
+                        if allowed and edge_pin in (left, right):
+                            allowed, more = self.metal3_free(net, self.edge_cap(edge_pin, y), crossing)
+                            crossed = crossed | more
+                        if allowed:
+                            moves.append(((right - left) * self.weight.get(y, 1.0), (lanes[other], y, METAL3),
+                                          crossed))
+                    # a short Metal3 jog to the next track, where no Metal2 lane is free
+                    if self.jog_allowed(x) and x != edge_pin:
+                        t = self.tracks.index(y)
+                        for other in (t - 1, t + 1):
+                            if 0 <= other < len(self.tracks):
+                                low, high = sorted((y, self.tracks[other]))
+                                box = (snap(x - HALF), snap(low - HALF), snap(x + HALF), snap(high + HALF))
+                                allowed, crossed = self.metal3_free(net, box, crossing)
+                                if allowed:
+                                    moves.append((high - low + JOG_COST, (x, self.tracks[other], METAL3), crossed))
+                if x in self.stops and x != edge_pin and not (spine_net and x == self.spine[1]) \
+                        and self.via_apart(x, y) and self.apart_on_path(state, before):
+                    allowed, crossed = self.metal3_free(net, self.cap(x, y), crossing)
+                    if allowed:
+                        moves.append((VIA_COST, (x, y, METAL2), crossed))
+            for step, after, crossed in moves:
+                total = cost + step + self.history.get(after, 0.0)
+                total += sum(CROSSING_COST * (1 + self.ripped.get(other, 0)) for other in crossed)
+                if total < best.get(after, float("inf")) - 1e-12:
+                    best[after] = total
+                    before[after] = state
+                    crossed_at[after] = crossed
+                    heapq.heappush(heap, (total + estimate(after[0], after[1]), total, *after))
+        return None
+
+    def via_apart(self, x, track):
+        """True where a Via2 at (x, track) keeps Vn.b from the net's Via2s placed so far."""
+        return all(other_track != track or abs(other_x - x) < 1e-9 or abs(other_x - x) >= 2 * HALF + SPACE - 1e-9
+                   for other_x, other_track in self.net_vias)
+
+    @staticmethod
+    def apart_on_path(state, before):
+        """True where a Via2 at a Metal3 state keeps Vn.b from the Via2 that brought the path onto its track."""
+        x, track, _ = state
+        while state in before:
+            previous = before[state]
+            if previous[2] != METAL3:
+                return abs(previous[0] - x) < 1e-9 or abs(previous[0] - x) >= 2 * HALF + SPACE - 1e-9
+            if previous[1] != track:
+                return True
+            state = previous
+        return True
+
+    def cap(self, x, track):
+        """Metal3 around a Via2 with its end caps across the track."""
+        return (snap(x - VIA_END), snap(track - HALF), snap(x + VIA_END), snap(track + HALF))
+
+    def edge_cap(self, x, track):
+        """Metal3 around the Via2 on an edge pin's stub, with its end caps along the stub."""
+        return (snap(x - HALF), snap(track - VIA_END), snap(x + HALF), snap(track + VIA_END))
+
+    def metal3_allowed(self, net, x, edge_pin=None):
+        """True where the net may place Metal3 around x. The spine net goes left of the keep-out only on its way
+        to an edge pin there."""
+        if x + VIA_END > self.right + 1e-9:
+            return False
+        if x - VIA_END >= self.keep_left - 1e-9:
+            return True
+        if self.spine is None or net != self.spine[0]:
+            return False
+        if edge_pin is not None and edge_pin < self.spine[1]:
+            return x <= self.spine[1] + 1e-9
+        return x >= self.spine[1] - 1e-9
+
+    def jog_allowed(self, x):
+        return x - VIA_END >= self.keep_left - 1e-9 and x + VIA_END <= self.right + 1e-9
+
+    def commit(self, net, path, tree, wires2, wires3, jogs, vias, pin):
+        start = path[0]
+        if start[2] not in tree.get(start[:2], set()):
+            vias.add(start[:2])
+        for a, b in zip(path, path[1:]):
+            if a[2] != b[2]:
+                vias.add(a[:2])
+            elif a[2] == METAL2:
+                low, high = sorted((a[1], b[1]))
+                wires2.add((a[0], low, high))
+                self.wired2.add(net, self.metal2_box(a[0], low, high))
+            elif a[1] != b[1]:
+                low, high = sorted((a[1], b[1]))
+                jogs.add((a[0], low, high))
+                self.wired3.add(net, (snap(a[0] - HALF), snap(low - HALF), snap(a[0] + HALF), snap(high + HALF)))
+            else:
+                left, right = sorted((a[0], b[0]))
+                wires3.add((a[1], left, right))
+                edge = pin.x if pin.low is not None and pin.x in (left, right) else None
+                self.wired3.add(net, self.metal3_box(net, a[1], left, right, edge))
+        if pin.low is not None:
+            vias.add(path[-1][:2])
+            self.wired3.add(net, self.edge_cap(*path[-1][:2]))
+        for x, y in vias:
+            if pin.low is None or x != pin.x:
+                self.wired3.add(net, self.cap(x, y))
+        for x, y, layer in path:
+            tree.setdefault((x, y), set()).add(layer)
+
+    def finish(self, net, wires2, wires3, jogs, vias, edges):
+        """Merged pieces, with metal that fills each notch and grows each group to Mn.d."""
+        route = Route(vias=sorted(vias))
+        by_lane = {}
+        for x, low, high in wires2:
+            by_lane.setdefault(x, []).append((low, high))
+        for x, spans in sorted(by_lane.items()):
+            route.metal2.extend(self.metal2_box(x, low, high) for low, high in joined(spans))
+        by_track = {}
+        for track, left, right in wires3:
+            by_track.setdefault(track, []).append((left, right))
+        edge_xs = {pin.x for pin in edges}
+        for track, spans in sorted(by_track.items()):
+            for left, right in joined(spans):
+                edge = next((x for x in edge_xs if x in (left, right)), None)
+                route.metal3.append(self.metal3_box(net, track, left, right, edge))
+        for x, low, high in sorted(jogs):
+            route.metal3.append((snap(x - HALF), snap(low - HALF), snap(x + HALF), snap(high + HALF)))
+        pads = [self.pin_box(pin) for pin in self.pins if pin.net == net]
+        route.metal3.extend(self.capped(net, route, edges))
+        spine = [] if self.spine is None or net != self.spine[0] else \
+            [(snap(self.spine[1] - HALF), self.bottom, snap(self.spine[1] + HALF), self.top)]
+        for layer, boxes, fixed, others in ((METAL2, route.metal2, pads, (self.fixed2, self.wired2)),
+                                            (METAL3, route.metal3, spine, (self.fixed3, self.wired3))):
+            boxes.extend(self.bridges(net, boxes + fixed, others, layer))
+            boxes.extend(self.filled(net, boxes, fixed, others, vertical=layer == METAL2))
+        return route
+
+    def capped(self, net, route, edges):
+        """Metal3 that gives each Via2 its end caps (Vn.c1) on two opposite sides: across the track, or along
+        the stub of an edge pin."""
+        edge_xs = {pin.x for pin in edges}
+        return [self.edge_cap(x, track) if x in edge_xs else self.cap(x, track) for x, track in route.vias]
+
+    def bridges(self, net, boxes, others, layer):
+        """Metal that fills each gap under Mn.b between two pieces of the net, which would be a notch."""
+        made = []
+        for index, a in enumerate(boxes):
+            for b in boxes[index + 1:]:
+                x_gap = max(b[0] - a[2], a[0] - b[2])
+                y_gap = max(b[1] - a[3], a[1] - b[3])
+                if x_gap >= SPACE - 1e-9 or y_gap >= SPACE - 1e-9 or (x_gap <= 1e-9 and y_gap <= 1e-9):
+                    continue
+                if x_gap > 1e-9 and y_gap > 1e-9:
+                    # a corner: a patch over the gap that reaches one wire width into both pieces
+                    bridge = (snap(min(a[2], b[2]) - 2 * HALF), snap(min(a[3], b[3]) - 2 * HALF),
+                              snap(max(a[0], b[0]) + 2 * HALF), snap(max(a[1], b[1]) + 2 * HALF))
+                # a patch across the gap that covers both pieces' width, so that it leaves no sliver
+                elif x_gap > 1e-9:
+                    low, high = widened(max(a[1], b[1]), min(a[3], b[3]))
+                    bridge = (min(a[0], b[0]), low, max(a[2], b[2]), high)
+                else:
+                    low, high = widened(max(a[0], b[0]), min(a[2], b[2]))
+                    bridge = (low, min(a[1], b[1]), high, max(a[3], b[3]))
+                fixed, wired = (shapes.blockers(net, bridge) - {net} for shapes in others)
+                if fixed or wired:
+                    raise Blocked(f"the gap between {a} and {b}", set() if fixed else wired, bridge, layer)
+                boxes.append(bridge)
+                others[1].add(net, bridge)
+                made.append(bridge)
+        return made
+
+    def filled(self, net, boxes, fixed, others, vertical):
+        """Extra metal for each connected group of the net's boxes whose area is under Mn.d."""
+        made = []
+        for group in groups(boxes + fixed):
+            if area(group) >= AREA - 1e-9:
+                continue
+            mine = [box for box in group if box in boxes]
+            if not mine:
+                continue
+            longest = max(mine, key=lambda box: ((box[3] - box[1]) if vertical else (box[2] - box[0]), box))
+            made.append(self.grown(net, longest, others, vertical))
+        return made
+
+    def grown(self, net, box, others, vertical):
+        """A longer or wider copy of the box that meets Mn.d without breaking Mn.b."""
+        x1, y1, x2, y2 = box
+        along = (y2 - y1) if vertical else (x2 - x1)
+        options = []
+        need = LENGTH - along
+        for share in (0.5, 0.0, 1.0):
+            low, high = need * share, need * (1 - share)
+            options.append((x1, y1 - low, x2, y2 + high) if vertical else (x1 - low, y1, x2 + high, y2))
+        grow = max(0.0, WIDE_LENGTH - along)
+        across = WIDE_HALF - HALF
+        for share in (0.5, 0.0, 1.0):
+            low, high = grow * share, grow * (1 - share)
+            options.append((x1 - across, y1 - low, x2 + across, y2 + high) if vertical
+                           else (x1 - low, y1 - across, x2 + high, y2 + across))
+        standing = set()
+        for option in options:
+            if vertical:
+                shift = max(0.0, self.bottom - option[1]) - max(0.0, option[3] - self.top)
+                option = (option[0], option[1] + shift, option[2], option[3] + shift)
+            option = tuple(snap(value) for value in option)
+            if vertical and (option[1] < self.bottom - 1e-9 or option[3] > self.top + 1e-9):
+                continue
+            fixed, wired = (shapes.blockers(net, option) - {net} for shapes in others)
+            if not fixed and not wired:
+                others[1].add(net, option)
+                return option
+            if not fixed:
+                standing |= wired
+        raise Blocked(f"the least metal area of the piece at {box}", standing, box, METAL2 if vertical else METAL3)
+
+
+def widened(low, high):
+    """An interval grown about its middle to one wire width, the least that Mn.a allows."""
+    if high - low >= 2 * HALF - 1e-9:
+        return low, high
+    middle = (low + high) / 2
+    return snap(middle - HALF), snap(middle + HALF)
+
+
+def groups(boxes):
+    """The boxes split into groups that touch or overlap."""
+    found = []
+    for box in boxes:
+        joined_groups = [group for group in found if any(touching(box, other) for other in group)]
+        merged = [box]
+        for group in joined_groups:
+            merged.extend(group)
+            found.remove(group)
+        found.append(merged)
+    return found
+
+
+def boxes_region(boxes):
+    region = db.Region()
+    for x1, y1, x2, y2 in boxes:
+        region.insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    return region.merged()
+
+
+def area(boxes):
+    return boxes_region(boxes).area() * 1e-6
+
+
+def joined(spans):
+    spans = sorted(spans)
+    merged = [list(spans[0])]
+    for low, high in spans[1:]:
+        if low <= merged[-1][1] + 1e-9:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    return [tuple(item) for item in merged]

@@ -36,7 +36,9 @@ make          # every cell's GDS, LEF and extracted netlist on the default corne
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
+
+Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A cell whose order cannot be routed fails to build with the name of the net.
 
 The primitives load as the KLayout library `ogslice` in the GUI with
 
