@@ -156,7 +156,7 @@ def test_edge_pin_left_of_the_spine_routes_only_for_the_spine_net():
         plan([[columns["A"]], []], 8, pins, "GATE")
     assert error.value.net == "IN"
     layout = plan([[columns["A"]], []], 8, pins, "IN")
-    assert set(layout.tracks) == {"IN", "OUT"}
+    assert set(layout.routes) == {"IN", "OUT"}
 
 
 def test_unroutable_order_fails_naming_the_net():
@@ -172,19 +172,19 @@ def test_unroutable_order_fails_naming_the_net():
 
 def test_router_repeats():
     values = latch_parameters()
-    first = planned(LATCH, **values).tracks
-    second = planned(LATCH, **values).tracks
+    first = planned(LATCH, **values).routes
+    second = planned(LATCH, **values).routes
     assert first == second
 
 
 def test_latch_routes_are_spaced_and_complete():
     values = latch_parameters()
     layout = planned(LATCH, **values)
-    assert_spaced(layout.tracks, layout.pins)
-    assert {pin.net for pin in layout.pins} == set(layout.tracks)
+    assert_spaced(layout.routes, layout.pins)
+    assert {pin.net for pin in layout.pins} == set(layout.routes)
     t = slice_template()
     keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + SPACE)
-    for net, route in layout.tracks.items():
+    for net, route in layout.routes.items():
         if net == values["spine"]:
             continue
         assert min(box[0] for box in route.metal3) >= keep_left - 1e-6, net

@@ -77,7 +77,7 @@ def draw_band(canvas, row, band, heights):
 
 
 def draw_routes(canvas, layout):
-    for route in layout.tracks.values():
+    for route in layout.routes.values():
         for box in route.metal2:
             canvas.box("Metal2", *box)
         for box in route.metal3:

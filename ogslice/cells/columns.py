@@ -6,18 +6,17 @@ from itertools import product
 from ..slices import slice_width
 from ..tech import technology
 from ..template import slice_template, snap
-from .router import Router
+from .router import HALF, SPACE, VIA_END, Router
 
 BANDS = ("nmos", "pmos")
 RAILS = {"nmos": "VSS", "pmos": "VDD"}
 SIDES = ("left", "right")
 # Via1 heights on the nmos and pmos drain stubs of row 0, each a Vn.c1 end cap from the stub's end
 DRAIN_Y = {"nmos": 0.955, "pmos": 2.685}
-VIA_END = 0.145
-METAL_SPACE = 0.21
-WIRE_HALF = 0.10
+METAL_SPACE = SPACE
+WIRE_HALF = HALF
 # least distance between two Via1 pins on one row of pads: one Metal2 width plus Mn.b
-LANE = 0.41
+LANE = snap(2 * HALF + SPACE)
 # The pin grid: half a lane, from the first x right of the clock spine's keep-out where Metal3 may start
 PIN_STEP = 0.205
 PIN_ORIGIN = 0.355
@@ -37,7 +36,6 @@ class Rules:
     length: float
     contacted: float
     uncontacted: float
-    end: float
     broken: float
     poly_pad: float
     jog: float
@@ -62,7 +60,6 @@ def rules():
         length=length,
         contacted=snap(length + 2 * rule("Cnt.f") + contact),
         uncontacted=snap(length + rule("Gat.b")),
-        end=end,
         broken=snap(length + 2 * end + rule("Act.b")),
         poly_pad=poly_pad,
         jog=snap((poly_pad - length) / 2),
@@ -152,7 +149,7 @@ class Layout:
     width: float
     rows: list
     pins: list = field(default_factory=list)
-    tracks: dict = field(default_factory=dict)
+    routes: dict = field(default_factory=dict)
 
 
 def row_y(row, y):
@@ -582,5 +579,5 @@ def plan(rows, sites, edge_pins, spine_net, separate=(), order=()):
     lanes = [snap(PIN_ORIGIN + PIN_STEP * k) for k in range(int(layout.width / PIN_STEP) + 1)]
     lanes = [x for x in lanes if t.metal2_keepout + WIRE_HALF <= x <= layout.width - t.metal2_keepout - WIRE_HALF]
     spine = (spine_net, t.clock_spine_x) if spine_net else None
-    layout.tracks = Router(layout.pins, TRACKS, lanes, layout.width, left, spine, order).solve()
+    layout.routes = Router(layout.pins, TRACKS, lanes, layout.width, left, spine, order).solve()
     return layout

@@ -3,17 +3,20 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
+from ..tech import technology
 from ..template import slice_template, snap
 
 METAL2, METAL3 = 2, 3
-SPACE = 0.21
-HALF = 0.10
-VIA_END = 0.145
-# Mn.d; a group of pieces with less area grows along its longest wire or widens to WIDE_HALF over WIDE_LENGTH
-AREA = 0.144
-LENGTH = 0.72
+_rule = technology().rule
+SPACE = _rule("Mn.b")
+HALF = snap(_rule("Mn.a") / 2)
+VIA_END = snap(_rule("Vn.a") / 2 + _rule("Vn.c1"))
+# Mn.d; a group of pieces with less area grows along its longest wire to LENGTH, or widens to WIDE_HALF over
+# WIDE_LENGTH, both the least that meets it
+AREA = _rule("Mn.d")
+LENGTH = snap(AREA / (2 * HALF))
 WIDE_HALF = 0.15
-WIDE_LENGTH = 0.48
+WIDE_LENGTH = snap(AREA / (2 * WIDE_HALF))
 VIA_COST = 0.3
 JOG_COST = 0.3
 CHANNEL_WEIGHT = 4.0
@@ -48,14 +51,11 @@ class Route:
     vias: list = field(default_factory=list)
 
 
-def clash(net_a, a, net_b, b):
-    """True where two boxes (x1, y1, x2, y2) on one metal break Mn.b: shapes of two nets closer than the
-    space, or shapes of one net apart by less than the space without touching."""
+def clash(a, b):
+    """True where two boxes (x1, y1, x2, y2) on one metal lie closer than Mn.b."""
     x_gap = max(b[0] - a[2], a[0] - b[2])
     y_gap = max(b[1] - a[3], a[1] - b[3])
-    if x_gap >= SPACE - 1e-9 or y_gap >= SPACE - 1e-9:
-        return False
-    return net_a != net_b or x_gap > 1e-9 or y_gap > 1e-9
+    return x_gap < SPACE - 1e-9 and y_gap < SPACE - 1e-9
 
 
 def touching(a, b):
@@ -89,22 +89,9 @@ class Shapes:
                 found[id(item)] = item
         return list(found.values())
 
-    def blockers(self, net, box, own=False):
-        """Nets whose boxes break Mn.b with the box. With `own`, the box's own net too where it leaves a gap
-        under Mn.b to a box of the net on another vertical line that no third box of the net bridges."""
-        nearby = self.near(box)
-        mine = [shape for other, shape in nearby if other == net]
-        middle = box[0] + box[2]
-        found = set()
-        for other, shape in nearby:
-            if not clash(net, box, other, shape):
-                continue
-            if other != net:
-                found.add(other)
-            elif own and abs(shape[0] + shape[2] - middle) > 1e-9 \
-                    and not any(touching(third, box) and touching(third, shape) for third in mine):
-                found.add(net)
-        return found
+    def blockers(self, net, box):
+        """The other nets whose boxes break Mn.b with the box."""
+        return {other for other, shape in self.near(box) if other != net and clash(box, shape)}
 
 
 class Router:
@@ -265,9 +252,9 @@ class Router:
     def metal2_free(self, net, box, crossing):
         """(allowed, nets crossed) for a Metal2 box."""
         # a gap to the net's own metal is filled when the net is finished
-        if self.fixed2.blockers(net, box) - {net}:
+        if self.fixed2.blockers(net, box):
             return False, set()
-        crossed = self.wired2.blockers(net, box) - {net}
+        crossed = self.wired2.blockers(net, box)
         if crossed and not crossing:
             return False, set()
         return True, crossed
@@ -507,7 +494,7 @@ class Router:
                 else:
                     low, high = widened(max(a[0], b[0]), min(a[2], b[2]))
                     bridge = (low, min(a[1], b[1]), high, max(a[3], b[3]))
-                fixed, wired = (shapes.blockers(net, bridge) - {net} for shapes in others)
+                fixed, wired = (shapes.blockers(net, bridge) for shapes in others)
                 if fixed or wired:
                     raise Blocked(f"the gap between {a} and {b}", set() if fixed else wired, bridge, layer)
                 boxes.append(bridge)
@@ -551,7 +538,7 @@ class Router:
             option = tuple(snap(value) for value in option)
             if vertical and (option[1] < self.bottom - 1e-9 or option[3] > self.top + 1e-9):
                 continue
-            fixed, wired = (shapes.blockers(net, option) - {net} for shapes in others)
+            fixed, wired = (shapes.blockers(net, option) for shapes in others)
             if not fixed and not wired:
                 others[1].add(net, option)
                 return option
