@@ -249,23 +249,22 @@ class Router:
             return None
         return self.finish(net, wires2, wires3, jogs, vias, edges)
 
-    def metal2_free(self, net, box, crossing):
-        """(allowed, nets crossed) for a Metal2 box."""
-        # a gap to the net's own metal is filled when the net is finished
-        if self.fixed2.blockers(net, box):
+    @staticmethod
+    def free(fixed, wired, net, box, crossing):
+        """(allowed, nets crossed) for a box on one metal, given its fixed and its routed shapes. Only other
+        nets count; a gap to the net's own metal is filled when the net is finished."""
+        if fixed.blockers(net, box):
             return False, set()
-        crossed = self.wired2.blockers(net, box)
+        crossed = wired.blockers(net, box)
         if crossed and not crossing:
             return False, set()
         return True, crossed
 
+    def metal2_free(self, net, box, crossing):
+        return self.free(self.fixed2, self.wired2, net, box, crossing)
+
     def metal3_free(self, net, box, crossing):
-        if self.fixed3.blockers(net, box):
-            return False, set()
-        crossed = self.wired3.blockers(net, box)
-        if crossed and not crossing:
-            return False, set()
-        return True, crossed
+        return self.free(self.fixed3, self.wired3, net, box, crossing)
 
     def search(self, net, pin, tree, crossing):
         """Cheapest path of states (x, y, layer) from the tree to the pin, or None."""
