@@ -1,13 +1,9 @@
-import argparse
-import math
-import os
-import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from ogslice.spice import NUMBER, kit_inverter, required, run_ngspice, settled
-from ogslice.spice import SimulationError as BenchError
+from ogslice.spice import kit_inverter
+from ogslice.writes import (EDGE_PS, SETTLE_FROM_PS, BenchError, Write, bench_main, header_file, measure_lines,
+                            ramps, simulate, subckt_ports)
 
 CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
@@ -18,39 +14,12 @@ PORTS = ("D", "GATE", "Q", "VDD", "VSS")
 # above the worst of them. The write drivers have one finger each.
 GATE_PULSE_PS = 450
 RESTORE_PULSE_PS = 1000
-EDGE_PS = 50
 SETUP_PS = 400
 HOLD_PS = 400
-SETTLE_FROM_PS = 1000
-SETTLE_TO_PS = 1500
 STOP_AFTER_PS = 100
 LOAD_FF = 5
 STEP_PS = 5
 RELTOL = 1e-4
-
-PROBES = {"X0": "v(xdut.x0)", "X1": "v(xdut.x1)", "X2": "v(xdut.x2)", "X3": "v(xdut.x3)", "Q": "v(q)"}
-FOLLOWS_D = {"X0": True, "X1": False, "X2": True, "X3": False, "Q": True}
-
-
-@dataclass(frozen=True)
-class Write:
-    name: str
-    value: bool
-    width_ps: float
-    gate_rise_ps: float
-    judged: bool
-
-    @property
-    def settle_from_ps(self):
-        return self.gate_rise_ps + self.width_ps + SETTLE_FROM_PS
-
-    @property
-    def settle_to_ps(self):
-        return self.gate_rise_ps + self.width_ps + SETTLE_TO_PS
-
-    def level(self, node):
-        """The logic level that `node` holds once this write has settled."""
-        return FOLLOWS_D[node] == self.value
 
 
 def schedule(width_ps=GATE_PULSE_PS):
@@ -70,43 +39,17 @@ def schedule(width_ps=GATE_PULSE_PS):
             d_edges.append((start + EDGE_PS, value))
         write = Write(name, value, width, start + EDGE_PS + SETUP_PS, judged)
         writes.append(write)
-        gate_edges += [(write.gate_rise_ps, True), (write.gate_rise_ps + width, False)]
-        d_edges.append((write.gate_rise_ps + width + HOLD_PS, not value))
+        gate_edges += [(write.start_ps, True), (write.start_ps + width, False)]
+        d_edges.append((write.start_ps + width + HOLD_PS, not value))
         data, start = not value, write.settle_to_ps
     # ngspice 45 aborted some runs at a stop time on the 2 ps step grid with "Timestep too small";
     # every trial with the stop half a step off the grid ran to the end.
     return writes, d_edges, gate_edges, start + STOP_AFTER_PS + STEP_PS / 2
 
 
-def ramps(edges, vdd):
-    """PWL points of a signal that crosses 50 % at each edge (ps, rising), starting opposite its first edge."""
-    points = [(0.0, 0.0 if edges[0][1] else vdd)]
-    for time, rising in edges:
-        low, high = (0.0, vdd) if rising else (vdd, 0.0)
-        points += [(time - EDGE_PS / 2, low), (time + EDGE_PS / 2, high)]
-    return " ".join(f"{time:g}p {volts:g}" for time, volts in points)
-
-
-def subckt_ports(path, cell=CELL):
-    """The ports of `cell` in a netlist file, in order."""
-    path = Path(path)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise BenchError(f"{path}: no netlist")
-    text = re.sub(r"\n[ \t]*\+", " ", path.read_text(errors="replace"))
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{path}: no .subckt {cell}")
-
-
-def measure_name(write, node, kind):
-    return f"{write.name}_{node.lower()}_{kind}"
-
-
 def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
     """The ngspice deck of every write in one transient, and its writes."""
-    ports = subckt_ports(netlist)
+    ports = subckt_ports(netlist, CELL)
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
     writes, d_edges, gate_edges, stop_ps = schedule(width_ps)
@@ -130,93 +73,20 @@ def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
         "set num_threads=1",
         f"tran {STEP_PS}p {stop_ps:g}p 0 {STEP_PS}p",
     ]
-    lines += [f"meas tran {measure_name(write, node, kind)} {kind} {probe} "
-              f"from={write.settle_from_ps:g}p to={write.settle_to_ps:g}p"
-              for write in writes for node, probe in PROBES.items() for kind in ("min", "max")]
+    lines += measure_lines(writes)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", writes
 
 
-def read_measures(text, names):
-    """The value of each named measurement in an ngspice log; each must appear once, as one finite number."""
-    found = {}
-    for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
-        name = name.lower()
-        if name in names:
-            if name in found:
-                raise BenchError(f"measurement {name} printed twice")
-            if not re.fullmatch(NUMBER, value) or not math.isfinite(float(value)):
-                raise BenchError(f"measurement {name} reads {value!r}, not a number")
-            found[name] = float(value)
-    if missing := sorted(name for name in names if name not in found):
-        raise BenchError(f"ngspice printed no {', '.join(missing[:4])}{' and more' * (len(missing) > 4)}")
-    return found
-
-
-def judge(write, measures, vdd):
-    """The nodes that did not settle at their level after `write`, each with its worst voltage."""
-    wrong = {}
-    for node in PROBES:
-        volts = [measures[measure_name(write, node, kind)] for kind in ("min", "max")]
-        if not settled(volts, write.level(node), vdd):
-            wrong[node] = min(volts) if write.level(node) else max(volts)
-    return wrong
-
-
-def outcome(writes, measures, vdd):
-    """{write name: {node: volts}} of the nodes off their rail after each judged write.
-
-    A judged write whose previous write left the latch off its rail did not start from the opposite
-    value, so those nodes count against it too, under "NODE before"."""
-    results, before = {}, {}
-    for write in writes:
-        wrong = judge(write, measures, vdd)
-        if write.judged:
-            results[write.name] = {**{f"{node} before": volts for node, volts in before.items()}, **wrong}
-        before = wrong
-    return results
-
-
-def count_failures(results):
-    """The number of writes with at least one node off its rail, given {write: {node: volts}}."""
-    return sum(1 for wrong in results.values() if wrong)
-
-
 def run(header, netlist, vdd, folder, width_ps=GATE_PULSE_PS, executable="ngspice"):
     """Every write in one ngspice run: ({write name: {node: volts}} of the failed nodes, ngspice runs)."""
-    header = Path(header)
-    if not header.is_file() or header.stat().st_size == 0:
-        raise BenchError(f"{header}: no header")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    text, writes = deck(header.resolve(), Path(netlist).resolve(), vdd, width_ps)
-    deck_path = folder / "dice_latch_write.sp"
-    deck_path.write_text(text)
-    log = run_ngspice(deck_path, executable)
-    measures = read_measures(log, {measure_name(write, node, kind)
-                                   for write in writes for node in PROBES for kind in ("min", "max")})
-    return outcome(writes, measures, vdd), 1
+    text, writes = deck(header_file(header), Path(netlist).resolve(), vdd, width_ps)
+    return simulate(text, writes, folder, "dice_latch_write", vdd, executable), 1
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"write both values into {CELL} with a short GATE pulse")
-    parser.add_argument("--width-ps", type=float, default=GATE_PULSE_PS, help="GATE pulse width, 50 %% to 50 %%")
-    options = parser.parse_args(argv)
-    try:
-        vdd = float(required(os.environ, "SIGNOFF_VDD"))
-        if not vdd > 0:
-            raise BenchError(f"SIGNOFF_VDD is {vdd}")
-        results, runs = run(required(os.environ, "SIGNOFF_HEADER"), required(os.environ, "SIGNOFF_NETLIST"), vdd,
-                            required(os.environ, "SIGNOFF_DIR"), options.width_ps)
-    except (BenchError, ValueError) as error:
-        print(f"dice_latch_write: {error}", file=sys.stderr)
-        return 1
-    for name, wrong in results.items():
-        for node, volts in wrong.items():
-            print(f"dice_latch_write: {name} failed, {node} at {volts:.3f} V", file=sys.stderr)
-    print(f"write_failures = {count_failures(results)}")
-    print(f"ngspice_runs = {runs}")
-    return 0
+    return bench_main("dice_latch_write", f"write both values into {CELL} with a short GATE pulse", GATE_PULSE_PS,
+                       run, argv)
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ from ogslice.slices import slice_width
 from ogslice.template import slice_template, snap
 
 LATCH = "ogslice_dice_latch_1"
+SR_LATCH = "ogslice_dice_srlatch_1"
 SPACE = 0.21
 
 
@@ -96,10 +97,46 @@ def test_fingers_alternate_source_and_drain():
     assert island[1][1] == pytest.approx((gate.xs[0] + gate.xs[1]) / 2)
 
 
+def test_three_series_devices_place_with_the_middle_gate_further_apart():
+    table = {"A": ("C", "C", "VSS N2", "VDD P1"), "B": ("B", "B", "N2 N1", "P1 OUT"),
+             "C": ("A", None, "N1 OUT", None)}
+    layout = one_row(table, "ABC")
+    (island,) = strips(layout)
+    assert [(net, contacted) for net, _, contacted in island] == [
+        ("VSS", True), ("N2", False), ("N1", False), ("OUT", True)]
+    gates = layout.rows[0].positions
+    # the middle gate's pad needs M1.b to both neighbours' pads, so neither series strip keeps the least spacing
+    assert gates[1] - gates[0] > rules().uncontacted + 1e-9
+    assert gates[2] - gates[1] > rules().uncontacted + 1e-9
+    pads = [gate.pad for gate in layout.rows[0].gates["nmos"]]
+    assert all(right[0] - left[1] >= rules().pad_space - 1e-9 for left, right in zip(pads, pads[1:]))
+
+
+def test_a_band_left_empty_breaks_its_diffusion_only():
+    table = {"A": ("I1", "I1", "VSS O1", "VDD O1"), "B": ("I2", None, "O1 VSS", None),
+             "C": ("I3", "I3", "VSS O3", "VDD O3")}
+    layout = one_row(table, "ABC")
+    assert [[net for net, _, _ in island] for island in strips(layout)] == [["VSS", "O1", "VSS", "O3"]]
+    assert [[net for net, _, _ in island] for island in strips(layout, "pmos")] == [["VDD", "O1"], ["VDD", "O3"]]
+    assert [gate.net for gate in layout.rows[0].gates["pmos"]] == ["I1", "I3"]
+    islands = layout.rows[0].islands["pmos"]
+    assert islands[1].left - islands[0].right >= 0.21 - 1e-9
+
+
+def test_a_series_net_across_an_empty_band_fails():
+    table = {"A": ("G1", "G1", "VSS N1", "VDD P1"), "B": ("G2", None, "N1 OUT", None),
+             "C": ("G3", "G3", "OUT VSS", "P1 OUT")}
+    with pytest.raises(PlanError, match="P1 ends a diffusion"):
+        one_row(table, "ABC")
+
+
 @pytest.mark.parametrize("entry, message", [
     (("IN", "IN", "VSS OUT", "VDD OUT", 0), "finger count"),
     (("IN", "IN", "VSS OUT VSS", "VDD OUT"), "lists 3 nets for 1 fingers"),
     (("IN", "IN", "VSS OUT"), "two gates, two net lists"),
+    (("IN", None, "VSS OUT", "VDD OUT"), "pmos needs both a gate and its nets"),
+    (("IN", "IN", None, "VDD OUT"), "nmos needs both a gate and its nets"),
+    ((None, None, None, None), "holds no device"),
 ])
 def test_garbled_column_entries_fail(entry, message):
     with pytest.raises(PlanError, match=message):
@@ -209,3 +246,23 @@ def test_latch_drawing_keeps_metal_off_the_edges():
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
         assert not metal.is_empty()
         assert (metal - inside).is_empty(), f"{layer} within 0.105 um of an edge"
+
+
+def test_sr_latch_pin_nets_cover_the_space_between_close_via2s():
+    # Magic reads two Via2 cuts a track apart as one via, with Metal3 between them, when it writes the LEF
+    layout = planned(SR_LATCH, **parameters(SR_LATCH).PARAMETERS)
+    assert_spaced(layout.routes, layout.pins)
+    edge_nets = {pin.net for pin in layout.pins if pin.low is not None}
+    pairs = 0
+    for net, route in layout.routes.items():
+        for index, a in enumerate(route.vias):
+            for b in route.vias[index + 1:]:
+                if abs(a[0] - b[0]) > 1e-9 or abs(a[1] - b[1]) > 0.41 + 1e-9 or net not in edge_nets:
+                    continue
+                pairs += 1
+                between = (a[0] - 0.1, min(a[1], b[1]), a[0] + 0.1, max(a[1], b[1]))
+                for layer in ("metal2", "metal3"):
+                    assert any(box[0] <= between[0] + 1e-9 and box[1] <= between[1] + 1e-9 and
+                               box[2] >= between[2] - 1e-9 and box[3] >= between[3] - 1e-9
+                               for box in getattr(route, layer)), (net, a, b, layer)
+    assert pairs >= 1

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from ogslice.spice import kit_header
+from ogslice import writes as shared
+from ogslice.spice import kit_header, settled
 
 ROOT = Path(__file__).parents[1]
 spec = importlib.util.spec_from_file_location("dice_latch_write", ROOT / "benches" / "dice_latch_write.py")
@@ -19,10 +20,10 @@ def all_measures(writes, volts_of):
     """Measurements of settled writes, with `volts_of(write, node, kind)` overriding where it returns a number."""
     measures = {}
     for write in writes:
-        for node in bench.PROBES:
+        for node in shared.PROBES:
             for kind in ("min", "max"):
                 volts = volts_of(write, node, kind)
-                measures[bench.measure_name(write, node, kind)] = (
+                measures[shared.measure_name(write, node, kind)] = (
                     volts if volts is not None else VDD * write.level(node))
     return measures
 
@@ -34,45 +35,45 @@ def log_of(measures):
 @pytest.mark.parametrize("fraction, level, expected", [
     (0.89, True, False), (0.91, True, True), (0.11, False, False), (0.09, False, True)])
 def test_settle_judge_near_the_limit(fraction, level, expected):
-    assert bench.settled([fraction * VDD], level, VDD) is expected
-    assert bench.settled([fraction * VDD, VDD * level], level, VDD) is expected
-    assert bench.settled([VDD * level, fraction * VDD], level, VDD) is expected
+    assert settled([fraction * VDD], level, VDD) is expected
+    assert settled([fraction * VDD, VDD * level], level, VDD) is expected
+    assert settled([VDD * level, fraction * VDD], level, VDD) is expected
 
 
 def test_settle_judge_fails_a_waveform_that_never_settles():
     ramp = [VDD * (0.3 + 0.08 * step) for step in range(11)]
     ringing = [VDD * (1 - 0.3 * math.exp(-step / 8) * math.cos(step)) for step in range(20)]
-    assert not bench.settled(ramp, True, VDD)
-    assert not bench.settled(ringing, True, VDD)
-    assert bench.settled(ringing[12:], True, VDD)
+    assert not settled(ramp, True, VDD)
+    assert not settled(ringing, True, VDD)
+    assert settled(ringing[12:], True, VDD)
 
 
 @pytest.mark.parametrize("volts", [[], [math.nan], [VDD, math.inf]], ids=["empty", "nan", "inf"])
 def test_settle_judge_refuses_no_number(volts):
-    with pytest.raises(bench.BenchError):
-        bench.settled(volts, True, VDD)
+    with pytest.raises(shared.BenchError):
+        settled(volts, True, VDD)
 
 
 def test_failure_count_of_written_results():
-    assert bench.count_failures({"w1": {}, "w0": {}}) == 0
-    assert bench.count_failures({"w1": {"X0": 0.2}, "w0": {}}) == 1
-    assert bench.count_failures({"w1": {}, "w0": {"X1": 0.9, "Q": 0.7}}) == 1
-    assert bench.count_failures({"w1": {"Q": 0.5}, "w0": {"X3 before": 0.4}}) == 2
+    assert shared.count_failures({"w1": {}, "w0": {}}) == 0
+    assert shared.count_failures({"w1": {"X0": 0.2}, "w0": {}}) == 1
+    assert shared.count_failures({"w1": {}, "w0": {"X1": 0.9, "Q": 0.7}}) == 1
+    assert shared.count_failures({"w1": {"Q": 0.5}, "w0": {"X3 before": 0.4}}) == 2
 
 
 def test_outcome_judges_each_write_and_its_start():
     writes, _, _, _ = bench.schedule()
-    assert bench.outcome(writes, all_measures(writes, lambda write, node, kind: None), VDD) == {"w1": {}, "w0": {}}
+    assert shared.outcome(writes, all_measures(writes, lambda write, node, kind: None), VDD) == {"w1": {}, "w0": {}}
 
     def short_write_of_1(write, node, kind):
         if write.name == "w1" and node == "X1" and kind == "max":
             return 0.6
-    assert bench.outcome(writes, all_measures(writes, short_write_of_1), VDD) == {"w1": {"X1": 0.6}, "w0": {}}
+    assert shared.outcome(writes, all_measures(writes, short_write_of_1), VDD) == {"w1": {"X1": 0.6}, "w0": {}}
 
     def lost_restore(write, node, kind):
         if write.name == "r1" and node == "X0" and kind == "min":
             return 0.3
-    assert bench.outcome(writes, all_measures(writes, lost_restore), VDD) == {"w1": {}, "w0": {"X0 before": 0.3}}
+    assert shared.outcome(writes, all_measures(writes, lost_restore), VDD) == {"w1": {}, "w0": {"X0 before": 0.3}}
 
 
 def test_schedule_keeps_setup_and_hold():
@@ -80,29 +81,29 @@ def test_schedule_keeps_setup_and_hold():
     assert [(write.name, write.value, write.width_ps) for write in writes] == [
         ("w1", True, 200), ("r1", True, bench.RESTORE_PULSE_PS), ("w0", False, 200)]
     for write in writes:
-        before = [time for time, _ in data_edges if time <= write.gate_rise_ps]
-        after = [time for time, _ in data_edges if time > write.gate_rise_ps]
-        assert write.gate_rise_ps - before[-1] >= bench.SETUP_PS
-        assert after[0] - (write.gate_rise_ps + write.width_ps) == bench.HOLD_PS
+        before = [time for time, _ in data_edges if time <= write.start_ps]
+        after = [time for time, _ in data_edges if time > write.start_ps]
+        assert write.start_ps - before[-1] >= bench.SETUP_PS
+        assert after[0] - (write.start_ps + write.width_ps) == bench.HOLD_PS
         assert after[0] < write.settle_from_ps
     assert stop > writes[-1].settle_to_ps
-    with pytest.raises(bench.BenchError):
-        bench.schedule(bench.EDGE_PS - 1)
+    with pytest.raises(shared.BenchError):
+        bench.schedule(shared.EDGE_PS - 1)
 
 
 def test_measures_missing_or_garbled_fail():
     writes, _, _, _ = bench.schedule()
     measures = all_measures(writes, lambda write, node, kind: None)
     names = set(measures)
-    assert bench.read_measures(log_of(measures), names) == measures
-    with pytest.raises(bench.BenchError, match="printed no"):
-        bench.read_measures(log_of({name: measures[name] for name in sorted(names)[1:]}), names)
-    with pytest.raises(bench.BenchError, match="printed no"):
-        bench.read_measures("\x00\x17 garbled\nw1_x0_mi = 1.0\n", names)
-    with pytest.raises(bench.BenchError, match="not a number"):
-        bench.read_measures(log_of(measures).replace("1.080000e+00", "1.08e+0q", 1), names)
-    with pytest.raises(bench.BenchError, match="twice"):
-        bench.read_measures(log_of(measures) * 2, names)
+    assert shared.read_measures(log_of(measures), names) == measures
+    with pytest.raises(shared.BenchError, match="printed no"):
+        shared.read_measures(log_of({name: measures[name] for name in sorted(names)[1:]}), names)
+    with pytest.raises(shared.BenchError, match="printed no"):
+        shared.read_measures("\x00\x17 garbled\nw1_x0_mi = 1.0\n", names)
+    with pytest.raises(shared.BenchError, match="not a number"):
+        shared.read_measures(log_of(measures).replace("1.080000e+00", "1.08e+0q", 1), names)
+    with pytest.raises(shared.BenchError, match="twice"):
+        shared.read_measures(log_of(measures) * 2, names)
 
 
 def fake_ngspice(folder, body):
@@ -116,15 +117,15 @@ def test_garbled_or_failed_ngspice_run_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(kit_header("tt", 27, 1.2))
     garbled = fake_ngspice(tmp_path, "printf 'w1_x0_min = \\001\\002\\n'")
-    with pytest.raises(bench.BenchError, match="not a number|printed no"):
+    with pytest.raises(shared.BenchError, match="not a number|printed no"):
         bench.run(header, SCHEMATIC, 1.2, tmp_path / "garbled", executable=garbled)
     aborted = fake_ngspice(tmp_path, "echo 'doAnalyses: TRAN:  Timestep too small'; echo 'tran simulation(s) aborted'")
-    with pytest.raises(bench.BenchError, match="ngspice failed"):
+    with pytest.raises(shared.BenchError, match="ngspice failed"):
         bench.run(header, SCHEMATIC, 1.2, tmp_path / "aborted", executable=aborted)
     crashed = fake_ngspice(tmp_path, "exit 3")
-    with pytest.raises(bench.BenchError, match="code 3"):
+    with pytest.raises(shared.BenchError, match="code 3"):
         bench.run(header, SCHEMATIC, 1.2, tmp_path / "crashed", executable=crashed)
-    with pytest.raises(bench.BenchError, match="not on the PATH"):
+    with pytest.raises(shared.BenchError, match="not on the PATH"):
         bench.run(header, SCHEMATIC, 1.2, tmp_path / "none", executable="nokit-ngspice")
 
 

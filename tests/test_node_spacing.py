@@ -16,6 +16,7 @@ LATCH = "ogslice_dice_latch_1"
 SCHEMATIC = ROOT / "cells" / f"{LATCH}.spice"
 CDL = ROOT / "cdl" / f"{LATCH}.cdl"
 CASE = ROOT / "tests" / "cases" / "spacing_pair.cdl"
+SR_LATCH = "ogslice_dice_srlatch_1"
 
 
 def box_region(x1, y1, x2, y2):
@@ -200,3 +201,39 @@ def test_mismatch_or_failed_kit_run_fails(spacing_case, tmp_path, monkeypatch, c
     arguments[arguments.index("--netlist") + 1] = str(CASE)
     assert node_spacing.main(arguments) == 1
     assert "exited with code 4" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def srlatch_report(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("srlatch")
+    layout = new_layout()
+    build_cell(layout, SR_LATCH)
+    gds = folder / f"{SR_LATCH}.gds"
+    layout.write(str(gds))
+    report, _, _ = node_spacing.run_kit_lvs(gds, SR_LATCH, ROOT / "cdl" / f"{SR_LATCH}.cdl", folder / "lvs")
+    return gds, report
+
+
+def test_sr_latch_pairs_span_both_stacks():
+    pairs = sensitive_pairs(read_devices(ROOT / "cells" / f"{SR_LATCH}.spice", SR_LATCH))
+    assert ("X0", "X2") in pairs and ("X1", "X3") in pairs
+    assert ("X1_RA1", "X3_RB3") in pairs and ("X1_SB2", "X3_SA1") in pairs
+    assert not any(net.startswith("X1") and other.startswith("X1") for net, other in pairs)
+
+
+def test_parallel_stacks_matched_with_a_warning_are_measured(srlatch_report, capsys, monkeypatch):
+    gds, report = srlatch_report
+    database = db.LayoutVsSchematic()
+    database.read(str(report))
+    xref = database.xref()
+    circuit = next(pair for pair in xref.each_circuit_pair() if pair.first() and pair.first().name == SR_LATCH)
+    warned = {pair.second().name for pair in xref.each_net_pair(circuit)
+              if pair.status() == db.NetlistCrossReference.MatchWithWarning}
+    assert "X1_RA1" in warned
+    arguments = ["--gds", str(gds), "--cell", SR_LATCH, "--schematic", str(ROOT / "cells" / f"{SR_LATCH}.spice"),
+                 "--netlist", str(ROOT / "cdl" / f"{SR_LATCH}.cdl"), "--run-dir", str(gds.parent / "main"), "--rule"]
+    assert node_spacing.main(arguments) == 0
+    assert capsys.readouterr().out == f"{SR_LATCH} = 2.172\n"
+    monkeypatch.setattr(node_spacing, "ACCEPTED", (db.NetlistCrossReference.Match,))
+    with pytest.raises(NodeSpacingError, match="is not matched without doubt"):
+        node_spacing.layout_diffusion(report, SR_LATCH, ["X1", "X3"])

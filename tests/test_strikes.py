@@ -263,7 +263,7 @@ def test_bench_without_its_inputs_exits_with_a_message(tmp_path, monkeypatch, ca
                         "SIGNOFF_VDD": "1.2", "SIGNOFF_DIR": tmp_path / "run"}.items():
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv(missing)
-    assert bench.main([]) == 1
+    assert strikes.main("dice_latch_strike", bench.CELL, bench.STORAGE, bench.holdings(), []) == 1
     out, err = capsys.readouterr()
     assert out == ""
     assert err.startswith("dice_latch_strike: ")

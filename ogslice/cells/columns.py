@@ -22,6 +22,8 @@ PIN_STEP = 0.205
 PIN_ORIGIN = 0.355
 # weight, in um of row length, of a gate Via1 crowded by an output strip in the placement's choice
 CROWDING = 0.2
+# moves of one column before a pad choice counts as one that never clears the rules
+SETTLE_LIMIT = 200
 TRACKS = tuple(snap(0.25 + 0.41 * k) for k in range(18))
 
 
@@ -77,16 +79,26 @@ def rules():
 class Column:
     """A device column: an nmos and a pmos on shared gate x positions, each with `fingers` gates.
 
-    nets[band] lists the source and drain nets from left to right, fingers + 1 of them.
+    nets[band] lists the source and drain nets from left to right, fingers + 1 of them. A band whose gate
+    is None holds no device in this column.
     """
     name: str
     gates: dict
     nets: dict
     fingers: int = 1
 
+    def has(self, band):
+        return self.gates[band] is not None
+
+    @property
+    def bands(self):
+        return [band for band in BANDS if self.has(band)]
+
 
 def make_columns(table):
-    """Columns from a cell's table {name: (nmos gate, pmos gate, nmos nets, pmos nets[, fingers])}."""
+    """Columns from a cell's table {name: (nmos gate, pmos gate, nmos nets, pmos nets[, fingers])}.
+
+    A gate of None with nets of None leaves that band of the column empty."""
     made = {}
     for name, entry in table.items():
         if len(entry) not in (4, 5):
@@ -95,11 +107,17 @@ def make_columns(table):
         fingers = entry[4] if len(entry) == 5 else 1
         if not isinstance(fingers, int) or isinstance(fingers, bool) or fingers < 1:
             raise PlanError(f"column {name}: finger count {fingers!r} is not a positive count")
-        nets = {"nmos": tuple(nets_n.split()), "pmos": tuple(nets_p.split())}
-        for band in BANDS:
-            if len(nets[band]) != fingers + 1:
+        gates = {"nmos": gate_n, "pmos": gate_p}
+        nets = {}
+        for band, listed in zip(BANDS, (nets_n, nets_p)):
+            if (gates[band] is None) != (listed is None):
+                raise PlanError(f"column {name}: {band} needs both a gate and its nets, or neither")
+            nets[band] = () if listed is None else tuple(listed.split())
+            if gates[band] is not None and len(nets[band]) != fingers + 1:
                 raise PlanError(f"column {name}: {band} lists {len(nets[band])} nets for {fingers} fingers")
-        made[name] = Column(name, {"nmos": gate_n, "pmos": gate_p}, nets, fingers)
+        if gate_n is None and gate_p is None:
+            raise PlanError(f"column {name}: holds no device; leave an empty slot in the row instead")
+        made[name] = Column(name, gates, nets, fingers)
     return made
 
 
@@ -160,19 +178,22 @@ def series_nets(columns, ports):
     """Nets that join exactly two neighbouring devices and nothing else; their shared strip needs no contact."""
     count = {}
     for column in columns:
-        for band in BANDS:
+        for band in column.bands:
             for index, net in enumerate(column.nets[band]):
                 # an inner strip of a fingered device joins two fingers and is contacted
                 weight = 2 if 0 < index < column.fingers else 1
                 count.setdefault(net, {})
                 count[net][band] = count[net].get(band, 0) + weight
-    gates = {net for column in columns for net in column.gates.values()}
+    gates = {net for column in columns for net in column.gates.values() if net is not None}
     return {net for net, bands in count.items() if list(bands.values()) == [2] and net not in gates
             and net not in ports and net not in RAILS.values()}
 
 
 def boundary(left, right, band, series):
-    """'uncontacted', 'contacted' or 'broken' between two neighbouring columns in one band."""
+    """'uncontacted', 'contacted' or 'broken' between two neighbouring columns in one band, or None where
+    either holds no device in it."""
+    if not (left.has(band) and right.has(band)):
+        return None
     facing = left.nets[band][-1]
     if facing != right.nets[band][0]:
         return "broken"
@@ -191,10 +212,13 @@ def pad_extents(side):
     return (far, r.pad_inner) if side == "left" else (r.pad_inner, far)
 
 
-def choices(column, series=()):
-    """(pad side, poly jog) choices of a column's gate pad; only a gate beside an uncontacted strip jogs."""
+def choices(column, series=(), band=None):
+    """(pad side, poly jog) choices of a column's gate pad; only a gate beside an uncontacted strip jogs.
+    A band without a device has one choice, which nothing reads."""
     r = rules()
-    beside = any(net in series for band in BANDS for net in (column.nets[band][0], column.nets[band][-1]))
+    if band is not None and not column.has(band):
+        return [(SIDES[0], 0.0)]
+    beside = any(net in series for band in column.bands for net in (column.nets[band][0], column.nets[band][-1]))
     jogs = (0.0, -r.jog, r.jog) if column.fingers == 1 and beside else (0.0,)
     return [(side, jog) for side in SIDES for jog in jogs]
 
@@ -340,18 +364,24 @@ class Slot:
         self.choice = choice
         self.last_gate = snap(first + (column.fingers - 1) * r.contacted)
         self.before = before
-        self.bands = {band: realise(column, band, first, choice[k], None if apart else before, grid, series, spine)
-                      for k, band in enumerate(BANDS)}
+        # the last slot before this one that holds a device in each band; a band's diffusion breaks where a
+        # column leaves it empty
+        self.previous = {band: before and (before if before.column.has(band) else before.previous[band])
+                         for band in BANDS}
+        self.bands = {band: realise(column, band, first, choice[k],
+                                    None if apart or before is None or not before.column.has(band) else before,
+                                    grid, series, spine)
+                      for k, band in enumerate(BANDS) if column.has(band)}
         # an nmos and a pmos drain of one net share an x, so that one Metal2 lane joins them
-        lefts = [self.bands[band].left for band in BANDS]
-        if lefts[0].net == lefts[1].net and all(strip.contacted for strip in lefts):
+        lefts = [self.bands[band].left for band in self.bands]
+        if len(lefts) == 2 and lefts[0].net == lefts[1].net and all(strip.contacted for strip in lefts):
             starts = [self.bands[band].activ_left for band in BANDS]
             x = min(strip.x for strip in lefts) if None not in starts else max(strip.x for strip in lefts)
             for band in BANDS:
                 self.bands[band].left.x = x
                 if self.bands[band].activ_left is not None:
                     self.bands[band].activ_left = snap(x - rules().contact_half - technology().rule("Cnt.c"))
-        self.crowded = (before.crowded if before else 0) + sum(self.crowding(band, grid, series) for band in BANDS)
+        self.crowded = (before.crowded if before else 0) + sum(self.crowding(band, grid, series) for band in self.bands)
 
     def crowding(self, band, grid, series):
         """1 where the gate's Via1 lies closer than a lane to an output strip of another net in its band,
@@ -369,7 +399,7 @@ class Slot:
         """(contact x, Activ right edge) of the strip that ends the column's diffusion on the right."""
         r = rules()
         xs = {}
-        for each in BANDS:
+        for each in self.bands:
             net = self.column.nets[each][-1]
             x = snap(self.last_gate + r.contacted / 2)
             if output(net, each, series):
@@ -378,21 +408,24 @@ class Slot:
                     x = max(x, snap(gate.via + LANE))
                 x = grid.up(x)
             xs[each] = x
-        if self.column.nets["nmos"][-1] == self.column.nets["pmos"][-1]:
+        if len(xs) == 2 and self.column.nets["nmos"][-1] == self.column.nets["pmos"][-1]:
             xs[band] = max(xs.values())
         return xs[band], snap(xs[band] + r.contact_half + technology().rule("Cnt.c"))
 
 
-def shortfall(slot, before, limits, grid, series, pin_left, spine):
+def shortfall(slot, limits, grid, series, pin_left, spine):
     """How far the slot's gate must move right to clear every rule with `before` and the left edge."""
     r = rules()
     rule = technology().rule
     need = 0.0
     for k, band in enumerate(BANDS):
+        if band not in slot.bands:
+            continue
         here = slot.bands[band]
         gate = here.gate
         if gate.net != spine:
             need = max(need, pin_left - gate.via)
+        before = slot.previous[band]
         if before is None:
             keepout, metal1, _, _ = limits[band]
             if here.activ_left is not None:
@@ -403,6 +436,8 @@ def shortfall(slot, before, limits, grid, series, pin_left, spine):
             need = max(need, metal1 - gate.pad[0])
             continue
         previous = before.bands[band]
+        if before is not slot.before:
+            need = max(need, snap(before.last_gate + poly_pitch(before.choice[k], slot.choice[k])) - slot.first)
         need = max(need, previous.gate.pad[1] + r.pad_space - gate.pad[0])
         if previous.gate.net != gate.net:
             need = max(need, previous.gate.via + LANE - gate.via)
@@ -435,36 +470,53 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
     gaps = gaps or [0.0] * len(columns)
 
     def settle(column, first, choice, before, apart=False):
-        for _ in range(200):
+        """The slot at the least gate x from `first` that clears every rule, or None where the choice
+        never does: a drain shared with the column before may pin one band's Via1 to the other's."""
+        for _ in range(SETTLE_LIMIT):
             slot = Slot(column, first, choice, before, grid, series, spine, apart)
-            move = shortfall(slot, before, bands, grid, series, pin_left, spine)
+            move = shortfall(slot, bands, grid, series, pin_left, spine)
             if move <= 1e-9:
                 return slot
             first = snap(first + max(move, 0.005))
-        raise PlanError(f"column {column.name} does not settle")
+        return None
+
+    def options(column):
+        return product(*(choices(column, series, band) for band in BANDS))
+
+    # a gate between two uncontacted strips has no pad choice at the least spacing, so it and its
+    # neighbours may stand further apart
+    middle = [False] * len(columns)
+    for index in range(1, len(columns) - 1):
+        middle[index] = any(boundary(columns[index - 1], columns[index], band, series) == "uncontacted"
+                            and boundary(columns[index], columns[index + 1], band, series) == "uncontacted"
+                            for band in BANDS)
 
     states = {}
-    for choice in product(choices(columns[0], series), choices(columns[0], series)):
+    for choice in options(columns[0]):
         states[choice] = settle(columns[0], 0.0, choice, None)
-        if gaps[0]:
+        if gaps[0] and states[choice] is not None:
             states[choice] = settle(columns[0], snap(states[choice].first + gaps[0]), choice, None)
     history = [states]
     for index in range(1, len(columns)):
         before_column, column = columns[index - 1], columns[index]
-        kinds = {boundary(before_column, column, band, series) for band in BANDS}
+        kinds = {boundary(before_column, column, band, series) for band in BANDS} - {None}
         if gaps[index]:
             kinds = {"broken"}
-        diffusion = snap(max(pitch_of(kind) for kind in kinds) + gaps[index])
+        diffusion = snap(max([pitch_of(kind) for kind in kinds] or [r.uncontacted]) + gaps[index])
+        shared = [k for k, band in enumerate(BANDS) if before_column.has(band) and column.has(band)]
         new = {}
-        for choice in product(choices(column, series), choices(column, series)):
+        for choice in options(column):
             best = None
             for previous in states.values():
                 if previous is None:
                     continue
-                pitch = max([diffusion] + [poly_pitch(previous.choice[k], choice[k]) for k in range(2)])
+                pitch = max([diffusion] + [poly_pitch(previous.choice[k], choice[k]) for k in shared])
                 slot = settle(column, snap(previous.last_gate + pitch), choice, previous, bool(gaps[index]))
-                # series devices keep the least gate spacing
-                if kinds == {"uncontacted"} and slot.first - previous.last_gate > diffusion + 1e-9:
+                if slot is None:
+                    continue
+                # series devices keep the least gate spacing, but for a gate between two of them
+                if (kinds == {"uncontacted"} and not (middle[index] or middle[index - 1])
+                        and slot.first - previous.last_gate > diffusion + 1e-9):
                     continue
                 if best is None or slot.cost() < best.cost() - 1e-9:
                     best = slot
@@ -475,9 +527,12 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
     def overrun(slot):
         worst = -math.inf
         for band in BANDS:
+            last = slot if slot.column.has(band) else slot.previous[band]
+            if last is None:
+                continue
             _, _, keepout, metal1 = bands[band]
-            x, activ = slot.right_end(band, grid, series)
-            worst = max(worst, activ - keepout, x + r.stub_half - metal1, slot.bands[band].gate.pad[1] - metal1)
+            x, activ = last.right_end(band, grid, series)
+            worst = max(worst, activ - keepout, x + r.stub_half - metal1, last.bands[band].gate.pad[1] - metal1)
         return snap(worst)
 
     finals = [slot for slot in states.values() if slot is not None]
@@ -496,7 +551,9 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
 def islands_of(slots, band, grid, series):
     """The diffusion islands of one band, from the placed columns."""
     islands = []
-    for index, slot in enumerate(slots):
+    for slot in slots:
+        if band not in slot.bands:
+            continue
         here = slot.bands[band]
         if here.activ_left is not None:
             islands.append(Island(here.activ_left, 0.0, [here.left]))
@@ -550,7 +607,7 @@ def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spine=None, grid=No
         slots = place_row(columns, series, limits, index, grid, pin_left, spine, gaps[index])
         row = Row(list(columns), [slot.first for slot in slots])
         for band in BANDS:
-            row.gates[band] = [slot.bands[band].gate for slot in slots]
+            row.gates[band] = [slot.bands[band].gate for slot in slots if band in slot.bands]
             row.islands[band] = islands_of(slots, band, grid, series)
             check_separation(row.islands[band], separate, index, band)
             for gate in row.gates[band]:

@@ -26,6 +26,8 @@ RIP_LIMIT = 10
 # added to the cost of each place where one net had to rip up another
 HISTORY_COST = 4.0
 BUCKET = 0.5
+# Magic's GDS input closes gaps of up to 0.21 between Via2 cuts, which joins two cuts 0.41 apart
+MERGED = 0.41
 
 
 class RouteError(ValueError):
@@ -167,6 +169,7 @@ class Router:
                                             self.top))
         self.history = {}
         self.ripped = ripped = {}
+        retried = {}
         routes = {}
         queue = list(self.nets)
         while queue:
@@ -175,12 +178,17 @@ class Router:
                 routes[net] = self.route(net)
                 continue
             except Blocked as blocked:
-                where, standing = blocked.where, blocked.nets
-                if blocked.box is not None:
-                    self.penalise(blocked.box, blocked.layer)
+                where, standing, placed = blocked.where, blocked.nets, blocked.box
+                if placed is not None:
+                    self.penalise(placed, blocked.layer)
             self.rip(net)
             standing = standing or self.standing(net)
             if not standing:
+                # metal that a finished net needed met a pin; the net tries again, kept off that place
+                if placed is not None and retried.get(net, 0) < RIP_LIMIT:
+                    retried[net] = retried.get(net, 0) + 1
+                    queue.insert(0, net)
+                    continue
                 raise RouteError(net, f"finds no free path to {where}, even through other nets")
             for other in sorted(standing):
                 ripped[other] = ripped.get(other, 0) + 1
@@ -459,6 +467,10 @@ class Router:
             route.metal3.append((snap(x - HALF), snap(low - HALF), snap(x + HALF), snap(high + HALF)))
         pads = [self.pin_box(pin) for pin in self.pins if pin.net == net]
         route.metal3.extend(self.capped(net, route, edges))
+        if edges:
+            merged = self.merged(net, route.vias)
+            route.metal2.extend(merged)
+            route.metal3.extend(merged)
         spine = [] if self.spine is None or net != self.spine[0] else \
             [(snap(self.spine[1] - HALF), self.bottom, snap(self.spine[1] + HALF), self.top)]
         for layer, boxes, fixed, others in ((METAL2, route.metal2, pads, (self.fixed2, self.wired2)),
@@ -466,6 +478,32 @@ class Router:
             boxes.extend(self.bridges(net, boxes + fixed, others, layer))
             boxes.extend(self.filled(net, boxes, fixed, others, vertical=layer == METAL2))
         return route
+
+    def merged(self, net, vias):
+        """Metal2 and Metal3 over each pair of the net's Via2s in one line, a track or a lane apart.
+
+        Magic reads such a pair as one via and writes Metal3 and Metal2 over the space between them into the
+        LEF, so a pin's net carries both metals there to keep its LEF true."""
+        made = []
+        for index, a in enumerate(vias):
+            for b in vias[index + 1:]:
+                if abs(a[0] - b[0]) < 1e-9 and abs(a[1] - b[1]) <= MERGED + 1e-9:
+                    box = (snap(a[0] - HALF), snap(min(a[1], b[1]) - HALF), snap(a[0] + HALF),
+                           snap(max(a[1], b[1]) + HALF))
+                elif abs(a[1] - b[1]) < 1e-9 and abs(a[0] - b[0]) <= MERGED + 1e-9:
+                    box = (snap(min(a[0], b[0]) - HALF), snap(a[1] - HALF), snap(max(a[0], b[0]) + HALF),
+                           snap(a[1] + HALF))
+                else:
+                    continue
+                for layer, shapes in ((METAL2, (self.fixed2, self.wired2)), (METAL3, (self.fixed3, self.wired3))):
+                    fixed, wired = (found.blockers(net, box) for found in shapes)
+                    if fixed or wired:
+                        raise Blocked(f"the space between the Via2s at {a} and {b}", set() if fixed else wired,
+                                      box, layer)
+                for shapes in (self.wired2, self.wired3):
+                    shapes.add(net, box)
+                made.append(box)
+        return made
 
     def capped(self, net, route, edges):
         """Metal3 that gives each Via2 its end caps (Vn.c1) on two opposite sides: across the track, or along

@@ -13,6 +13,7 @@ from .netlists import SUPPLIES, NetlistError, chosen_cell, read_subckt
 
 RULE_UM = 2.0
 KINDS = {"nmos": "n+", "pmos": "p+"}
+ACCEPTED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
 class NodeSpacingError(Exception):
@@ -164,7 +165,10 @@ def layout_diffusion(report, cell, names):
     layout_net = {}
     for pair in xref.each_net_pair(circuit):
         if pair.first() is not None and pair.second() is not None:
-            if pair.status() != db.NetlistCrossReference.Match:
+            # KLayout matches the inner nets of identical parallel stacks with a warning, since each could pair
+            # with either of the others. The pairs come from the schematic's structure, which maps such nets
+            # onto each other, so every pairing that the comparison accepts gives the same least distance.
+            if pair.status() not in ACCEPTED:
                 raise NodeSpacingError(f"{path}: net {pair.second().name} is not matched without doubt")
             layout_net[pair.second().name.upper()] = pair.first()
     found = {}

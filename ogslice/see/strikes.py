@@ -1,9 +1,12 @@
+import argparse
 import math
+import os
+import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from ..checks.netlists import NetlistError, read_subckt
-from ..spice import SimulationError, kit_inverter, run_ngspice, settled
+from ..spice import SimulationError, kit_inverter, required, run_ngspice, settled
 from .injector import STANDARD
 
 FIRST_STRIKE = 1e-9
@@ -272,3 +275,44 @@ class Bench:
             else:
                 left = []
         return results
+
+
+def strike(bench, holdings, nets):
+    """Results of a strike on each of `nets` in each holding; None strikes every net but the supplies."""
+    results = []
+    for holding in holdings:
+        results += bench.run(holding, bench.targets(holding, bench.subckt.nets() if nets is None else list(nets)))
+    return results
+
+
+def main(label, cell, storage, holdings, argv=None):
+    """A strike bench run by signoff: the storage nodes of `cell`, or with --every-net every net, struck in
+    each holding. Prints upsets, the widest Q glitch of the strikes that the cell held, strikes and runs."""
+    parser = argparse.ArgumentParser(description=f"standard strikes on {cell} while it holds")
+    parser.add_argument("--every-net", action="store_true", help="strike every net but the supplies, "
+                        "not only the storage nodes")
+    options = parser.parse_args(argv)
+    name = f"{label}_all" if options.every_net else label
+    try:
+        bench = Bench(required(os.environ, "SIGNOFF_HEADER"), required(os.environ, "SIGNOFF_NETLIST"), cell,
+                      float(required(os.environ, "SIGNOFF_VDD")), required(os.environ, "SIGNOFF_DIR"))
+        results = strike(bench, holdings, None if options.every_net else storage)
+    except (StrikeError, SimulationError, ValueError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        if result.verdict != HELD:
+            print(f"{name}: {result.describe()}", file=sys.stderr)
+    print(f"upsets = {count_upsets(results)}")
+    glitch = widest_glitch(results)
+    if glitch is None:
+        print(f"{name}: no strike was held, so no Q glitch is measured", file=sys.stderr)
+    else:
+        if glitch > 0:
+            widest = next(result for result in results if result.verdict == HELD and result.q_glitch == glitch)
+            print(f"{name}: widest Q glitch after {widest.target.net} struck ({widest.target.polarity}) "
+                  f"holding {widest.holding}", file=sys.stderr)
+        print(f"q_glitch_ps = {glitch * 1e12:.1f}")
+    print(f"strikes = {len(results)}")
+    print(f"ngspice_runs = {bench.runs}")
+    return 0
