@@ -2,8 +2,8 @@ import sys
 from pathlib import Path
 
 from ogslice.spice import kit_inverter
-from ogslice.writes import (EDGE_PS, SETTLE_FROM_PS, BenchError, Write, bench_main, header_file, measure_lines,
-                            ramps, simulate, subckt_ports)
+from ogslice.writes import (EDGE_PS, SETTLE_FROM_PS, BenchError, Write, bench_main, checked_ports, deck_head,
+                            header_file, measure_lines, ramps, simulate)
 
 CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE", "Q", "VDD", "VSS")
@@ -49,17 +49,11 @@ def schedule(width_ps=GATE_PULSE_PS):
 
 def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
     """The ngspice deck of every write in one transient, and its writes."""
-    ports = subckt_ports(netlist, CELL)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    ports = checked_ports(netlist, CELL, PORTS)
     writes, d_edges, gate_edges, stop_ps = schedule(width_ps)
     nets = {"D": "d", "GATE": "gate", "Q": "q", "VDD": "vdd", "VSS": "0"}
     lines = [
-        f"* {CELL} write, GATE pulse {width_ps} ps",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f".options reltol={RELTOL}",
-        f"vsupply vdd 0 {vdd}",
+        *deck_head(f"{CELL} write, GATE pulse {width_ps} ps", header, netlist, vdd, RELTOL),
         # GATE is an ideal ramp, so the pulse width is the one stated
         f"vgate gate 0 pwl({ramps(gate_edges, vdd)})",
         # D comes from an inverter of sg13g2_inv_1's size, its input an ideal ramp
@@ -81,7 +75,7 @@ def deck(header, netlist, vdd, width_ps=GATE_PULSE_PS):
 def run(header, netlist, vdd, folder, width_ps=GATE_PULSE_PS, executable="ngspice"):
     """Every write in one ngspice run: ({write name: {node: volts}} of the failed nodes, ngspice runs)."""
     text, writes = deck(header_file(header), Path(netlist).resolve(), vdd, width_ps)
-    return simulate(text, writes, folder, "dice_latch_write", vdd, executable), 1
+    return simulate(text, writes, folder, "dice_latch_write", vdd, executable), 1, {}
 
 
 def main(argv=None):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ogslice.spice import RAIL_FRACTION, required, run_ngspice, settled
-from ogslice.writes import BenchError, header_file, read_measures, subckt_ports
+from ogslice.writes import BenchError, checked_ports, deck_head, header_file, read_measures
 
 CELL = "ogslice_dice_srlatch_1"
 PORTS = ("SA", "SB", "RESET_BA", "RESET_BB", "Q", "VDD", "VSS")
@@ -47,16 +47,10 @@ def measure_name(case, node, kind):
 
 def deck(header, netlist, vdd, hold_us=HOLD_US):
     """One transient holding every case in its own instance of the cell, and the cases."""
-    ports = subckt_ports(netlist, CELL)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise BenchError(f"{netlist}: {CELL} has ports {' '.join(ports)}, expected {' '.join(PORTS)}")
+    ports = checked_ports(netlist, CELL, PORTS)
     made = cases()
     stop_ns = hold_us * 1000
-    lines = [f"* {CELL} holding with one control pin asserted for {hold_us} us",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             f".options reltol={RELTOL}",
-             f"vsupply vdd 0 {vdd}"]
+    lines = deck_head(f"{CELL} holding with one control pin asserted for {hold_us} us", header, netlist, vdd, RELTOL)
     ic = []
     for index, case in enumerate(made):
         nets = {"VDD": "vdd", "VSS": "0", "Q": f"q{index}"}

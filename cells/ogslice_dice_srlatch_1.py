@@ -32,7 +32,7 @@ COLUMNS = {
 }
 
 PARAMETERS = {
-    "sites": 25,
+    "sites": 24,
     "columns": COLUMNS,
     "rows": (
         ("R1A", "R1B", "R1C", "R1D", "R1E", "R1F", "R1G", "R1H", "R1I", "S1", "S0", "OUT"),

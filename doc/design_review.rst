@@ -48,13 +48,13 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - No internal net reaches more than one node of a same-value pair, and Q comes from a C-element on X0 and X2. A second bench strikes every net of the cell.
      - ``dice_latch_strike_all`` and ``dice_srlatch_strike_all``, with upsets held at 0 at every corner.
-     - Covered for the nets inside ``ogslice_dice_latch_1``. ``dice_latch_strike_all`` strikes all 22 nets of the extracted latch at tt 27 C and ss 125 C, and every net inside the cell held, the clock-phase and data-complement nets among them. It counts 2 upsets at each corner, both from a strike on the driver of GATE, which is case S1 below and stands in the pending list.
+     - Covered for the nets inside ``ogslice_dice_latch_1``. ``dice_latch_strike_all`` strikes all 22 nets of the extracted latch at tt 27 C and ss 125 C, and every net inside the cell held, the clock-phase and data-complement nets among them. It counts 2 upsets at each corner, both from a strike on the driver of GATE, which is case S1 below and stands in the pending list. Covered for ``ogslice_dice_srlatch_1``, whose ``dice_srlatch_strike_all`` strikes all 30 nets and the pins' drivers and counts no upset.
    * - L2
      - A strike on the node that drives Q left Q wrong for about 1.9 ns. On the SR latch this is a false LOCK pulse.
      - major
      - The settled-state read of O3, and Q from a C-element. The widest Q transient is printed as ``q_glitch_ps``.
      - The strike benches at ss 125 C and ss 150 C, with ``q_glitch_ps`` in the report.
-     - Covered for the DICE latch. ``dice_latch_strike`` gives ``q_glitch_ps`` = 0 at every combination, because the C-element holds Q while X0 and X2 disagree. ``dice_latch_strike_all`` gives about 3 ns at tt 27 C and 3.6 ns at ss 125 C, from strikes on the output stage, whose nets QB and Q have one driver each. The SR latch waits for its issue.
+     - Covered for the DICE latch. ``dice_latch_strike`` gives ``q_glitch_ps`` = 0 at every combination, because the C-element holds Q while X0 and X2 disagree. ``dice_latch_strike_all`` gives about 3 ns at tt 27 C and 3.6 ns at ss 125 C, from strikes on the output stage, whose nets QB and Q have one driver each. The SR latch gives the same: no Q glitch from its storage nodes, and 2970 ps at tt 27 C and 3601 ps at ss 125 C from a strike on QB. A false LOCK pulse of that width stays possible from the output stage, which has no second driver.
    * - L3
      - The kit's Liberty gives a rise minus fall delay of 12 to 34 ps on sg13g2_slgcp_1 and sg13g2_mux2_1 at every corner, so the first glitch check would flag every cycle there too.
      - major
@@ -136,7 +136,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Give the cell two S and two RESET_B pins, each acting on one node of a pair and driven by its own filter, placed apart from the other. The bench strikes the real drivers.
      - ``dice_srlatch_strike_all`` with the filters and the drivers of S and RESET_B in the bench.
-     - Not built yet. The case is on the pending list.
+     - Covered for the cell. ``ogslice_dice_srlatch_1`` has SA, SB, RESET_BA and RESET_BB, and every set and reset stack holds both pins of a pair in series, so no single pin acts. ``dice_srlatch_strike_all`` drives each pin from an inverter of sg13g2_inv_1's size, strikes those inverters' outputs with every other net, and counts no upset at tt 27 C and ss 125 C. The time filters and their placement 2.0 um apart belong to the demonstrator, which is on the pending list.
    * - R4
      - The two inverse-phase nets of a split clock phase may lie side by side. Their driver drains share a source and lie well under 1 um apart, so one ion opens the whole latch.
      - blocker
@@ -184,7 +184,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - A pair of pins that disagree drives no node. Each set stack holds SA, SB and the node's own reset pin in series, and each reset pull-up holds both reset pins in series.
      - The SR latch's hold bench, each single pin asserted for 100 us.
-     - Waits for the SR latch, on the pending list.
+     - Covered. ``dice_srlatch_hold`` asserts each pin alone for 100 us with each stored value and finds no node off its rail at tt and ss, each at 125 and 150 C. The fault ``srlatch_single_pin_set``, which lets SA alone pull X1 down, fails that row in signoff's faults check.
    * - C4
      - A deadline of two periods of the new clock fails a correct clock mux, whose first pulse after a switch can come 2.5 periods after S.
      - major
@@ -273,3 +273,57 @@ router's own failures while the latch was redrawn. The ids D1 to D6 are this tab
      - None tried yet. A second finger on each write driver would add four gates to each row.
      - The write bench's sweep with ``--width-ps``, as the latch's reference page lists it.
      - Open, on the pending list as ``plan:speed:dice_latch_write``.
+
+Review of the SR latch
+----------------------
+
+Building the DICE SR latch extended the column generator, the router and the node spacing check, so that work
+had the same review. The cases below were found by the placement and the router while the cell was drawn, by the
+kit's LVS, by signoff's lef check and by simulation of the extracted cell. The ids E1 to E6 are this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - E1
+     - The middle gate of a three-high series stack has uncontacted strips on both sides. At the least spacing its Metal1 pad finds no room beside its neighbours' pads, and the placement stopped with "no pad choice fits".
+     - blocker
+     - A gate between two series strips, and its neighbours, may stand further apart than 0.31 um. Every other series pair keeps the least spacing, so the DICE latch is drawn as before.
+     - ``tests/test_columns.py::test_three_series_devices_place_with_the_middle_gate_further_apart``.
+     - Covered.
+   * - E2
+     - The set needs three nmos stacks per node and the reset three pmos stacks, so each row holds more nmos than pmos, and a column of one nmos and one pmos could not pair them.
+     - major
+     - A column may leave one band empty, and that band's diffusion breaks there. A series net that would cross the gap stops the build.
+     - ``tests/test_columns.py::test_a_band_left_empty_breaks_its_diffusion_only`` and ``test_a_series_net_across_an_empty_band_fails``.
+     - Covered.
+   * - E3
+     - Magic reads two Via2 cuts of one net a track apart as one via and writes Metal3 over the space between them into the LEF. signoff's lef check then found SA, RESET_BA and RESET_BB off their nets' Metal3.
+     - major
+     - The router draws Metal2 and Metal3 over the space between such a pair on the nets of edge pins, or routes the net again elsewhere. Inner nets are not written into the LEF and are left as they are.
+     - signoff's lef check, and ``tests/test_columns.py::test_sr_latch_pin_nets_cover_the_space_between_close_via2s``.
+     - Covered.
+   * - E4
+     - KLayout's LVS matches the inner nodes of identical parallel stacks with a warning, and the node spacing check refused any match short of a clean one.
+     - major
+     - The check accepts a match with a warning, because the pairs come from the schematic's structure and every pairing that the comparison accepts gives the same least distance. A mismatch still fails.
+     - ``tests/test_node_spacing.py::test_parallel_stacks_matched_with_a_warning_are_measured``, and the mismatch and failed-run tests before it.
+     - Covered.
+   * - E5
+     - With three reset stacks per node the reset is slow at ss -40 C, 900 ps on the nominal extracted netlist, and over 30 mismatch samples a reset of 1000 ps failed in 8.
+     - major
+     - The stated set and reset pulse is 2 ns, which no sample failed, held by a spec row over the same 30 samples. A fourth reset stack per node would shorten the reset but did not fit, as the SR latch's reference page describes.
+     - ``dice_srlatch_write`` at every combination and ``dice_srlatch_write_mismatch``.
+     - Covered for 2 ns. A shorter pulse needs a fourth stack and a wider cell.
+   * - E6
+     - While SA and SB are both high, a disagreeing reset pair opens the set stack of one node only, X1 with RESET_BB low or X3 with RESET_BA low. A held disagreement then forces a single node, the form that case C3 found unsafe.
+     - minor
+     - None in the cell. The state lies outside the legal inputs, where the pins of a pair switch together. A transient on one reset pin during a set lasts as long as a strike and the DICE storage restores the node, as the strike benches show for a struck storage node.
+     - Not simulated. The hold bench asserts single pins only with the other pair idle.
+     - Open, named in the SR latch's reference page as outside the legal inputs.

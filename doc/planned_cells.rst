@@ -14,17 +14,6 @@ DICE latch
   diffusions of the two drivers of each pair of phase nets at least 2.0 um apart, as it does for the storage
   node pairs, and ``qcrit_pairs`` strikes the two phase nets together.
 
-DICE SR latch
--------------
-
-``ogslice_dice_srlatch_1`` serves as the RS trigger on the PLL LOCK output.
-
-* The latch has two S pins and two RESET_B pins. Each pin acts on one node of a same-value pair only, so that
-  one struck driver cannot set or reset the cell. Each pin is driven by its own time filter, placed apart from
-  the other.
-* ``dice_srlatch_strike_all`` drives S and RESET_B from real drivers and strikes those drivers, never ideal
-  sources, which would absorb the strike.
-
 Gated clock
 -----------
 

@@ -29,8 +29,9 @@ Fig. 10 of the reference paper.
 Strike benches
 --------------
 
-The benches run on the netlist that ``signoff extract`` writes, as signoff ``[[bench]]`` entries. Both use
-``benches/dice_latch_strike.py`` and the bench code in ``ogslice/see/strikes.py``.
+The benches run on the netlist that ``signoff extract`` writes, as signoff ``[[bench]]`` entries. The DICE
+latch's use ``benches/dice_latch_strike.py`` and the DICE SR latch's ``benches/dice_srlatch_strike.py``, both
+with the bench code in ``ogslice/see/strikes.py``.
 
 .. list-table::
    :header-rows: 1
@@ -47,13 +48,23 @@ The benches run on the netlist that ``signoff extract`` writes, as signoff ``[[b
      - every net of the extracted cell but VDD and VSS, 22 nets
      - tt at 27 C and ss at 125 C
      - the same
+   * - ``dice_srlatch_strike``
+     - the storage nodes X0 to X3
+     - tt and ss, each at -40, 27, 125 and 150 C
+     - the same
+   * - ``dice_srlatch_strike_all``
+     - every net of the extracted cell but VDD and VSS, 30 nets
+     - tt at 27 C and ss at 125 C
+     - the same
 
 Holding states
 ~~~~~~~~~~~~~~
 
 The latch holds each stored value with GATE low, once with D equal to the value and once with D opposite it,
 which gives four holding states. D and GATE each come from an inverter with the device sizes of sg13g2_inv_1, so a
-strike on either net meets a real driver and not an ideal source, which would absorb it. Q drives 5 fF. The
+strike on either net meets a real driver and not an ideal source, which would absorb it. The SR latch holds each
+stored value with SA and SB low and RESET_BA and RESET_BB high, two holding states, each pin driven by such an
+inverter. Q drives 5 fF. The
 storage nodes start from ``.ic`` values, which hold only for the operating point.
 
 Strikes
@@ -134,6 +145,27 @@ drivers open together and the latch takes D. The latch has one GATE pin, and no 
 transient on that pin. The Design review keeps this as case S1, and the pending list holds the row with these
 figures.
 
+The SR latch's figures are from ``signoff run signoff/ogslice.toml`` of 2026-12-20 on the commit that added the
+SR latch. ``dice_srlatch_strike`` made 8 strikes in 4 ngspice runs at each of its 8 combinations and counted no
+upset and no Q glitch at any. ``dice_srlatch_strike_all`` made 60 strikes in 4 runs at each corner.
+
+.. list-table:: dice_srlatch_strike_all
+   :header-rows: 1
+
+   * - corner
+     - upsets
+     - q_glitch_ps
+   * - tt, 1.20 V, 27 C
+     - 0
+     - 2970
+   * - ss, 1.08 V, 125 C
+     - 0
+     - 3601
+
+A strike on the driver of one control pin opens no set or reset stack, since each stack holds both pins of a
+pair, so the SR latch has no counterpart of case S1. The widest Q glitch comes from a strike on QB, as in the
+DICE latch.
+
 Early read
 ~~~~~~~~~~
 
@@ -209,14 +241,20 @@ Results
      - 40, 36 of them measured
      - 2.360 um in p+
      - X0, X2
+   * - ``ogslice_dice_srlatch_1``
+     - 101, 65 of them measured
+     - 2.172 um in p+
+     - X1, X3
    * - test structure ``tests/cases/spacing_pair.py``
      - 2
      - 2.019 um in p+
      - X0, X2
 
-The latch figure is that of the signoff bench ``node_spacing`` in ``signoff run signoff/ogslice.toml`` on the
-commit that redrew the latch with shared diffusion, and the test structure's that of ``make spacing-case`` on the
-same commit. The row ``node_spacing_latch`` of the signoff configuration holds the latch to 2.0 um. The first
+The DICE latch's figure is that of the signoff bench ``node_spacing`` in ``signoff run signoff/ogslice.toml`` on
+the commit that redrew the latch with shared diffusion, and the test structure's that of ``make spacing-case`` on
+the same commit. The SR latch's figure is that of the bench ``node_spacing_srlatch`` in the signoff run on the
+commit that added it. The rows ``node_spacing_latch`` and ``node_spacing_srlatch`` of the signoff configuration
+hold the two latches to 2.0 um. The first
 drawing of the latch, one device per column without shared diffusion, gave 1.300 um, for DB0 and DB2 across the
 VDD rail.
 
@@ -234,6 +272,7 @@ Not covered
 * Nets are struck only in the polarity that pulls them away from their level. A net that floats between the
   rails while the cell holds is struck toward the rail it is farther from.
 * Strikes land only while the latch holds. Strikes while it is transparent, or near a GATE edge, are not run.
-* The DICE SR latch and its strike benches, and the critical charge per node and per sensitive pair, are not built
-  yet, and stand in ``signoff/pending``.
+* The critical charge per node and per sensitive pair is not built yet, and stands in ``signoff/pending``.
+* The SR latch is struck only while its pins are idle, not during a set or a reset, and its pins' drivers are
+  inverters, not the time filters of the demonstrator.
 * The node spacing check measures only same-kind diffusion, and only in cells that it can read flat.

@@ -122,6 +122,20 @@ def count_failures(results):
     return sum(1 for wrong in results.values() if wrong)
 
 
+def deck_head(title, header, netlist, vdd, reltol):
+    """The first lines of a write deck: its title, the models and the cell, and the supply."""
+    return [f"* {title}", f'.include "{header}"', f'.include "{netlist}"', f".options reltol={reltol}",
+            f"vsupply vdd 0 {vdd}"]
+
+
+def checked_ports(netlist, cell, expected):
+    """The ports of `cell` in the netlist, which must be those expected in any order."""
+    ports = subckt_ports(netlist, cell)
+    if sorted(port.upper() for port in ports) != sorted(expected):
+        raise BenchError(f"{netlist}: {cell} has ports {' '.join(ports)}, expected {' '.join(expected)}")
+    return ports
+
+
 def simulate(text, writes, folder, label, vdd, executable="ngspice"):
     """Run one deck of writes in `folder` and return {write name: {node: volts}} of the failed nodes."""
     folder = Path(folder)
@@ -130,6 +144,25 @@ def simulate(text, writes, folder, label, vdd, executable="ngspice"):
     deck_path.write_text(text)
     log = run_ngspice(deck_path, executable)
     return outcome(writes, read_measures(log, measure_names(writes)), vdd)
+
+
+def crossing(times, volts, level, vdd, start, stop):
+    """The first time in [start, stop] at which a waveform reaches VDD/2 from the side away from `level`,
+    interpolated linearly, or None where it does not."""
+    half = vdd / 2
+
+    def reached(value):
+        return value >= half if level else value <= half
+
+    points = [(t, v) for t, v in zip(times, volts) if start <= t <= stop]
+    if len(points) < 2:
+        raise BenchError(f"fewer than two samples between {start:g} s and {stop:g} s")
+    if reached(points[0][1]):
+        return points[0][0]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if reached(v1):
+            return t0 + (t1 - t0) * (half - v0) / (v1 - v0)
+    return None
 
 
 def header_file(header):
@@ -142,14 +175,17 @@ def header_file(header):
 def bench_main(label, description, width_ps, run, argv=None):
     """A write bench run by signoff: `run(header, netlist, vdd, folder, width_ps)` gives (results, runs)."""
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("--width-ps", type=float, default=width_ps, help="pulse width, 50 %% to 50 %%")
+    parser.add_argument("--width-ps", type=float, help="pulse width, 50 %% to 50 %% (default: $SIGNOFF_PULSE_PS, "
+                        f"which signoff sets from --at pulse_ps=..., else {width_ps:g})")
     options = parser.parse_args(argv)
     try:
+        if options.width_ps is None:
+            options.width_ps = float(os.environ.get("SIGNOFF_PULSE_PS") or width_ps)
         vdd = float(required(os.environ, "SIGNOFF_VDD"))
         if not vdd > 0:
             raise BenchError(f"SIGNOFF_VDD is {vdd}")
-        results, runs = run(required(os.environ, "SIGNOFF_HEADER"), required(os.environ, "SIGNOFF_NETLIST"), vdd,
-                            required(os.environ, "SIGNOFF_DIR"), options.width_ps)
+        results, runs, figures = run(required(os.environ, "SIGNOFF_HEADER"), required(os.environ, "SIGNOFF_NETLIST"),
+                                     vdd, required(os.environ, "SIGNOFF_DIR"), options.width_ps)
     except (BenchError, ValueError) as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
@@ -157,5 +193,7 @@ def bench_main(label, description, width_ps, run, argv=None):
         for node, volts in wrong.items():
             print(f"{label}: {name} failed, {node} at {volts:.3f} V", file=sys.stderr)
     print(f"write_failures = {count_failures(results)}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.1f}")
     print(f"ngspice_runs = {runs}")
     return 0

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from ogslice import writes
-from ogslice.spice import kit_header
+from ogslice.spice import NUMBER, kit_header, run_ngspice
 
 ROOT = Path(__file__).parents[1]
 CELL = "ogslice_dice_srlatch_1"
@@ -55,16 +55,36 @@ def test_set_and_reset_pulses_move_both_pins_of_a_pair():
     assert re.search(rf"^xdut set set reset_b reset_b q vdd 0 {CELL}$", text, re.M)
 
 
-@pytest.mark.parametrize("width", [writes.EDGE_PS - 1, writes.SETTLE_FROM_PS + 1])
+@pytest.mark.parametrize("width", [writes.EDGE_PS - 1, write.RESTORE_PULSE_PS + 1])
 def test_pulse_outside_the_schedule_fails(width):
     with pytest.raises(writes.BenchError, match="outside"):
         write.schedule(width)
 
 
-def test_writes_on_the_schematic_at_tt_27(tmp_path, monkeypatch, capsys):
+def test_writes_on_the_schematic_at_tt_27_and_the_write_time_against_ngspice(tmp_path, monkeypatch, capsys):
     environment(monkeypatch, tmp_path, SCHEMATIC)
     assert write.main([]) == 0
-    assert capsys.readouterr().out == "write_failures = 0\nngspice_runs = 1\n"
+    out = capsys.readouterr().out
+    assert re.fullmatch(r"write_failures = 0\nwrite_time_ps = [\d.]+\nngspice_runs = 1\n", out)
+    figure = float(re.search(r"write_time_ps = ([\d.]+)", out).group(1))
+    # ngspice's own measure of each crossing of VDD/2 in the deck that the bench ran
+    made, _, _, _ = write.schedule()
+    deck = (tmp_path / "run" / "dice_srlatch_write.sp").read_text()
+    measures = []
+    for item in made:
+        if item.judged:
+            for node in write.DRIVEN:
+                sense = "rise" if item.level(node) else "fall"
+                measures.append((f"{item.name}_{node.lower()}_cross", item.start_ps,
+                                 f"meas tran {item.name}_{node.lower()}_cross when v(xdut.{node.lower()})={VDD / 2} "
+                                 f"{sense}=1 from={item.start_ps:g}p"))
+    check = tmp_path / "check"
+    check.mkdir()
+    (check / "check.sp").write_text(deck.replace("quit\n", "\n".join(line for _, _, line in measures) + "\nquit\n"))
+    log = run_ngspice(check / "check.sp")
+    slowest = max(float(re.search(rf"^{name}\s*=\s*({NUMBER})", log, re.M).group(1)) * 1e12 - start
+                  for name, start, _ in measures)
+    assert figure == pytest.approx(slowest, rel=0.01)
 
 
 def test_a_pulse_too_short_to_write_fails_both_writes(tmp_path, monkeypatch, capsys):
@@ -73,7 +93,8 @@ def test_a_pulse_too_short_to_write_fails_both_writes(tmp_path, monkeypatch, cap
     environment(monkeypatch, tmp_path, SCHEMATIC)
     assert write.main(["--width-ps", "60"]) == 0
     out, err = capsys.readouterr()
-    assert out == "write_failures = 2\nngspice_runs = 1\n"
+    # neither driven node crosses, so the write time is the end of the judging window
+    assert out == f"write_failures = 2\nwrite_time_ps = {60 + writes.SETTLE_TO_PS:.1f}\nngspice_runs = 1\n"
     assert "w1 failed, X0 at 0.000 V" in err and "w0 failed, X0 at 1.200 V" in err and "before" not in err
 
 
@@ -163,3 +184,37 @@ def test_strike_holdings_keep_every_pin_idle():
         value = holding.nodes["Q"]
         assert holding.nodes == {"X0": value, "X1": not value, "X2": value, "X3": not value, "Q": value}
         assert holding.inputs == {"SA": False, "SB": False, "RESET_BA": True, "RESET_BB": True}
+
+
+@pytest.mark.parametrize("level, volts, expected", [
+    (True, [0.0, 0.0, VDD, VDD], 1.5e-9),
+    (False, [VDD, VDD, 0.0, 0.0], 1.5e-9),
+    (True, [VDD, VDD, VDD, VDD], 0.0),
+    (True, [0.0, 0.2, 0.4, 0.5], None),
+])
+def test_crossing_by_hand(level, volts, expected):
+    times = [0.0, 1e-9, 2e-9, 3e-9]
+    found = writes.crossing(times, volts, level, VDD, 0.0, 3e-9)
+    assert found == expected if expected is None else found == pytest.approx(expected)
+
+
+def test_crossing_needs_two_samples():
+    with pytest.raises(writes.BenchError, match="fewer than two samples"):
+        writes.crossing([0.0, 1e-9], [0.0, VDD], True, VDD, 0.5e-9, 0.9e-9)
+
+
+@pytest.mark.parametrize("slow", ["X1", "X3"])
+def test_write_time_is_the_slower_node_of_either_write(slow):
+    made, _, _, _ = write.schedule(300)
+    times = [k * 1e-12 for k in range(0, int(made[-1].settle_to_ps) + 10, 10)]
+    waves = {}
+    for node in write.DRIVEN:
+        delay = 400 if node == slow else 100
+        volts = []
+        for time in times:
+            # the node takes its level `delay` ps after the start of each judged pulse, and holds the restore's
+            level = next((item.level(node) for item in reversed(made) if time * 1e12 >= item.start_ps + delay),
+                         not made[0].level(node))
+            volts.append(VDD if level else 0.0)
+        waves[f"v(xdut.{node.lower()})"] = volts
+    assert write.write_time(made, times, waves, VDD) == pytest.approx(400, abs=10)

@@ -104,15 +104,19 @@ def spacing_case(tmp_path_factory):
     return gds, report, log
 
 
+def built_report(folder, cell):
+    """The cell's GDS as the generator draws it, and the kit's LVS report on it against its CDL view."""
+    layout = new_layout()
+    build_cell(layout, cell)
+    gds = folder / f"{cell}.gds"
+    layout.write(str(gds))
+    report, _, _ = node_spacing.run_kit_lvs(gds, cell, ROOT / "cdl" / f"{cell}.cdl", folder / "lvs")
+    return gds, report
+
+
 @pytest.fixture(scope="module")
 def latch_report(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("latch")
-    layout = new_layout()
-    build_cell(layout, LATCH)
-    gds = folder / f"{LATCH}.gds"
-    layout.write(str(gds))
-    report, _, _ = node_spacing.run_kit_lvs(gds, LATCH, CDL, folder / "lvs")
-    return gds, report
+    return built_report(tmp_path_factory.mktemp("latch"), LATCH)
 
 
 def test_case_distance_against_the_generators_coordinates(spacing_case, case):
@@ -205,13 +209,7 @@ def test_mismatch_or_failed_kit_run_fails(spacing_case, tmp_path, monkeypatch, c
 
 @pytest.fixture(scope="module")
 def srlatch_report(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("srlatch")
-    layout = new_layout()
-    build_cell(layout, SR_LATCH)
-    gds = folder / f"{SR_LATCH}.gds"
-    layout.write(str(gds))
-    report, _, _ = node_spacing.run_kit_lvs(gds, SR_LATCH, ROOT / "cdl" / f"{SR_LATCH}.cdl", folder / "lvs")
-    return gds, report
+    return built_report(tmp_path_factory.mktemp("srlatch"), SR_LATCH)
 
 
 def test_sr_latch_pairs_span_both_stacks():

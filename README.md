@@ -10,6 +10,7 @@ The slice template is described in `doc/slice_template.rst`, each built cell in 
 |---|---|---|
 | ogslice_tapend | tap and row end, supply via stacks to Metal4 | VDD VSS |
 | ogslice_dice_latch_1 | DICE latch, transparent while GATE is high | D GATE Q VDD VSS |
+| ogslice_dice_srlatch_1 | DICE SR latch, reset dominant, each control pin doubled | SA SB RESET_BA RESET_BB Q VDD VSS |
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -38,7 +39,7 @@ make check    # the tests, then signoff run signoff/ogslice.toml
 
 `make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
 
-Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A cell whose order cannot be routed fails to build with the name of the net.
+Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A column holds an nmos under a pmos on one gate x, and may leave either band empty. A cell whose order cannot be routed fails to build with the name of the net.
 
 The primitives load as the KLayout library `ogslice` in the GUI with
 
