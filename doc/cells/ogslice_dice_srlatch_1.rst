@@ -38,25 +38,35 @@ disagree, the cell holds.
      - 1
      - the value held
    * - 1
-     - 0 or 1 unlike SA
+     - 0
+     - 1
+     - 1
+     - the value held
+   * - 0
+     - 1
      - 1
      - 1
      - the value held
    * - 0
      - 0
-     - 0 or 1 unlike RESET_BB
-     - 0 or 1 unlike RESET_BA
+     - 0
+     - 1
      - the value held
+   * - 0
+     - 0
+     - 1
+     - 0
+     - the value held
+
+The Verilog model ``verilog/ogslice_dice_srlatch_1.v`` sets only while all four pins allow it and holds on any
+disagreeing pair. The signoff configuration states ``legal = "!(SA ^ SB) & !(RESET_BA ^ RESET_BB)"``, so
+signoff's logic check switches the two pins of a pair together. Tying SA to SB and RESET_BA to RESET_BB gives an
+ordinary reset-dominant SR latch, without the hardness against a transient on a driver.
 
 One state outside the legal inputs forces a single node. While SA and SB are both high, a reset pair that
 disagrees opens the set stacks of one node only, X1's with RESET_BB low and X3's with RESET_BA low, and a single
 forced node is not a safe hold, as the Design review records in cases C3 and E6. The pins of a pair must
 therefore not disagree for long while the cell is being set.
-
-Tying SA to SB and RESET_BA to RESET_BB gives an ordinary reset-dominant SR latch, without the hardness against a
-transient on a driver. The Verilog model ``verilog/ogslice_dice_srlatch_1.v`` sets only while all four pins allow
-it and holds on any disagreeing pair. The signoff configuration states ``legal = "!(SA ^ SB) & !(RESET_BA ^
-RESET_BB)"``, so signoff's logic check switches the two pins of a pair together.
 
 Ports
 -----
@@ -248,9 +258,10 @@ Mismatch slows the reset further. ``signoff sim signoff/ogslice.toml dice_srlatc
 --at temp=-40 --at pulse_ps=P`` failed 8 of the 30 samples at 1000 ps, 2 at 1250 ps, 1 at 1500 ps and none at
 2000 ps, so the stated pulse is 2 ns, and the row ``dice_srlatch_write_mismatch`` holds it over the same 30
 samples. Over those samples ``write_time_ps`` at 2 ns lies between 358 and 927 ps. A fourth reset stack per node
-would shorten the reset, but it lengthens both driving sets in p+. The four-stack forms tried with two-finger
-gates joined by a poly bar did not route in 24 to 28 sites, and the single-finger form needs about 30 sites to
-keep the two sets 1.52 um apart.
+would shorten the reset, but it lengthens both driving sets in p+. Two four-stack forms were tried while the cell
+was drawn. With single-finger gates the placement needs about 30 sites to keep the two sets 1.52 um apart, and
+with two-finger gates joined by a poly bar, a generator variant that was not kept, the router did not complete in
+24 to 28 sites.
 
 Holding with one pin asserted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

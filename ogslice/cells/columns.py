@@ -414,7 +414,8 @@ class Slot:
 
 
 def shortfall(slot, limits, grid, series, pin_left, spine):
-    """How far the slot's gate must move right to clear every rule with `before` and the left edge."""
+    """How far the slot's gate must move right to clear every rule with the last column placed in each band, or
+    with the left edge where the band has none yet."""
     r = rules()
     rule = technology().rule
     need = 0.0

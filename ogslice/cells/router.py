@@ -26,7 +26,8 @@ RIP_LIMIT = 10
 # added to the cost of each place where one net had to rip up another
 HISTORY_COST = 4.0
 BUCKET = 0.5
-# Magic's GDS input closes gaps of up to 0.21 between Via2 cuts, which joins two cuts 0.41 apart
+# Magic's GDS input grows each Via2 cut by 0.005 and closes gaps of up to 0.21 between them, which joins two cuts
+# whose centres lie 0.41 apart in a line
 MERGED = 0.41
 
 
@@ -480,7 +481,7 @@ class Router:
         return route
 
     def merged(self, net, vias):
-        """Metal2 and Metal3 over each pair of the net's Via2s in one line, a track or a lane apart.
+        """Metal2 and Metal3 over each pair of the net's Via2s that lie in one line and at most MERGED apart.
 
         Magic reads such a pair as one via and writes Metal3 and Metal2 over the space between them into the
         LEF, so a pin's net carries both metals there to keep its LEF true."""
