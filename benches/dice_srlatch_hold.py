@@ -4,13 +4,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ogslice.spice import RAIL_FRACTION, required, run_ngspice, settled
-from ogslice.writes import BenchError, checked_ports, deck_head, header_file, read_measures
+from ogslice.spice import RAIL_FRACTION, required
+from ogslice.writes import (FOLLOWS, PROBES, BenchError, checked_ports, deck_head, header_file, judge, measure_name,
+                            read_measures, run_deck)
 
 CELL = "ogslice_dice_srlatch_1"
 PORTS = ("SA", "SB", "RESET_BA", "RESET_BB", "Q", "VDD", "VSS")
 IDLE = {"SA": False, "SB": False, "RESET_BA": True, "RESET_BB": True}
-NODES = ("X0", "X1", "X2", "X3", "Q")
 HOLD_US = 100
 # each pin turns at 1 ns, once the operating point has let go of the .ic values; a 1 us window ends the run
 ASSERT_NS = 1
@@ -33,16 +33,12 @@ class Case:
 
     def level(self, node):
         """The level that `node` keeps while the cell holds `value`."""
-        return self.value if node in ("X0", "X2", "Q") else not self.value
+        return FOLLOWS[node] == self.value
 
 
 def cases():
     """Each control pin asserted alone, with each stored value."""
     return [Case(pin, value) for pin in IDLE for value in (True, False)]
-
-
-def measure_name(case, node, kind):
-    return f"{case.name}_{node.lower()}_{kind}"
 
 
 def deck(header, netlist, vdd, hold_us=HOLD_US):
@@ -66,13 +62,13 @@ def deck(header, netlist, vdd, hold_us=HOLD_US):
                 lines.append(f"v{net} {net} 0 {rest}")
         lines.append(f"x{index} {' '.join(nets[port.upper()] for port in ports)} {CELL}")
         lines.append(f"cload{index} q{index} 0 {LOAD_FF}f")
-        ic += [f"v(x{index}.{node.lower()})={vdd if case.level(node) else 0}" for node in NODES if node != "Q"]
+        ic += [f"v(x{index}.{node.lower()})={vdd if case.level(node) else 0}" for node in PROBES if node != "Q"]
     # without uic these values hold only for the operating point
     lines.append(".ic " + " ".join(ic))
     lines += [".control", "set num_threads=1", f"tran 1n {stop_ns}n 0 {MAX_STEP_NS}n"]
     start = stop_ns - JUDGE_US * 1000
     for index, case in enumerate(made):
-        for node in NODES:
+        for node in PROBES:
             probe = f"v(q{index})" if node == "Q" else f"v(x{index}.{node.lower()})"
             for kind in ("min", "max"):
                 lines.append(f"meas tran {measure_name(case, node, kind)} {kind} {probe} "
@@ -81,28 +77,16 @@ def deck(header, netlist, vdd, hold_us=HOLD_US):
     return "\n".join(lines) + "\n", made
 
 
-def judge(made, measures, vdd):
+def outcome(made, measures, vdd):
     """{case name: {node: volts}} of the nodes more than 10 % of VDD from their rail at the end of each case."""
-    results = {}
-    for case in made:
-        wrong = {}
-        for node in NODES:
-            volts = [measures[measure_name(case, node, kind)] for kind in ("min", "max")]
-            if not settled(volts, case.level(node), vdd):
-                wrong[node] = min(volts) if case.level(node) else max(volts)
-        results[case.name] = wrong
-    return results
+    return {case.name: judge(case, measures, vdd) for case in made}
 
 
 def run(header, netlist, vdd, folder, hold_us=HOLD_US, executable="ngspice"):
     text, made = deck(header_file(header), Path(netlist).resolve(), vdd, hold_us)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck_path = folder / "dice_srlatch_hold.sp"
-    deck_path.write_text(text)
-    log = run_ngspice(deck_path, executable)
-    names = {measure_name(case, node, kind) for case in made for node in NODES for kind in ("min", "max")}
-    return judge(made, read_measures(log, names), vdd), 1
+    log = run_deck(text, folder, "dice_srlatch_hold", executable)
+    names = {measure_name(case, node, kind) for case in made for node in PROBES for kind in ("min", "max")}
+    return outcome(made, read_measures(log, names), vdd), 1
 
 
 def main(argv=None):

@@ -136,13 +136,18 @@ def checked_ports(netlist, cell, expected):
     return ports
 
 
-def simulate(text, writes, folder, label, vdd, executable="ngspice"):
-    """Run one deck of writes in `folder` and return {write name: {node: volts}} of the failed nodes."""
+def run_deck(text, folder, label, executable="ngspice"):
+    """Write a deck into `folder` as LABEL.sp, run it and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / f"{label}.sp"
     deck_path.write_text(text)
-    log = run_ngspice(deck_path, executable)
+    return run_ngspice(deck_path, executable)
+
+
+def simulate(text, writes, folder, label, vdd, executable="ngspice"):
+    """Run one deck of writes in `folder` and return {write name: {node: volts}} of the failed nodes."""
+    log = run_deck(text, folder, label, executable)
     return outcome(writes, read_measures(log, measure_names(writes)), vdd)
 
 

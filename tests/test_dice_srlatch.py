@@ -128,21 +128,21 @@ def test_hold_cases_assert_each_pin_alone_with_each_value():
                                                       (0.11, False, True), (0.09, False, False)])
 def test_hold_judge_just_either_side_of_the_limit(fraction, value, failed):
     made = [hold.Case("SA", value)]
-    measures = {hold.measure_name(case, node, kind): VDD * case.level(node)
-                for case in made for node in hold.NODES for kind in ("min", "max")}
+    measures = {writes.measure_name(case, node, kind): VDD * case.level(node)
+                for case in made for node in writes.PROBES for kind in ("min", "max")}
     # the worst reading sits in the min or the max, whichever lies towards the other rail
-    measures[hold.measure_name(made[0], "X0", "min" if value else "max")] = fraction * VDD
-    wrong = hold.judge(made, measures, VDD)[made[0].name]
+    measures[writes.measure_name(made[0], "X0", "min" if value else "max")] = fraction * VDD
+    wrong = hold.outcome(made, measures, VDD)[made[0].name]
     assert ("X0" in wrong) is failed
 
 
 def test_hold_judge_counts_nodes_of_either_level(tmp_path):
     made = [hold.Case("SB", True), hold.Case("SB", False)]
-    measures = {hold.measure_name(case, node, kind): VDD * case.level(node)
-                for case in made for node in hold.NODES for kind in ("min", "max")}
-    measures[hold.measure_name(made[0], "X1", "max")] = 0.5 * VDD
-    measures[hold.measure_name(made[1], "Q", "max")] = 0.3 * VDD
-    results = hold.judge(made, measures, VDD)
+    measures = {writes.measure_name(case, node, kind): VDD * case.level(node)
+                for case in made for node in writes.PROBES for kind in ("min", "max")}
+    measures[writes.measure_name(made[0], "X1", "max")] = 0.5 * VDD
+    measures[writes.measure_name(made[1], "Q", "max")] = 0.3 * VDD
+    results = hold.outcome(made, measures, VDD)
     assert results == {"sb_q1": {"X1": 0.5 * VDD}, "sb_q0": {"Q": 0.3 * VDD}}
 
 
@@ -161,7 +161,8 @@ def test_hold_on_the_schematic_and_on_a_single_pin_set(tmp_path, monkeypatch, ca
 
 def test_hold_with_missing_or_garbled_measures_fails():
     made = hold.cases()
-    names = {hold.measure_name(case, node, kind) for case in made for node in hold.NODES for kind in ("min", "max")}
+    names = {writes.measure_name(case, node, kind)
+             for case in made for node in writes.PROBES for kind in ("min", "max")}
     log = "".join(f"{name} = 1.2\n" for name in sorted(names)[1:])
     with pytest.raises(writes.BenchError, match="printed no"):
         writes.read_measures(log, names)
