@@ -21,19 +21,32 @@ FOLLOWS = {"X0": True, "X1": False, "X2": True, "X3": False, "Q": True}
 
 @dataclass(frozen=True)
 class Write:
+    """One write pulse from start_ps. A write with a skew drives a second pulse of the same width
+    skew_ps after the first, or before it where the skew is negative; start_ps is the earlier rise."""
     name: str
     value: bool
     width_ps: float
     start_ps: float
     judged: bool
+    skew_ps: float = 0.0
+
+    @property
+    def end_ps(self):
+        return self.start_ps + abs(self.skew_ps) + self.width_ps
 
     @property
     def settle_from_ps(self):
-        return self.start_ps + self.width_ps + SETTLE_FROM_PS
+        return self.end_ps + SETTLE_FROM_PS
 
     @property
     def settle_to_ps(self):
-        return self.start_ps + self.width_ps + SETTLE_TO_PS
+        return self.end_ps + SETTLE_TO_PS
+
+    def edges(self, second=False):
+        """The (ps, rising) edges of the first pulse, or with `second` of the skewed one."""
+        late = self.skew_ps if second else -self.skew_ps
+        rise = self.start_ps + max(late, 0.0)
+        return [(rise, True), (rise + self.width_ps, False)]
 
     def level(self, node):
         """The logic level that `node` holds once this write has settled."""

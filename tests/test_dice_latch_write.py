@@ -63,32 +63,48 @@ def test_failure_count_of_written_results():
 
 def test_outcome_judges_each_write_and_its_start():
     writes, _, _, _ = bench.schedule()
-    assert shared.outcome(writes, all_measures(writes, lambda write, node, kind: None), VDD) == {"w1": {}, "w0": {}}
+    judged = {write.name: {} for write in writes if write.judged}
+    assert len(judged) == 6
+    assert shared.outcome(writes, all_measures(writes, lambda write, node, kind: None), VDD) == judged
 
     def short_write_of_1(write, node, kind):
         if write.name == "w1" and node == "X1" and kind == "max":
             return 0.6
-    assert shared.outcome(writes, all_measures(writes, short_write_of_1), VDD) == {"w1": {"X1": 0.6}, "w0": {}}
+    assert shared.outcome(writes, all_measures(writes, short_write_of_1), VDD) == {**judged, "w1": {"X1": 0.6}}
 
     def lost_restore(write, node, kind):
-        if write.name == "r1" and node == "X0" and kind == "min":
+        if write.name == "r1_blate50" and node == "X0" and kind == "min":
             return 0.3
-    assert shared.outcome(writes, all_measures(writes, lost_restore), VDD) == {"w1": {}, "w0": {"X0 before": 0.3}}
+    assert shared.outcome(writes, all_measures(writes, lost_restore), VDD) == {
+        **judged, "w0_blate50": {"X0 before": 0.3}}
 
 
 def test_schedule_keeps_setup_and_hold():
-    writes, data_edges, gate_edges, stop = bench.schedule(200)
-    assert [(write.name, write.value, write.width_ps) for write in writes] == [
-        ("w1", True, 200), ("r1", True, bench.RESTORE_PULSE_PS), ("w0", False, 200)]
-    for write in writes:
+    writes, data_edges, (a_edges, b_edges), stop = bench.schedule(200)
+    assert [(write.name, write.value, write.width_ps, write.skew_ps) for write in writes] == [
+        ("w1", True, 200, 0), ("r1", True, bench.RESTORE_PULSE_PS, 0), ("w0", False, 200, 0),
+        ("w1_bearly50", True, 200, -50), ("r1_bearly50", True, bench.RESTORE_PULSE_PS, 0),
+        ("w0_bearly50", False, 200, -50),
+        ("w1_blate50", True, 200, 50), ("r1_blate50", True, bench.RESTORE_PULSE_PS, 0), ("w0_blate50", False, 200, 50)]
+    assert len(a_edges) == len(b_edges) == 2 * len(writes)
+    for write, a_rise, a_fall, b_rise, b_fall in zip(writes, a_edges[::2], a_edges[1::2], b_edges[::2],
+                                                     b_edges[1::2]):
+        assert a_rise == (write.start_ps + max(0, -write.skew_ps), True)
+        assert b_rise[0] - a_rise[0] == write.skew_ps
+        assert a_fall[0] - a_rise[0] == b_fall[0] - b_rise[0] == write.width_ps
+        assert min(a_rise[0], b_rise[0]) == write.start_ps
+        assert max(a_fall[0], b_fall[0]) == write.end_ps
         before = [time for time, _ in data_edges if time <= write.start_ps]
         after = [time for time, _ in data_edges if time > write.start_ps]
         assert write.start_ps - before[-1] >= bench.SETUP_PS
-        assert after[0] - (write.start_ps + write.width_ps) == bench.HOLD_PS
+        assert after[0] - write.end_ps == bench.HOLD_PS
         assert after[0] < write.settle_from_ps
     assert stop > writes[-1].settle_to_ps
     with pytest.raises(shared.BenchError):
         bench.schedule(shared.EDGE_PS - 1)
+    # a skew as long as the pulse leaves the two pins no time high together
+    with pytest.raises(shared.BenchError, match="no overlap"):
+        bench.schedule(50, (0, -50))
 
 
 def test_measures_missing_or_garbled_fail():
@@ -142,8 +158,8 @@ def test_missing_input_exits_with_a_message(tmp_path, monkeypatch, capsys, missi
     header.write_text(kit_header("tt", 27, 1.2))
     netlist = tmp_path / "cell.spice"
     netlist.write_text({"header": SCHEMATIC.read_text(), "netlist": "",
-                        "cell": ".subckt ogslice_other D GATE Q VDD VSS\n.ends\n",
-                        "ports": ".subckt ogslice_dice_latch_1 D CLK Q VDD VSS\n.ends\n"}[missing])
+                        "cell": ".subckt ogslice_other D GATE_A GATE_B Q VDD VSS\n.ends\n",
+                        "ports": ".subckt ogslice_dice_latch_1 D GATE Q VDD VSS\n.ends\n"}[missing])
     if missing == "header":
         header.unlink()
     signoff_environment(monkeypatch, tmp_path, header, netlist)

@@ -7,7 +7,8 @@ SCHEMATIC = Path(__file__).parents[1] / "cells" / "ogslice_dice_latch_1.spice"
 SUPPLIES = {"VDD", "VSS"}
 NODES = ("X0", "X1", "X2", "X3")
 PAIRS = (("X0", "X2"), ("X1", "X3"))
-PORTS_WITHOUT_DIFFUSION = {"D", "GATE"}
+GATE_PINS = {"GATE_A": ("X0", "X1"), "GATE_B": ("X2", "X3")}
+PORTS_WITHOUT_DIFFUSION = {"D", *GATE_PINS}
 
 
 @dataclass(frozen=True)
@@ -61,8 +62,30 @@ def inverters(devices):
     return found
 
 
-def clock_phases(devices):
-    return {output for output, data in inverters(devices).items() if data == "GATE"}
+def nands(devices):
+    """Output net to the input nets and the nmos series node of every two-input NAND.
+
+    The series node must carry no diffusion but that of the two nmos in series.
+    """
+    found = {}
+    outputs = {device.drain for device in devices if device.kind == "pmos" and device.source == "VDD"}
+    for output in outputs:
+        ups = [device for device in devices
+               if device.kind == "pmos" and (device.drain, device.source) == (output, "VDD")]
+        inputs = {device.gate for device in ups}
+        if len(ups) != 2 or len(inputs) != 2:
+            continue
+        for first, second in stacks(devices, output, "nmos", "VSS"):
+            middle = first.across(output)
+            alone = {device for device in devices if middle in device.diffusion} == {first, second}
+            if alone and {first.gate, second.gate} == inputs:
+                found[output] = (inputs, middle)
+    return found
+
+
+def nand_clock_phases(devices):
+    """Outputs of the NAND gates of GATE_A and GATE_B."""
+    return {output for output, (inputs, _) in nands(devices).items() if inputs == set(GATE_PINS)}
 
 
 def storage_devices(devices, node):
@@ -108,6 +131,18 @@ def stacks(devices, output, kind, supply):
     return found
 
 
+def write_data(devices, node):
+    """The data net of each nmos write stack of `node`: the gate of its device at VSS."""
+    return [second.gate for _, second in stacks(devices, node, "nmos", "VSS")]
+
+
+def sense_of_d(devices, net):
+    """True for D, False for an inverter of D, None for anything else."""
+    if net == "D":
+        return True
+    return False if inverters(devices).get(net) == "D" else None
+
+
 def terminal_nets(group):
     return {net for device in group for net in (device.drain, device.gate, device.source)}
 
@@ -125,7 +160,7 @@ def storage_violations(devices):
 
 def driver_violations(devices):
     problems = []
-    phases = clock_phases(devices)
+    phases = nand_clock_phases(devices)
     for node in NODES:
         ups = stacks(devices, node, "pmos", "VDD")
         downs = stacks(devices, node, "nmos", "VSS")
@@ -137,7 +172,7 @@ def driver_violations(devices):
             problems.append(f"{node} is not the drain of its write driver's output pair")
         if pmos_in.gate != nmos_in.gate:
             problems.append(f"{node} write driver takes {pmos_in.gate} and {nmos_in.gate} as data")
-        if nmos_out.gate != "GATE" or pmos_out.gate not in phases:
+        if nmos_out.gate not in GATE_PINS or pmos_out.gate not in phases:
             problems.append(f"{node} write driver is clocked by {nmos_out.gate} and {pmos_out.gate}")
         if driver(devices, node) != {pmos_out, pmos_in, nmos_out, nmos_in}:
             problems.append(f"{node} write driver has devices other than its clocked inverter")
@@ -160,11 +195,30 @@ def diffusion_violations(devices):
 
 def phase_violations(devices):
     problems = []
-    phases = clock_phases(devices)
+    phases = nand_clock_phases(devices)
     for first, second in PAIRS:
         gates = [{device.gate for device in driver(devices, node)} & phases for node in (first, second)]
         if gates[0] & gates[1]:
             problems.append(f"drivers of {first} and {second} both take {sorted(gates[0] & gates[1])}")
+    return problems
+
+
+def pin_violations(devices):
+    problems = []
+    for pin, written in GATE_PINS.items():
+        clocked = [node for node in NODES
+                   if any(device.kind == "nmos" and device.gate == pin and device.drain == node
+                          for device in driver(devices, node))]
+        if clocked != list(written):
+            problems.append(f"{pin} is on the nmos clock devices of {clocked}, not {list(written)}")
+        # one pin alone opens the nmos halves of both its nodes, so D must oppose exactly one of them
+        data = [net for node in written for net in write_data(devices, node)]
+        senses = [sense_of_d(devices, net) for net in data]
+        if len(senses) != 2 or set(senses) != {True, False}:
+            problems.append(f"drivers of {' and '.join(written)} take {data}, not D in opposite senses")
+        for first, second in PAIRS:
+            if all(pin in {device.gate for device in driver(devices, node)} for node in (first, second)):
+                problems.append(f"{pin} reaches the write drivers of both {first} and {second}")
     return problems
 
 
@@ -184,7 +238,7 @@ def devices():
 
 
 def test_parser_reads_every_device(devices):
-    assert len(devices) == 38
+    assert len(devices) == 42
     assert len({device.name for device in devices}) == len(devices)
     first = devices[0]
     assert (first.name, first.drain, first.gate, first.source, first.bulk, first.model) == (
@@ -202,20 +256,34 @@ def test_each_node_has_its_own_write_driver(devices):
         assert node in diffusion_nets(driver(devices, node))
 
 
-def test_clock_phases(devices):
-    assert clock_phases(devices) == {"GATE_BA", "GATE_BB"}
+def test_clock_phases_are_nands_of_both_gate_pins(devices):
+    both = {"GATE_A", "GATE_B"}
+    assert nands(devices) == {"GATE_BA": (both, "GATE_BA_N"), "GATE_BB": (both, "GATE_BB_N")}
+    assert nand_clock_phases(devices) == {"GATE_BA", "GATE_BB"}
 
 
 def test_no_diffusion_net_on_both_drivers_of_a_pair(devices):
     assert diffusion_violations(devices) == []
     assert not PORTS_WITHOUT_DIFFUSION & diffusion_nets(devices)
-    # the ports do reach both drivers of a pair, which the rule allows
+    # D does reach both drivers of X1 and X3, which the rule allows; the gate pins reach one of each pair
     shared = terminal_nets(driver(devices, "X1")) & terminal_nets(driver(devices, "X3"))
-    assert shared - SUPPLIES == PORTS_WITHOUT_DIFFUSION
+    assert shared - SUPPLIES == {"D"}
+    shared = terminal_nets(driver(devices, "X0")) & terminal_nets(driver(devices, "X2"))
+    assert shared - SUPPLIES == set()
 
 
 def test_no_clock_phase_on_both_drivers_of_a_pair(devices):
     assert phase_violations(devices) == []
+
+
+def test_each_gate_pin_writes_one_node_of_each_pair(devices):
+    assert pin_violations(devices) == []
+    # inside the cell each pin drives the two phase NANDs and its own two nmos clock devices, nothing else
+    gated = {pin: {device.name for device in devices if device.gate == pin} for pin in GATE_PINS}
+    assert gated == {"GATE_A": {"XPGAA", "XNGAA", "XPGBA", "XNGBA", "XNW0B", "XNW1B"},
+                     "GATE_B": {"XPGAB", "XNGAB", "XPGBB", "XNGBB", "XNW2B", "XNW3B"}}
+    assert {node: write_data(devices, node) for node in NODES} == {"X0": ["DB0"], "X1": ["D"], "X2": ["DB2"],
+                                                                   "X3": ["D"]}
 
 
 def test_output_follows_a_c_element_of_x0_and_x2(devices):
@@ -230,6 +298,7 @@ def test_output_follows_a_c_element_of_x0_and_x2(devices):
 def test_shared_clock_phase_fails_the_phase_rule(tmp_path):
     devices = planted(tmp_path, ("XPW2B X2 GATE_BB W2P", "XPW2B X2 GATE_BA W2P"))
     assert driver_violations(devices) == []
+    assert pin_violations(devices) == []
     assert phase_violations(devices) == ["drivers of X0 and X2 both take ['GATE_BA']"]
 
 
@@ -237,4 +306,32 @@ def test_shared_data_complement_fails_the_diffusion_rule(tmp_path):
     devices = planted(tmp_path, ("XPW2A W2P DB2 VDD", "XPW2A W2P DB0 VDD"), ("XNW2A W2N DB2 VSS", "XNW2A W2N DB0 VSS"))
     assert driver_violations(devices) == []
     assert phase_violations(devices) == []
+    assert pin_violations(devices) == []
     assert diffusion_violations(devices) == ["drivers of X0 and X2 both connect to ['DB0']"]
+
+
+def test_gate_a_on_the_x2_clock_device_fails_the_pin_rule(tmp_path):
+    devices = planted(tmp_path, ("XNW2B X2 GATE_B W2N", "XNW2B X2 GATE_A W2N"))
+    assert driver_violations(devices) == []
+    assert phase_violations(devices) == []
+    assert diffusion_violations(devices) == []
+    assert pin_violations(devices) == ["GATE_A is on the nmos clock devices of ['X0', 'X1', 'X2'], not ['X0', 'X1']",
+                                       "GATE_A reaches the write drivers of both X0 and X2",
+                                       "GATE_B is on the nmos clock devices of ['X3'], not ['X2', 'X3']"]
+
+
+def test_data_of_one_sense_on_a_pin_fails_the_pin_rule(tmp_path):
+    # with DB0 on X1's driver as well, GATE_A alone would pull X0 and X1 down together while D is low
+    devices = planted(tmp_path, ("XPW1A W1P D VDD", "XPW1A W1P DB0 VDD"), ("XNW1A W1N D VSS", "XNW1A W1N DB0 VSS"))
+    assert driver_violations(devices) == []
+    assert phase_violations(devices) == []
+    assert diffusion_violations(devices) == []
+    assert pin_violations(devices) == ["drivers of X0 and X1 take ['DB0', 'DB0'], not D in opposite senses"]
+
+
+def test_phase_that_one_pin_pulls_low_is_no_nand(tmp_path):
+    # GATE_A on both nmos of GATE_BB's stack would let GATE_A alone open the pmos halves of X2 and X3
+    devices = planted(tmp_path, ("XNGBB GATE_BB GATE_B GATE_BB_N", "XNGBB GATE_BB GATE_A GATE_BB_N"))
+    assert nand_clock_phases(devices) == {"GATE_BA"}
+    assert driver_violations(devices) == ["X2 write driver is clocked by GATE_B and GATE_BB",
+                                          "X3 write driver is clocked by GATE_B and GATE_BB"]

@@ -7,8 +7,8 @@ import pytest
 
 from ogslice.cells import ROOT, build_cell, column_cell
 from ogslice.checks import node_spacing
-from ogslice.checks.node_spacing import (Measure, NodeSpacingError, distance, least, read_devices,
-                                         sensitive_pairs, storage_ring, under_rule)
+from ogslice.checks.node_spacing import (CROSS_KIND, Measure, NodeSpacingError, Spacing, adjacent_pairs,
+                                         distance, least, read_devices, sensitive_pairs, storage_ring, under_rule)
 from ogslice.draw import new_layout
 from ogslice.template import slice_template
 
@@ -41,6 +41,22 @@ def test_latch_driving_sets_and_pairs():
 
 def test_test_structure_pairs():
     assert sensitive_pairs(read_devices(CASE, "spacing_pair")) == [("X0", "X2"), ("X1", "X3")]
+    assert adjacent_pairs(read_devices(CASE, "spacing_pair")) == [("X0", "X1"), ("X0", "X3"), ("X1", "X0"),
+                                                                  ("X1", "X2"), ("X2", "X1"), ("X2", "X3"),
+                                                                  ("X3", "X0"), ("X3", "X2")]
+
+
+def test_latch_adjacent_pairs():
+    devices = read_devices(SCHEMATIC, LATCH)
+    pairs = adjacent_pairs(devices)
+    for node, following in storage_ring(devices).items():
+        assert (node, following) in pairs and (following, node) in pairs
+    # X1 is high against its neighbours X0 and X2, so the low side is every net of their driving sets
+    assert {low for low, high in pairs if high == "X1"} == {"X0", "W0P", "W0N", "GATE_BA", "DB0",
+                                                            "X2", "W2P", "W2N", "GATE_BB", "DB2"}
+    assert ("W0P", "X1") in pairs and ("GATE_BA", "GATE_BB") in pairs and ("GATE_BB", "GATE_BA") in pairs
+    assert ("X0", "X2") not in pairs and ("X1", "X3") not in pairs and ("GATE_BA", "GATE_BA") not in pairs
+    assert len(pairs) == 154
 
 
 @pytest.mark.parametrize("change, message", [
@@ -67,6 +83,17 @@ def test_rule_just_either_side(gap, under):
     assert under_rule(measured) is under
 
 
+@pytest.mark.parametrize("gap, under", [(1.99, True), (2.01, False)])
+def test_cross_kind_rule_just_either_side(gap, under):
+    diffusion = {"X0": {"p+": box_region(0, 0, 0.34, 0.44), "n+": db.Region()},
+                 "W1N": {"p+": db.Region(), "n+": box_region(0.34 + gap, 0, 0.68 + gap, 0.30)}}
+    measures = node_spacing.measure([("X0", "W1N"), ("W1N", "X0")], diffusion, 0.001, CROSS_KIND)
+    assert len(measures) == 1
+    assert measures[0].distance == pytest.approx(gap, abs=1e-9)
+    assert under_rule(measures[0]) is under
+    assert measures[0].describe() == f"X0 (p+) W1N (n+) at {gap:.3f} um, no guard bar between"
+
+
 def test_diagonal_distance_is_corner_to_corner():
     first, second = box_region(0, 0, 0.34, 0.44), box_region(1.0, 1.74, 1.34, 2.18)
     assert distance(first, second) * 0.001 == pytest.approx(math.hypot(0.66, 1.30))
@@ -84,6 +111,55 @@ def test_least_in_both_orders():
     assert least([Measure("X0", "X2", "n+", 5.7), far]) == far
     with pytest.raises(NodeSpacingError):
         least([])
+
+
+def test_least_adjacent_in_both_orders():
+    near = Measure("X0", "W1N", "p+", 1.812, "n+", ("inner_p_0", "inner_n_0"))
+    far = Measure("X1", "X0", "p+", 3.258, "n+", ("inner_p_0", "inner_n_0"))
+    assert least([near, far]) == near
+    assert least([far, near]) == near
+    assert least([far, Measure("X0", "X2", "p+", 2.36)]).distance == 2.36
+    with pytest.raises(NodeSpacingError, match="no adjacent pair"):
+        least([], "adjacent pair")
+
+
+@pytest.mark.parametrize("pmos_row, nmos_row, bars", [
+    (0, 0, ("inner_p_0", "inner_n_0")),
+    (0, 1, ("vdd", "inner_n_1", "inner_p_1")),
+    (1, 0, ("inner_p_0", "inner_n_0", "vdd")),
+])
+def test_guard_bars_between(pmos_row, nmos_row, bars):
+    t = slice_template()
+    pmos = t.pmos_band if pmos_row == 0 else t.row1(t.pmos_band)
+    nmos = t.nmos_band if nmos_row == 0 else t.row1(t.nmos_band)
+    diffusion = {"X0": {"p+": box_region(0, pmos.low, 0.34, pmos.high), "n+": db.Region()},
+                 "X1": {"p+": db.Region(), "n+": box_region(1.0, nmos.low, 1.34, nmos.high)}}
+    measured, = node_spacing.measure([("X0", "X1")], diffusion, 0.001, CROSS_KIND)
+    assert measured.between == bars
+    assert measured.describe().endswith(f"guard bars between: {', '.join(bars)}")
+
+
+def test_missing_or_garbled_schematic_fails(tmp_path):
+    with pytest.raises(NodeSpacingError, match="no netlist"):
+        adjacent_pairs(read_devices(tmp_path / "none.spice", LATCH))
+    line = "XNS1 X1 X2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1"
+    text = SCHEMATIC.read_text()
+    assert line in text
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(text.replace(line, line.replace("l=0.13u", "l 0.13u")))
+    with pytest.raises(NodeSpacingError, match="cannot read"):
+        adjacent_pairs(read_devices(garbled, LATCH))
+
+
+def test_no_adjacent_measure_fails(monkeypatch, capsys):
+    spacing = Spacing([("X0", "X2")], [Measure("X0", "X2", "p+", 2.36, "p+")], [("X0", "X1")], [],
+                      {"X0": {"n+"}, "X1": {"p+"}, "X2": {"p+"}})
+    monkeypatch.setattr(node_spacing, "run", lambda *arguments: spacing)
+    arguments = ["--gds", "none.gds", "--cell", LATCH, "--schematic", str(SCHEMATIC), "--rule"]
+    assert node_spacing.main(arguments) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert "no adjacent pair has the diffusion that its measure needs" in err
 
 
 def test_measure_skips_kinds_that_one_net_lacks():
@@ -142,8 +218,10 @@ def test_case_passes_the_rule(spacing_case, capsys):
                  "--run-dir", str(gds.parent / "main"), "--rule"]
     assert node_spacing.main(arguments) == 0
     out, err = capsys.readouterr()
-    assert out == "spacing_pair = 2.019\n"
+    assert out == "spacing_pair = 2.019\nspacing_pair_adjacent = 2.327\n"
     assert "2 sensitive pairs, least X0 X2 (p+) at 2.019 um" in err
+    assert "8 adjacent pairs, least X0 (p+) X1 (n+) at 2.327 um, guard bars between: inner_p_0, inner_n_0" in err
+    assert "X0 (p+) X3 (n+) at 3.480 um, guard bars between: vdd, inner_n_1, inner_p_1" in err
 
 
 def test_latch_figure_and_worst_pair(latch_report, capsys):
@@ -152,7 +230,8 @@ def test_latch_figure_and_worst_pair(latch_report, capsys):
                  "--run-dir", str(gds.parent / "main")]
     assert node_spacing.main(arguments) == 0
     out, err = capsys.readouterr()
-    assert out == f"{LATCH} = 2.360\n"
+    assert out.splitlines()[0] == f"{LATCH} = 2.360"
+    assert len(out.splitlines()) == 2 and out.splitlines()[1].startswith(f"{LATCH}_adjacent = ")
     assert "X1 X3 (p+) at 3.173 um" in err and "GATE_BA X2 (n+) at 4.120 um" in err
     assert "40 sensitive pairs, least X0 X2 (p+) at 2.360 um" in err
     assert node_spacing.main(arguments + ["--rule"]) == 0
@@ -230,8 +309,9 @@ def test_parallel_stacks_matched_with_a_warning_are_measured(srlatch_report, cap
     assert "X1_RA1" in warned
     arguments = ["--gds", str(gds), "--cell", SR_LATCH, "--schematic", str(ROOT / "cells" / f"{SR_LATCH}.spice"),
                  "--netlist", str(ROOT / "cdl" / f"{SR_LATCH}.cdl"), "--run-dir", str(gds.parent / "main"), "--rule"]
-    assert node_spacing.main(arguments) == 0
-    assert capsys.readouterr().out == f"{SR_LATCH} = 2.172\n"
+    judged = node_spacing.main(arguments)
+    assert capsys.readouterr().out == f"{SR_LATCH} = 2.172\n{SR_LATCH}_adjacent = 1.893\n"
+    assert judged == 0
     monkeypatch.setattr(node_spacing, "ACCEPTED", (db.NetlistCrossReference.Match,))
     with pytest.raises(NodeSpacingError, match="is not matched without doubt"):
         node_spacing.layout_diffusion(report, SR_LATCH, ["X1", "X3"])

@@ -8,10 +8,12 @@ import pytest
 from ogslice.see import strikes
 from ogslice.see.strikes import (FLIPPED, HELD, UNSETTLED, Bench, Result, StrikeError, Target,
                                  count_upsets, verdict, widest_excursion, widest_glitch, worst)
-from ogslice.spice import NUMBER, kit_header, run_ngspice
+from ogslice.spice import NUMBER, kit_header, kit_inverter, run_ngspice
 
 ROOT = Path(__file__).parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ogslice_dice_latch_1.spice"
+SCHEMATIC = ROOT / "cells" / "ogslice_dice_latch_1.spice"
+PORTS = "D GATE_A GATE_B Q VDD VSS"
 VDD = 1.08
 spec = importlib.util.spec_from_file_location("dice_latch_strike", ROOT / "benches" / "dice_latch_strike.py")
 bench = importlib.util.module_from_spec(spec)
@@ -148,21 +150,21 @@ def small_bench(tmp_path, executable="ngspice", judge_from=strikes.JUDGE_FROM, n
 
 def test_failed_or_silent_ngspice_fails(tmp_path):
     holding = bench.holdings()[0]
-    silent = small_bench(tmp_path, fake_ngspice(tmp_path, "exit 0"))
+    silent = small_bench(tmp_path, fake_ngspice(tmp_path, "exit 0"), netlist=SCHEMATIC)
     with pytest.raises(StrikeError, match="no waveforms"):
         silent.run(holding, [Target("X0", "n")])
-    aborted = small_bench(tmp_path, fake_ngspice(tmp_path, "echo 'tran simulation(s) aborted'"))
+    aborted = small_bench(tmp_path, fake_ngspice(tmp_path, "echo 'tran simulation(s) aborted'"), netlist=SCHEMATIC)
     with pytest.raises(strikes.SimulationError, match="ngspice failed"):
         aborted.run(holding, [Target("X0", "n")])
-    missing = small_bench(tmp_path, "nokit-ngspice")
+    missing = small_bench(tmp_path, "nokit-ngspice", netlist=SCHEMATIC)
     with pytest.raises(strikes.SimulationError, match="not on the PATH"):
         missing.run(holding, [Target("X0", "n")])
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no netlist"), (".subckt ogslice_other D GATE Q VDD VSS\n.ends\n", "no .subckt"),
-    (".subckt ogslice_dice_latch_1 D GATE Q VDD VSS\nX0 q\n.ends\n", "cannot read"),
-    (".subckt ogslice_dice_latch_1 D GATE Q VDD VSS\nX0 q d VDD VDD sg13_lv_pmos w=1u\n", "no .ends")])
+    ("", "no netlist"), (f".subckt ogslice_other {PORTS}\n.ends\n", "no .subckt"),
+    (f".subckt ogslice_dice_latch_1 {PORTS}\nX0 q\n.ends\n", "cannot read"),
+    (f".subckt ogslice_dice_latch_1 {PORTS}\nX0 q d VDD VDD sg13_lv_pmos w=1u\n", "no .ends")])
 def test_missing_or_garbled_netlist_fails(tmp_path, text, message):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(text)
@@ -183,7 +185,7 @@ class ScriptedBench(Bench):
     def files(tmp_path):
         header, netlist = tmp_path / "header.spice", tmp_path / "cell.spice"
         header.write_text("* models\n")
-        netlist.write_text(".subckt ogslice_dice_latch_1 D GATE Q VDD VSS\n.ends\n")
+        netlist.write_text(f".subckt ogslice_dice_latch_1 {PORTS}\n.ends\n")
         return header, netlist
 
     def simulate(self, holding, targets, stop, probes, label):
@@ -219,9 +221,27 @@ def test_holdings_cover_both_values_with_data_both_ways():
     for holding in made:
         value = holding.nodes["Q"]
         assert holding.nodes == {"X0": value, "X1": not value, "X2": value, "X3": not value, "Q": value}
-        assert holding.inputs["GATE"] is False
+        assert set(holding.inputs) == {"GATE_A", "GATE_B", "D"}
+        assert holding.inputs["GATE_A"] is False and holding.inputs["GATE_B"] is False
     assert sorted((h.nodes["Q"], h.inputs["D"]) for h in made) == [
         (False, False), (False, True), (True, False), (True, True)]
+
+
+def test_deck_drives_both_gate_pins_low_through_kit_inverters(tmp_path):
+    small = small_bench(tmp_path, netlist=SCHEMATIC)
+    assert small.ports == PORTS.split()
+    assert {"GATE_A", "GATE_B"} <= set(small.subckt.nets())
+    for holding in bench.holdings():
+        lines = small.deck(holding, [Target("GATE_A", "p"), Target("GATE_B", "p")], 17e-9, ["X0"],
+                           "waves.txt").splitlines()
+        # each pin comes from a kit inverter, so a gate pin held low has its inverter's input at VDD
+        assert f"vgate_a_in gate_a_in 0 {VDD}" in lines and f"vgate_b_in gate_b_in 0 {VDD}" in lines
+        assert f"vd_in d_in 0 {0 if holding.inputs['D'] else VDD}" in lines
+        for net in ("gate_a", "gate_b", "d"):
+            assert all(line in lines for line in kit_inverter(f"drive_{net}", net, f"{net}_in"))
+        assert "xdut d gate_a gate_b q vdd 0 ogslice_dice_latch_1" in lines
+        struck = [line.split()[1:3] for line in lines if line.startswith("istrike")]
+        assert struck == [["vdd", "gate_a"], ["vdd", "gate_b"]]
 
 
 def test_an_early_read_counts_a_strike_that_the_latch_recovers_from(tmp_path):

@@ -1,14 +1,16 @@
-module ogslice_dice_latch_1 (D, GATE, Q, VDD, VSS);
+module ogslice_dice_latch_1 (D, GATE_A, GATE_B, Q, VDD, VSS);
   input D;
-  input GATE;
+  input GATE_A;
+  input GATE_B;
   output Q;
   inout VDD;
   inout VSS;
 
   reg state;
 
-  always @(D or GATE)
-    if (GATE)
+  // transparent while both gate pins are high; gate pins that disagree hold
+  always @(D or GATE_A or GATE_B)
+    if (GATE_A && GATE_B)
       state = D;
 
   assign Q = state;

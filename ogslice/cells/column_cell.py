@@ -3,7 +3,7 @@ from ..primitives import contact_row
 from ..slices import draw_frame, slice_width
 from ..template import slice_template, snap
 from . import CELLS
-from .columns import BANDS, RAILS, VIA_END, WIRE_HALF, Pin, make_columns, plan, rules
+from .columns import BANDS, RAILS, VIA_END, WIRE_HALF, Pin, Spines, make_columns, plan, rules
 
 PIN_LENGTH = 0.72
 
@@ -88,7 +88,8 @@ def draw_routes(canvas, layout):
 
 
 def draw_edge_pins(canvas, layout):
-    """Each edge pin: a Metal1 pin under a Metal2 stub, which the router's Via2 joins to a track."""
+    """Each edge pin: a Metal1 pin under a Metal2 stub, which the router's Via2 joins to a track, or which
+    reaches on Metal1 to a Via1 inside another net's clock spine."""
     rule = canvas.tech.rule
     # the Metal1 pin is only as tall as M1.d needs, to keep M1.b from the straps
     metal1_half = snap(rule("V1.a") / 2 + rule("V1.c"))
@@ -100,19 +101,25 @@ def draw_edge_pins(canvas, layout):
                   snap(pin.y + metal1_reach))
         canvas.pin("Metal1", pin.net, *metal1)
         canvas.box("Metal1", *metal1)
+        if pin.reach is not None:
+            low, high = sorted((pin.x, pin.reach))
+            canvas.box("Metal1", snap(low - metal1_half), metal1[1], snap(high + metal1_half), metal1[3])
+            contact_row(canvas, "via1", snap(pin.reach - VIA_END), snap(pin.reach + VIA_END), pin.y, count=1,
+                        lower=False, upper=False)
         canvas.pin("Metal2", pin.net, snap(pin.x - WIRE_HALF), pin.low, snap(pin.x + WIRE_HALF), pin.high)
         canvas.box("Metal2", snap(pin.x - WIRE_HALF), pin.low, snap(pin.x + WIRE_HALF), pin.high)
         contact_row(canvas, "via1", snap(pin.x - VIA_END), snap(pin.x + VIA_END), pin.y, count=1, lower=False,
                     upper=False)
 
 
-def draw_spine(canvas, net):
+def draw_spines(canvas, spines, width):
     t = slice_template()
     low, high = t.metal2_keepout, snap(t.slice_height - t.metal2_keepout)
-    left = snap(t.clock_spine_x - t.clock_spine_width / 2)
-    right = snap(t.clock_spine_x + t.clock_spine_width / 2)
-    canvas.box("Metal3", left, low, right, high)
-    canvas.pin("Metal3", net, left, low, right, high)
+    for net, x in Spines.of(spines).placed(width):
+        left = snap(x - t.clock_spine_width / 2)
+        right = snap(x + t.clock_spine_width / 2)
+        canvas.box("Metal3", left, low, right, high)
+        canvas.pin("Metal3", net, left, low, right, high)
 
 
 def cell_pairs(name):
@@ -120,18 +127,18 @@ def cell_pairs(name):
     return sensitive_pairs(read_devices(CELLS / f"{name}.spice", name))
 
 
-def planned(name, sites, columns, rows, pins, spine=None, sensitive=False, order=()):
+def planned(name, sites, columns, rows, pins, spines=(), sensitive=False, order=()):
     """The placement and routes of the cell `name` from its parameters."""
     made = make_columns(columns)
     separate = cell_pairs(name) if sensitive else ()
     return plan([[made[entry] if entry else None for entry in row] for row in rows], sites,
-                edge_pins(slice_width(sites), pins), spine, separate, order)
+                edge_pins(slice_width(sites), pins), spines, separate, order)
 
 
-def draw(canvas, sites, columns, rows, pins, spine=None, sensitive=False, order=()):
+def draw(canvas, sites, columns, rows, pins, spines=(), sensitive=False, order=()):
     t = slice_template()
     width = draw_frame(canvas, sites)
-    layout = planned(canvas.cell.name, sites, columns, rows, pins, spine, sensitive, order)
+    layout = planned(canvas.cell.name, sites, columns, rows, pins, spines, sensitive, order)
     heights = band_heights(canvas)
     for index, row_canvas in enumerate((canvas, canvas.mirrored(t.row_height))):
         for band in BANDS:
@@ -142,6 +149,5 @@ def draw(canvas, sites, columns, rows, pins, spine=None, sensitive=False, order=
                         lower=False, upper=False)
     draw_routes(canvas, layout)
     draw_edge_pins(canvas, layout)
-    if spine is not None:
-        draw_spine(canvas, spine)
+    draw_spines(canvas, spines, width)
     return width

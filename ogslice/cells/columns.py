@@ -123,11 +123,54 @@ def make_columns(table):
 
 @dataclass
 class Pin:
+    """A Via1 pin at (x, y), or an edge pin whose Metal2 stub runs from low to high. An edge pin outside
+    another net's clock spine reaches the columns on Metal1, to a Via1 at x = reach."""
     net: str
     x: float
     y: float
     low: float = None
     high: float = None
+    reach: float = None
+
+
+@dataclass(frozen=True)
+class Spines:
+    """The clock spine nets of a cell: `left` on the spine at x = 0.72, `right` on the second spine at
+    x = W - 0.72. No other net places Metal3 in a spine's column."""
+    left: str = None
+    right: str = None
+
+    @classmethod
+    def of(cls, nets):
+        nets = tuple(nets or ())
+        if len(nets) > 2:
+            raise PlanError(f"a cell has at most two clock spines, not {len(nets)}")
+        return cls(*nets)
+
+    def __contains__(self, net):
+        return net is not None and net in (self.left, self.right)
+
+    def placed(self, width):
+        """(net, x) of each spine in a cell of `width`."""
+        t = slice_template()
+        spots = ((self.left, t.clock_spine_x), (self.right, snap(width - t.clock_spine_x)))
+        return [(net, x) for net, x in spots if net is not None]
+
+    def keep_left(self):
+        """Least x of any Metal3 but the left spine's own."""
+        return spine_keepout() if self.left else 0.0
+
+    def keep_right(self, width):
+        """Greatest x of any Metal3 but the right spine's own."""
+        return snap(width - spine_keepout()) if self.right else snap(width - slice_template().metal2_keepout)
+
+    def pin_left(self):
+        """Least x of a Via1 pin that reaches Metal3, for every net but the left spine's."""
+        return snap(self.keep_left() + VIA_END) if self.left else 0.0
+
+    def pin_right(self, width):
+        """Greatest x of a Via1 pin that reaches Metal3, for every net but the right spine's."""
+        return snap(self.keep_right(width) - VIA_END) if self.right else math.inf
 
 
 @dataclass
@@ -234,8 +277,8 @@ def poly_pitch(choice_a, choice_b):
 def margins(edge_pins, width):
     """{(row, band): (device keep-out, Metal1 left limit, right device keep-out, Metal1 right limit)}.
 
-    Activ keeps the device keep-out from the edges. Where an edge pin's Metal1 pad faces a band, the
-    band's stubs and gate pads keep M1.b from it.
+    Activ keeps the device keep-out from the edges. Where an edge pin's Metal1 pad, or the Metal1 by which it
+    reaches inside, faces a band, the band's stubs and gate pads keep M1.b from it.
     """
     t = slice_template()
     rule = technology().rule
@@ -251,10 +294,11 @@ def margins(edge_pins, width):
             for pin in edge_pins:
                 if pin.y + pin_reach + space <= low or pin.y - pin_reach - space >= high:
                     continue
+                xs = (pin.x, pin.x if pin.reach is None else pin.reach)
                 if pin.x < width / 2:
-                    left = max(left, snap(pin.x + pin_half + space))
+                    left = max(left, snap(max(xs) + pin_half + space))
                 else:
-                    right = min(right, snap(pin.x - pin_half - space))
+                    right = min(right, snap(min(xs) - pin_half - space))
             limits[(row, band)] = (t.device_keepout, left, snap(width - t.device_keepout), right)
     return limits
 
@@ -313,13 +357,13 @@ def output(net, band, series):
     return net != RAILS[band] and net not in series
 
 
-def wedged(gate, net, spine):
+def wedged(gate, net, spines):
     """True where a gate's Via1 must keep a lane from an output strip of `net`: the gate's Metal2 could
     otherwise leave its pad only outwards. A spine net's gates may, since the outer track meets the spine."""
-    return gate.net != net and gate.net != spine
+    return gate.net != net and gate.net not in spines
 
 
-def realise(column, band, first, choice, before, grid, series, spine):
+def realise(column, band, first, choice, before, grid, series, spines):
     """A column's gate and strips in one band at gate x `first`, after the placed `before`. An output strip's
     contact keeps a lane from the Via1s on either side of it."""
     r = rules()
@@ -333,7 +377,7 @@ def realise(column, band, first, choice, before, grid, series, spine):
         elif output(net, band, series):
             x = snap(last + r.contacted / 2)
             previous = before.bands[band].gate
-            if wedged(previous, net, spine):
+            if wedged(previous, net, spines):
                 x = max(x, snap(previous.via + LANE))
             left = Strip(net, grid.up(x), True)
         else:
@@ -342,7 +386,7 @@ def realise(column, band, first, choice, before, grid, series, spine):
     else:
         x = snap(xs[0] - r.contacted / 2)
         if output(net, band, series):
-            if wedged(gate, net, spine):
+            if wedged(gate, net, spines):
                 x = min(x, snap(gate.via - LANE))
             x = grid.down(x)
         left = Strip(net, x, True)
@@ -356,9 +400,9 @@ def realise(column, band, first, choice, before, grid, series, spine):
 class Slot:
     """A column placed at gate x `first` with one pad choice per band, and what the next column needs of it."""
 
-    def __init__(self, column, first, choice, before, grid, series, spine=None, apart=False):
+    def __init__(self, column, first, choice, before, grid, series, spines=Spines(), apart=False):
         r = rules()
-        self.spine = spine
+        self.spines = spines
         self.column = column
         self.first = first
         self.choice = choice
@@ -370,7 +414,7 @@ class Slot:
                          for band in BANDS}
         self.bands = {band: realise(column, band, first, choice[k],
                                     None if apart or before is None or not before.column.has(band) else before,
-                                    grid, series, spine)
+                                    grid, series, spines)
                       for k, band in enumerate(BANDS) if column.has(band)}
         # an nmos and a pmos drain of one net share an x, so that one Metal2 lane joins them
         lefts = [self.bands[band].left for band in self.bands]
@@ -404,7 +448,7 @@ class Slot:
             x = snap(self.last_gate + r.contacted / 2)
             if output(net, each, series):
                 gate = self.bands[each].gate
-                if wedged(gate, net, self.spine):
+                if wedged(gate, net, self.spines):
                     x = max(x, snap(gate.via + LANE))
                 x = grid.up(x)
             xs[each] = x
@@ -413,7 +457,7 @@ class Slot:
         return xs[band], snap(xs[band] + r.contact_half + technology().rule("Cnt.c"))
 
 
-def shortfall(slot, limits, grid, series, pin_left, spine):
+def shortfall(slot, limits, grid, series, pin_left, spines):
     """How far the slot's gate must move right to clear every rule with the last column placed in each band, or
     with the left edge where the band has none yet."""
     r = rules()
@@ -424,7 +468,7 @@ def shortfall(slot, limits, grid, series, pin_left, spine):
             continue
         here = slot.bands[band]
         gate = here.gate
-        if gate.net != spine:
+        if gate.net != spines.left:
             need = max(need, pin_left - gate.via)
         before = slot.previous[band]
         if before is None:
@@ -432,7 +476,7 @@ def shortfall(slot, limits, grid, series, pin_left, spine):
             if here.activ_left is not None:
                 need = max(need, keepout - here.activ_left)
                 need = max(need, metal1 - (here.left.x - r.stub_half))
-                if output(here.left.net, band, series) and here.left.net != spine:
+                if output(here.left.net, band, series) and here.left.net != spines.left:
                     need = max(need, pin_left - here.left.x)
             need = max(need, metal1 - gate.pad[0])
             continue
@@ -445,7 +489,7 @@ def shortfall(slot, limits, grid, series, pin_left, spine):
         if here.activ_left is None:
             if here.left.contacted:
                 need = max(need, here.left.x + r.contacted / 2 - slot.first)
-                if output(here.left.net, band, series) and wedged(gate, here.left.net, spine):
+                if output(here.left.net, band, series) and wedged(gate, here.left.net, spines):
                     need = max(need, here.left.x + LANE - gate.via)
         else:
             _, right = before.right_end(band, grid, series)
@@ -456,7 +500,7 @@ def shortfall(slot, limits, grid, series, pin_left, spine):
     return snap(need)
 
 
-def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps=None):
+def place_row(columns, series, limits, row, grid, spines=Spines(), gaps=None, width=None):
     """Gate x of every column and the pad choice of each band, with the least row length.
 
     A dynamic programme over the columns: the state is the pad choice (side and poly jog) in each band,
@@ -467,6 +511,8 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
     if not columns:
         return []
     bands = {band: limits[(row, band)] for band in BANDS}
+    pin_left = spines.pin_left()
+    pin_right = spines.pin_right(width) if width is not None else math.inf
 
     gaps = gaps or [0.0] * len(columns)
 
@@ -474,8 +520,8 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
         """The slot at the least gate x from `first` that clears every rule, or None where the choice
         never does: a drain shared with the column before may pin one band's Via1 to the other's."""
         for _ in range(SETTLE_LIMIT):
-            slot = Slot(column, first, choice, before, grid, series, spine, apart)
-            move = shortfall(slot, bands, grid, series, pin_left, spine)
+            slot = Slot(column, first, choice, before, grid, series, spines, apart)
+            move = shortfall(slot, bands, grid, series, pin_left, spines)
             if move <= 1e-9:
                 return slot
             first = snap(first + max(move, 0.005))
@@ -534,6 +580,17 @@ def place_row(columns, series, limits, row, grid, pin_left=0.0, spine=None, gaps
             _, _, keepout, metal1 = bands[band]
             x, activ = last.right_end(band, grid, series)
             worst = max(worst, activ - keepout, x + r.stub_half - metal1, last.bands[band].gate.pad[1] - metal1)
+        # every pin but the right spine's must reach Metal3 left of the right spine's column
+        while slot is not None:
+            for band, here in slot.bands.items():
+                if here.gate.net != spines.right:
+                    worst = max(worst, here.gate.via - pin_right)
+                strips = [here.left, *here.inner, Strip(slot.column.nets[band][-1],
+                                                        slot.right_end(band, grid, series)[0], True)]
+                for strip in strips:
+                    if strip.contacted and output(strip.net, band, series) and strip.net != spines.right:
+                        worst = max(worst, strip.x - pin_right)
+            slot = slot.before
         return snap(worst)
 
     finals = [slot for slot in states.values() if slot is not None]
@@ -579,7 +636,7 @@ def check_separation(islands, separate, row, band):
                 raise PlanError(f"row {row} {band}: one diffusion joins {first} and {second}, a sensitive pair")
 
 
-def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spine=None, grid=None):
+def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spines=Spines(), grid=None):
     """Gate positions, diffusion islands and pins of the two rows of columns, in the order given."""
     t = slice_template()
     rows = [list(row) for row in rows]
@@ -601,11 +658,10 @@ def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spine=None, grid=No
         gaps.append(spaces)
     everything = [column for row in rows for column in row]
     series = series_nets(everything, set(ports) | {pin.net for pin in edge_pins})
-    pin_left = snap(keep_left(spine) + VIA_END) if spine else 0.0
     layout = Layout(width, [], list(edge_pins))
     pad_y = {"nmos": t.nmos_gate_pad.centre, "pmos": t.pmos_gate_pad.centre}
     for index, columns in enumerate(rows):
-        slots = place_row(columns, series, limits, index, grid, pin_left, spine, gaps[index])
+        slots = place_row(columns, series, limits, index, grid, spines, gaps[index], width)
         row = Row(list(columns), [slot.first for slot in slots])
         for band in BANDS:
             row.gates[band] = [slot.bands[band].gate for slot in slots if band in slot.bands]
@@ -621,21 +677,53 @@ def plan_rows(rows, sites, edge_pins, separate=(), ports=(), spine=None, grid=No
     return layout
 
 
-def keep_left(spine):
-    """Least x of any Metal3 but the spine's own, in a cell with a clock spine."""
+def spine_keepout():
+    """Distance from a slice edge to the inner edge of a clock spine's column."""
     t = slice_template()
     return snap(t.clock_spine_x + t.clock_spine_width / 2 + METAL_SPACE)
 
 
-def plan(rows, sites, edge_pins, spine_net, separate=(), order=()):
+def reach_inside(pins, spines, width, lanes):
+    """Give each edge pin that lies outside another net's spine the lane where its Metal1 meets a Via1, the
+    lane nearest to the edge from which a Via2 clears the spine's column."""
+    for pin in pins:
+        if pin.low is None:
+            continue
+        if pin.x < width / 2 and spines.left and pin.net != spines.left:
+            pin.reach = min(x for x in lanes if x >= spines.pin_left() - 1e-9)
+        elif pin.x > width / 2 and spines.right and pin.net != spines.right:
+            pin.reach = max(x for x in lanes if x <= spines.pin_right(width) + 1e-9)
+
+
+def router_pins(pins):
+    """The pins as the router sees them: an edge pin that reaches inside on Metal1 becomes a Via1 pin at its
+    reach, and its stub a fixed box of its net."""
+    seen, fixed = [], []
+    for pin in pins:
+        if pin.reach is None:
+            seen.append(pin)
+        else:
+            seen.append(Pin(pin.net, pin.reach, pin.y))
+            fixed.append((pin.net, (snap(pin.x - HALF), pin.low, snap(pin.x + HALF), pin.high)))
+    return seen, fixed
+
+
+def plan(rows, sites, edge_pins, spines=(), separate=(), order=()):
     """Placement and routes of a two-row column cell. Every Via1 pin lies on the pin grid, which the router's
     Metal2 lanes follow, so that pins and wires of one row line up with those of the other."""
     t = slice_template()
+    spines = Spines.of(spines)
+    width = slice_width(sites)
     grid = Grid(PIN_ORIGIN, PIN_STEP)
-    layout = plan_rows(rows, sites, edge_pins, separate, spine=spine_net, grid=grid)
-    left = keep_left(spine_net) if spine_net else 0.0
-    lanes = [snap(PIN_ORIGIN + PIN_STEP * k) for k in range(int(layout.width / PIN_STEP) + 1)]
-    lanes = [x for x in lanes if t.metal2_keepout + WIRE_HALF <= x <= layout.width - t.metal2_keepout - WIRE_HALF]
-    spine = (spine_net, t.clock_spine_x) if spine_net else None
-    layout.routes = Router(layout.pins, TRACKS, lanes, layout.width, left, spine, order).solve()
+    lanes = [snap(PIN_ORIGIN + PIN_STEP * k) for k in range(int(width / PIN_STEP) + 1)]
+    lanes = [x for x in lanes if t.metal2_keepout + WIRE_HALF <= x <= width - t.metal2_keepout - WIRE_HALF]
+    edge_pins = [Pin(pin.net, pin.x, pin.y, pin.low, pin.high) for pin in edge_pins]
+    reach_inside(edge_pins, spines, width, lanes)
+    layout = plan_rows(rows, sites, edge_pins, separate, spines=spines, grid=grid)
+    # a lane beside an edge pin's stub could only clash with it or put two Via2s of one net too close
+    edges = [pin.x for pin in edge_pins]
+    lanes = [x for x in lanes if all(abs(x - edge) >= LANE - 1e-9 for edge in edges)]
+    pins, fixed = router_pins(layout.pins)
+    layout.routes = Router(pins, TRACKS, lanes, width, spines.keep_left(), spines.placed(width), order,
+                           spines.keep_right(width), fixed).solve()
     return layout

@@ -29,6 +29,9 @@ BUCKET = 0.5
 # Magic's GDS input grows each Via2 cut by 0.005 and closes gaps of up to 0.21 between them, which joins two cuts
 # whose centres lie 0.41 apart in a line
 MERGED = 0.41
+# Mn.e: metal at least WIDE wide keeps Mn.e from other metal that runs beside it for more than 1.0. Two wires of
+# one net on lanes closer than a wire width plus Mn.b are joined by the notch fill into such wide metal.
+WIDE = _rule("Mn.e_w")
 
 
 class RouteError(ValueError):
@@ -103,13 +106,15 @@ class Router:
     Each net grows as a tree from its first pin: the cheapest path to the next pin over free lanes and
     tracks joins the tree, by the A* method on wire length plus a cost per Via2 and per Metal3 jog. Pins
     are Via1 positions (x, y) or edge pins, whose Metal2 stub meets a track. A spine net starts from its
-    Metal3 spine, which meets every track at its x. No net but the spine's may place Metal3 left of
-    keep_left. A net that finds no path rips up the nets that stand in its way, which are routed again
+    Metal3 spine, which meets every track at its x. Each spine is given as (net, x); no net but a spine's
+    may place Metal3 left of keep_left or right of keep_right, the inner edges of the spines' columns.
+    `fixed` holds further Metal2 boxes (net, box) that the routes keep clear of; each is the stub of an edge pin
+    that its net reaches by a Via1 pin inside. A net that finds no path rips up the nets that stand in its way, which are routed again
     after it, and the places fought over cost more from then on, as in negotiated-congestion routing. A net
     ripped up more than RIP_LIMIT times ends the routing with a RouteError.
     """
 
-    def __init__(self, pins, tracks, lanes, width, keep_left=0.0, spine=None, order=()):
+    def __init__(self, pins, tracks, lanes, width, keep_left=0.0, spines=(), order=(), keep_right=None, fixed=()):
         t = slice_template()
         self.pins = pins
         self.tracks = sorted(tracks)
@@ -118,11 +123,13 @@ class Router:
         lanes = [x for x in lanes if all(abs(x - edge) >= 2 * HALF + SPACE - 1e-9 for edge in edges)]
         self.lanes = sorted(set(lanes) | {pin.x for pin in pins if pin.low is None})
         self.keep_left = keep_left
-        self.spine = spine
+        self.spines = dict(spines)
+        self.fixed = list(fixed)
         self.bottom = t.metal2_keepout
         self.top = snap(t.slice_height - t.metal2_keepout)
         # metal keeps half of Mn.b from the right edge, as from the top and bottom
         self.right = snap(width - t.metal2_keepout)
+        self.keep_right = self.right if keep_right is None else keep_right
         nets = {pin.net for pin in pins}
         unknown = [net for net in order if net not in nets]
         if unknown:
@@ -148,8 +155,11 @@ class Router:
     def metal3_box(self, net, track, left, right, edge=None):
         low = snap(left - VIA_END)
         high = snap(right + VIA_END)
-        if self.spine is not None and net == self.spine[0] and abs(left - self.spine[1]) < 1e-9:
-            low = snap(self.spine[1] - HALF)
+        spine = self.spines.get(net)
+        if spine is not None and abs(left - spine) < 1e-9:
+            low = snap(spine - HALF)
+        if spine is not None and abs(right - spine) < 1e-9:
+            high = snap(spine + HALF)
         if edge is not None:
             low, high = (snap(edge - HALF), high) if abs(left - edge) < 1e-9 else (low, snap(edge + HALF))
         return (low, snap(track - HALF), high, snap(track + HALF))
@@ -165,9 +175,10 @@ class Router:
         self.wired2, self.wired3 = Shapes(), Shapes()
         for pin in self.pins:
             self.fixed2.add(pin.net, self.pin_box(pin))
-        if self.spine is not None:
-            self.fixed3.add(self.spine[0], (snap(self.spine[1] - HALF), self.bottom, snap(self.spine[1] + HALF),
-                                            self.top))
+        for net, box in self.fixed:
+            self.fixed2.add(net, box)
+        for net, x in self.spines.items():
+            self.fixed3.add(net, self.spine_box(x))
         self.history = {}
         self.ripped = ripped = {}
         retried = {}
@@ -201,6 +212,9 @@ class Router:
             queue = [net] + queue + sorted(standing)
         return {net: routes[net] for net in self.nets}
 
+    def spine_box(self, x):
+        return (snap(x - HALF), self.bottom, snap(x + HALF), self.top)
+
     def penalise(self, box, layer):
         """Raise the cost of every node under a box where metal could not be added."""
         for x, ys in self.stops.items():
@@ -232,9 +246,9 @@ class Router:
         inner = [pin for pin in pins if pin.low is None]
         edges = [pin for pin in pins if pin.low is not None]
         tree = {}
-        if self.spine is not None and net == self.spine[0]:
+        if net in self.spines:
             for track in self.tracks:
-                tree[(self.spine[1], track)] = {METAL3}
+                tree[(self.spines[net], track)] = {METAL3}
             targets = inner + edges
         else:
             if not inner:
@@ -269,6 +283,27 @@ class Router:
             return False, set()
         return True, crossed
 
+    def widens(self, net, box):
+        """True where a Metal2 box of the net, with the net's wires already on its lane, would run beside the
+        net's own wire on a neighbouring lane for WIDE or more, so that the two join into wide metal."""
+        x = (box[0] + box[2]) / 2
+        lane, beside = [], []
+        for other, shape in self.wired2.near((box[0] - WIDE, box[1], box[2] + WIDE, box[3])):
+            if other != net or shape[3] - shape[1] <= shape[2] - shape[0]:
+                continue
+            offset = abs((shape[0] + shape[2]) / 2 - x)
+            if offset < 1e-9:
+                lane.append((shape[1], shape[3]))
+            elif offset < 2 * HALF + SPACE - 1e-9:
+                beside.append((shape[1], shape[3]))
+        if not beside:
+            return False
+        low, high = box[1], box[3]
+        for start, end in joined(lane + [(low, high)]):
+            if start <= low + 1e-9 and high <= end + 1e-9:
+                low, high = start, end
+        return any(min(high, end) - max(low, start) >= WIDE - 1e-9 for start, end in beside)
+
     def metal2_free(self, net, box, crossing):
         return self.free(self.fixed2, self.wired2, net, box, crossing)
 
@@ -277,7 +312,7 @@ class Router:
 
     def search(self, net, pin, tree, crossing):
         """Cheapest path of states (x, y, layer) from the tree to the pin, or None."""
-        spine_net = self.spine is not None and net == self.spine[0]
+        spine = self.spines.get(net)
         if pin.low is None:
             goals = {(pin.x, pin.y, METAL2)}
         else:
@@ -287,8 +322,8 @@ class Router:
         lanes = list(self.lanes)
         if pin.low is not None:
             lanes = sorted(set(lanes) | {pin.x})
-        if spine_net:
-            lanes = sorted(set(lanes) | {self.spine[1]})
+        if spine is not None:
+            lanes = sorted(set(lanes) | {spine})
         index = {x: k for k, x in enumerate(lanes)}
         edge_pin = pin.x if pin.low is not None else None
         goal_ys = [state[1] for state in goals]
@@ -321,13 +356,13 @@ class Router:
                 ys = self.stops.get(x, self.tracks)
                 k = ys.index(y)
                 for other in (k - 1, k + 1):
-                    if 0 <= other < len(ys) and x != edge_pin and not (spine_net and x == self.spine[1]):
+                    if 0 <= other < len(ys) and x != edge_pin and x != spine:
                         low, high = sorted((y, ys[other]))
                         box = self.metal2_box(x, low, high)
                         if box[1] < self.bottom - 1e-9 or box[3] > self.top + 1e-9:
                             continue
                         allowed, crossed = self.metal2_free(net, box, crossing)
-                        if allowed:
+                        if allowed and not self.widens(net, box):
                             moves.append((high - low, (x, ys[other], METAL2), crossed))
                 if y in self.tracks and self.metal3_allowed(net, x) and self.via_apart(x, y):
                     allowed, crossed = self.metal3_free(net, self.cap(x, y), crossing)
@@ -340,9 +375,7 @@ class Router:
                         if not 0 <= other < len(lanes):
                             continue
                         left, right = sorted((x, lanes[other]))
-                        if not (self.metal3_allowed(net, left, edge_pin) or (spine_net and left == self.spine[1])):
-                            continue
-                        if not self.metal3_allowed(net, right, edge_pin) and right != edge_pin:
+                        if not all(self.metal3_allowed(net, x) or x in (edge_pin, spine) for x in (left, right)):
                             continue
                         box = self.metal3_box(net, y, left, right, edge_pin if edge_pin in (left, right) else None)
                         allowed, crossed = self.metal3_free(net, box, crossing)
@@ -362,7 +395,7 @@ class Router:
                                 allowed, crossed = self.metal3_free(net, box, crossing)
                                 if allowed:
                                     moves.append((high - low + JOG_COST, (x, self.tracks[other], METAL3), crossed))
-                if x in self.stops and x != edge_pin and not (spine_net and x == self.spine[1]) \
+                if x in self.stops and x != edge_pin and x != spine \
                         and self.via_apart(x, y) and self.apart_on_path(state, before):
                     allowed, crossed = self.metal3_free(net, self.cap(x, y), crossing)
                     if allowed:
@@ -403,21 +436,22 @@ class Router:
         """Metal3 around the Via2 on an edge pin's stub, with its end caps along the stub."""
         return (snap(x - HALF), snap(track - VIA_END), snap(x + HALF), snap(track + VIA_END))
 
-    def metal3_allowed(self, net, x, edge_pin=None):
-        """True where the net may place Metal3 around x. The spine net goes left of the keep-out only on its way
-        to an edge pin there."""
+    def metal3_allowed(self, net, x):
+        """True where the net may place Metal3 around x: between the spines' columns, and for a spine net
+        also in its own spine's column."""
         if x + VIA_END > self.right + 1e-9:
             return False
-        if x - VIA_END >= self.keep_left - 1e-9:
+        inside_left = x - VIA_END >= self.keep_left - 1e-9
+        inside_right = x + VIA_END <= self.keep_right + 1e-9
+        if inside_left and inside_right:
             return True
-        if self.spine is None or net != self.spine[0]:
+        spine = self.spines.get(net)
+        if spine is None:
             return False
-        if edge_pin is not None and edge_pin < self.spine[1]:
-            return x <= self.spine[1] + 1e-9
-        return x >= self.spine[1] - 1e-9
+        return inside_right if spine < self.keep_left else inside_left
 
     def jog_allowed(self, x):
-        return x - VIA_END >= self.keep_left - 1e-9 and x + VIA_END <= self.right + 1e-9
+        return x - VIA_END >= self.keep_left - 1e-9 and x + VIA_END <= self.keep_right + 1e-9
 
     def commit(self, net, path, tree, wires2, wires3, jogs, vias, pin):
         start = path[0]
@@ -468,12 +502,11 @@ class Router:
             route.metal3.append((snap(x - HALF), snap(low - HALF), snap(x + HALF), snap(high + HALF)))
         pads = [self.pin_box(pin) for pin in self.pins if pin.net == net]
         route.metal3.extend(self.capped(net, route, edges))
-        if edges:
+        if edges or any(net == owner for owner, _ in self.fixed):
             merged = self.merged(net, route.vias)
             route.metal2.extend(merged)
             route.metal3.extend(merged)
-        spine = [] if self.spine is None or net != self.spine[0] else \
-            [(snap(self.spine[1] - HALF), self.bottom, snap(self.spine[1] + HALF), self.top)]
+        spine = [self.spine_box(self.spines[net])] if net in self.spines else []
         for layer, boxes, fixed, others in ((METAL2, route.metal2, pads, (self.fixed2, self.wired2)),
                                             (METAL3, route.metal3, spine, (self.fixed3, self.wired3))):
             boxes.extend(self.bridges(net, boxes + fixed, others, layer))

@@ -8,11 +8,14 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import ROOT
+from ..template import slice_template
 from .kit_lvs import KitLvsError, lvs_match, read_report, run_kit_lvs
 from .netlists import SUPPLIES, NetlistError, chosen_cell, read_subckt
 
 RULE_UM = 2.0
 KINDS = {"nmos": "n+", "pmos": "p+"}
+SAME_KIND = (("n+", "n+"), ("p+", "p+"))
+CROSS_KIND = (("p+", "n+"),)
 ACCEPTED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
 
 
@@ -38,13 +41,36 @@ class Device:
 
 @dataclass(frozen=True)
 class Measure:
+    """The distance from the `kind` diffusion of `first` to the `second_kind` diffusion of `second`, which
+    is the same kind unless given; a cross-kind measure names the guard bars between its two shapes."""
+
     first: str
     second: str
     kind: str
     distance: float
+    second_kind: str = None
+    between: tuple = ()
+
+    @property
+    def cross_kind(self):
+        return self.second_kind not in (None, self.kind)
 
     def describe(self):
-        return f"{self.first} {self.second} ({self.kind}) at {self.distance:.3f} um"
+        if not self.cross_kind:
+            return f"{self.first} {self.second} ({self.kind}) at {self.distance:.3f} um"
+        bars = f"guard bars between: {', '.join(self.between)}" if self.between else "no guard bar between"
+        return f"{self.first} ({self.kind}) {self.second} ({self.second_kind}) at {self.distance:.3f} um, {bars}"
+
+
+@dataclass(frozen=True)
+class Spacing:
+    """The derived pairs of a cell, their measures, and the kinds of diffusion that each measured net has."""
+
+    pairs: list
+    measures: list
+    adjacent: list
+    adjacent_measures: list
+    kinds: dict
 
 
 def read_devices(path, cell):
@@ -105,6 +131,11 @@ def same_value_pairs(following):
     return sorted({tuple(sorted((node, following[following[node]]))) for node in following})
 
 
+def neighbour_pairs(following):
+    """Each node with the next node around the ring, which holds the other value."""
+    return sorted({tuple(sorted((node, following[node]))) for node in following})
+
+
 def driving_set(node, devices, ring, diffused):
     """The node and every net with diffusion that can pull it when struck: the series nodes of the stacks
     that drive it, and the nets with diffusion on the gates of those stacks. The ring's own pull-ups and
@@ -131,17 +162,34 @@ def driving_set(node, devices, ring, diffused):
     return found
 
 
-def sensitive_pairs(devices):
-    """Every net of one driving set with every net of the other, for each same-value pair, in name order."""
+def driving_sets(devices):
+    """({node: next node} of the storage ring, {node: driving set})."""
     following = storage_ring(devices)
     ring = set(following)
     diffused = diffusion_nets(devices)
+    return following, {node: driving_set(node, devices, ring, diffused) for node in following}
+
+
+def sensitive_pairs(devices):
+    """Every net of one driving set with every net of the other, for each same-value pair, in name order."""
+    following, sets = driving_sets(devices)
     pairs = set()
     for first, second in same_value_pairs(following):
-        for a, b in itertools.product(driving_set(first, devices, ring, diffused),
-                                      driving_set(second, devices, ring, diffused)):
+        for a, b in itertools.product(sets[first], sets[second]):
             if a != b:
                 pairs.add(tuple(sorted((a, b))))
+    return sorted(pairs)
+
+
+def adjacent_pairs(devices):
+    """(low net, high net) for each pair of neighbouring storage nodes and each stored value: every net of
+    the low node's driving set with every net of the high node's, in name order. A strike pulls the low node
+    up through its p+ and the high node down through its n+, so the pair is measured p+ against n+."""
+    following, sets = driving_sets(devices)
+    pairs = set()
+    for node, other in neighbour_pairs(following):
+        for low, high in ((node, other), (other, node)):
+            pairs.update((a, b) for a, b in itertools.product(sets[low], sets[high]) if a != b)
     return sorted(pairs)
 
 
@@ -197,42 +245,64 @@ def point_to_segment(point, start, end):
     return math.hypot(point[0] - start[0] - share * dx, point[1] - start[1] - share * dy)
 
 
-def edges(region):
-    for polygon in region.each():
-        points = [(point.x, point.y) for point in polygon.each_point_hull()]
-        yield from zip(points, points[1:] + points[:1])
+def edges(polygon):
+    points = [(point.x, point.y) for point in polygon.each_point_hull()]
+    return list(zip(points, points[1:] + points[:1]))
 
 
-def distance(first, second):
-    """Least edge-to-edge distance between two Regions, in their units; 0 where they touch or overlap.
-    Shapes that do not touch have no crossing edges, so the least distance lies at an edge's end."""
+def closest(first, second):
+    """(least edge-to-edge distance between two Regions in their units, the shape of each at which it lies);
+    0 where they touch or overlap. Shapes that do not touch have no crossing edges, so the least distance
+    lies at an edge's end."""
     if first.is_empty() or second.is_empty():
         raise NodeSpacingError("a distance needs shapes on both sides")
-    if not first.interacting(second).is_empty():
-        return 0.0
-    best = math.inf
-    for (p, q), (r, s) in itertools.product(list(edges(first)), list(edges(second))):
-        best = min(best, point_to_segment(p, r, s), point_to_segment(q, r, s),
-                   point_to_segment(r, p, q), point_to_segment(s, p, q))
+    best = (math.inf, None, None)
+    for near, far in itertools.product(list(first.each()), list(second.each())):
+        if not db.Region(near).interacting(db.Region(far)).is_empty():
+            return 0.0, near, far
+        gap = min(min(point_to_segment(p, r, s), point_to_segment(q, r, s),
+                      point_to_segment(r, p, q), point_to_segment(s, p, q))
+                  for (p, q), (r, s) in itertools.product(edges(near), edges(far)))
+        if gap < best[0]:
+            best = (gap, near, far)
     return best
 
 
-def measure(pairs, diffusion, dbu):
-    """A Measure in um for each pair and each kind of diffusion that both of its nets have."""
+def distance(first, second):
+    """Least edge-to-edge distance between two Regions, in their units; 0 where they touch or overlap."""
+    return closest(first, second)[0]
+
+
+def bars_between(first, second, dbu):
+    """Names of the template's guard bars whose y range lies between two shapes, from the bottom up. The
+    shapes are in the cell's coordinates, which put the lower VSS rail at y = 0 as the template does."""
+    lower, upper = sorted((first.bbox(), second.bbox()), key=lambda box: (box.bottom, box.top))
+    bottom, top = round(lower.top * dbu, 6), round(upper.bottom * dbu, 6)
+    return tuple(name for name, _, band, _ in slice_template().guard_bars() if bottom <= band.low and band.high <= top)
+
+
+def measure(pairs, diffusion, dbu, kinds=SAME_KIND):
+    """A Measure in um for each pair and each (first kind, second kind) of `kinds` whose diffusions its
+    nets have."""
     measures = []
     for first, second in pairs:
-        for kind in KINDS.values():
-            if not (diffusion[first][kind].is_empty() or diffusion[second][kind].is_empty()):
-                measures.append(Measure(first, second, kind,
-                                        distance(diffusion[first][kind], diffusion[second][kind]) * dbu))
+        for first_kind, second_kind in kinds:
+            near, far = diffusion[first][first_kind], diffusion[second][second_kind]
+            if near.is_empty() or far.is_empty():
+                continue
+            gap, near_shape, far_shape = closest(near, far)
+            between = bars_between(near_shape, far_shape, dbu) if first_kind != second_kind else ()
+            measures.append(Measure(first, second, first_kind, gap * dbu, second_kind, between))
     return measures
 
 
-def least(measures):
+def least(measures, group="pair"):
     """The measure with the least distance; between equal distances, the first in name order."""
     if not measures:
-        raise NodeSpacingError("no pair has diffusion of one kind on both nets, so nothing was measured")
-    return min(measures, key=lambda item: (round(item.distance, 6), item.first, item.second, item.kind))
+        raise NodeSpacingError(f"no {group} has the diffusion that its measure needs on both nets, "
+                               f"so nothing was measured")
+    return min(measures, key=lambda item: (round(item.distance, 6), item.first, item.second, item.kind,
+                                           item.second_kind or item.kind))
 
 
 def under_rule(measure, rule=RULE_UM):
@@ -240,21 +310,27 @@ def under_rule(measure, rule=RULE_UM):
 
 
 def run(gds, cell, schematic, netlist, run_dir):
-    """(pairs, measures) of `cell`: the derived sensitive pairs and their distances."""
-    pairs = sensitive_pairs(read_devices(schematic, cell))
+    """The Spacing of `cell`: its derived sensitive and adjacent pairs and their distances."""
+    devices = read_devices(schematic, cell)
+    pairs, adjacent = sensitive_pairs(devices), adjacent_pairs(devices)
     try:
         report, log, _ = run_kit_lvs(gds, cell, netlist, run_dir)
         if not lvs_match(log):
             raise NodeSpacingError(f"the kit's LVS finds that {gds} and {netlist} differ, so no net can be named")
     except KitLvsError as error:
         raise NodeSpacingError(str(error)) from None
-    names = sorted({net for pair in pairs for net in pair})
-    return pairs, measure(pairs, *layout_diffusion(report, cell, names))
+    names = sorted({net for pair in pairs + adjacent for net in pair})
+    diffusion, dbu = layout_diffusion(report, cell, names)
+    kinds = {net: {kind for kind, region in regions.items() if not region.is_empty()}
+             for net, regions in diffusion.items()}
+    return Spacing(pairs, measure(pairs, diffusion, dbu), adjacent, measure(adjacent, diffusion, dbu, CROSS_KIND),
+                   kinds)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ogslice.checks.node_spacing",
-                                     description="least distance between the diffusions of a cell's sensitive pairs")
+                                     description="least distance between the diffusions of a cell's sensitive "
+                                                 "and adjacent pairs")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", help="top cell of the GDS")
     parser.add_argument("--cell-of", metavar="NETLIST", help="take the cell from this netlist's .subckt line")
@@ -266,23 +342,43 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cell = chosen_cell(args.cell, args.cell_of)
-        pairs, measures = run(args.gds, cell, args.schematic, args.netlist or args.schematic,
-                              args.run_dir or ROOT / "build" / "node_spacing" / cell)
-        worst = least(measures)
+        spacing = run(args.gds, cell, args.schematic, args.netlist or args.schematic,
+                      args.run_dir or ROOT / "build" / "node_spacing" / cell)
+        worst = least(spacing.measures)
+        worst_adjacent = least(spacing.adjacent_measures, "adjacent pair")
     except (NodeSpacingError, NetlistError) as error:
         print(f"node_spacing: {error}", file=sys.stderr)
         return 1
-    measured = {(item.first, item.second) for item in measures}
-    for item in sorted(measures, key=lambda item: (item.first, item.second, item.kind)):
-        print(f"node_spacing: {cell}: {item.describe()}", file=sys.stderr)
-    for first, second in pairs:
+
+    def log(line):
+        print(f"node_spacing: {cell}: {line}", file=sys.stderr)
+
+    # same-value pairs
+    measured = {(item.first, item.second) for item in spacing.measures}
+    for item in sorted(spacing.measures, key=lambda item: (item.first, item.second, item.kind)):
+        log(item.describe())
+    for first, second in spacing.pairs:
         if (first, second) not in measured:
-            print(f"node_spacing: {cell}: {first} {second} have no diffusion of one kind in common, not measured",
-                  file=sys.stderr)
-    print(f"node_spacing: {cell}: {len(pairs)} sensitive pairs, least {worst.describe()}", file=sys.stderr)
+            log(f"{first} {second} have no diffusion of one kind in common, not measured")
+    log(f"{len(spacing.pairs)} sensitive pairs, least {worst.describe()}")
+
+    # adjacent pairs
+    measured = {(item.first, item.second) for item in spacing.adjacent_measures}
+    for item in spacing.adjacent_measures:
+        log(item.describe())
+    for low, high in spacing.adjacent:
+        if (low, high) not in measured:
+            lacking = [f"{net} has no {kind}" for net, kind in ((low, "p+"), (high, "n+"))
+                       if kind not in spacing.kinds[net]]
+            log(f"{low} {high}: {' and '.join(lacking)} diffusion, not measured")
+    log(f"{len(spacing.adjacent)} adjacent pairs, least {worst_adjacent.describe()}")
+
     print(f"{cell} = {worst.distance:.3f}")
-    if args.rule and under_rule(worst):
-        print(f"node_spacing: {cell}: {worst.describe()} is under the {RULE_UM} um rule", file=sys.stderr)
+    print(f"{cell}_adjacent = {worst_adjacent.distance:.3f}")
+    failing = [item for item in (worst, worst_adjacent) if under_rule(item)]
+    if args.rule and failing:
+        for item in failing:
+            log(f"under the {RULE_UM} um rule: {item.describe()}")
         return 1
     return 0
 
