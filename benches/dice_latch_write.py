@@ -31,7 +31,8 @@ def schedule(width_ps=GATE_PULSE_PS, skews_ps=SKEWS_PS):
     if not EDGE_PS <= width_ps <= SETTLE_FROM_PS:
         raise BenchError(f"a gate pulse of {width_ps} ps is outside {EDGE_PS} to {SETTLE_FROM_PS} ps")
     if any(abs(skew) >= width_ps for skew in skews_ps):
-        raise BenchError(f"a skew of {max(abs(skew) for skew in skews_ps)} ps leaves no overlap of {width_ps} ps pulses")
+        longest = max(abs(skew) for skew in skews_ps)
+        raise BenchError(f"a skew of {longest} ps leaves no overlap of {width_ps} ps pulses")
     writes, d_edges, a_edges, b_edges = [], [], [], []
     data, start = False, 0.0
     for skew in skews_ps:

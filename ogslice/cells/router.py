@@ -1,4 +1,5 @@
 import heapq
+import math
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -26,12 +27,15 @@ RIP_LIMIT = 10
 # added to the cost of each place where one net had to rip up another
 HISTORY_COST = 4.0
 BUCKET = 0.5
+GRID = 0.005
 # Magic's GDS input grows each Via2 cut by 0.005 and closes gaps of up to 0.21 between them, which joins two cuts
 # whose centres lie 0.41 apart in a line
 MERGED = 0.41
-# Mn.e: metal at least WIDE wide keeps Mn.e from other metal that runs beside it for more than 1.0. Two wires of
-# one net on lanes closer than a wire width plus Mn.b are joined by the notch fill into such wide metal.
+# Mn.e: metal at least Mn.e_w wide keeps Mn.e from other metal that runs beside it for more than Mn.e_cr. Two
+# wires of one net on lanes half a lane apart are joined by the notch fill into such wide metal.
 WIDE = _rule("Mn.e_w")
+WIDE_SPACE = _rule("Mn.e")
+WIDE_RUN = _rule("Mn.e_cr")
 
 
 class RouteError(ValueError):
@@ -108,10 +112,10 @@ class Router:
     are Via1 positions (x, y) or edge pins, whose Metal2 stub meets a track. A spine net starts from its
     Metal3 spine, which meets every track at its x. Each spine is given as (net, x); no net but a spine's
     may place Metal3 left of keep_left or right of keep_right, the inner edges of the spines' columns.
-    `fixed` holds further Metal2 boxes (net, box) that the routes keep clear of; each is the stub of an edge pin
-    that its net reaches by a Via1 pin inside. A net that finds no path rips up the nets that stand in its way, which are routed again
-    after it, and the places fought over cost more from then on, as in negotiated-congestion routing. A net
-    ripped up more than RIP_LIMIT times ends the routing with a RouteError.
+    `fixed` holds further Metal2 boxes (net, box) that the routes keep clear of; each is the stub of an edge
+    pin that its net reaches by a Via1 pin inside. A net that finds no path rips up the nets that stand in its
+    way, which are routed again after it, and the places fought over cost more from then on, as in
+    negotiated-congestion routing. A net ripped up more than RIP_LIMIT times ends the routing with a RouteError.
     """
 
     def __init__(self, pins, tracks, lanes, width, keep_left=0.0, spines=(), order=(), keep_right=None, fixed=()):
@@ -170,7 +174,8 @@ class Router:
         return (snap(pin.x - HALF), pin.low, snap(pin.x + HALF), pin.high)
 
     def solve(self):
-        """{net: Route} for every net."""
+        """{net: Route} for every net. A net whose own wires join into wide metal beside other metal, which Mn.e
+        forbids, routes again, kept off that place."""
         self.fixed2, self.fixed3 = Shapes(), Shapes()
         self.wired2, self.wired3 = Shapes(), Shapes()
         for pin in self.pins:
@@ -180,10 +185,25 @@ class Router:
         for net, x in self.spines.items():
             self.fixed3.add(net, self.spine_box(x))
         self.history = {}
-        self.ripped = ripped = {}
-        retried = {}
-        routes = {}
-        queue = list(self.nets)
+        self.ripped = {}
+        self.retried = {}
+        routes = self.rerouted(list(self.nets), {})
+        again = {}
+        while (clash := self.wide_clash(routes)) is not None:
+            net, box = clash
+            again[net] = again.get(net, 0) + 1
+            if again[net] > RIP_LIMIT:
+                raise RouteError(net, f"keeps wide Metal2 at {box} closer than Mn.e to other metal")
+            self.penalise(box, METAL2)
+            self.rip(net)
+            del routes[net]
+            routes = self.rerouted([net], routes)
+        return {net: routes[net] for net in self.nets}
+
+    def rerouted(self, queue, routes):
+        """The routes with the nets of the queue routed, ripping up and routing again the nets that stand in
+        the way."""
+        ripped, retried = self.ripped, self.retried
         while queue:
             net = queue.pop(0)
             try:
@@ -210,7 +230,28 @@ class Router:
                 self.rip(other)
                 del routes[other]
             queue = [net] + queue + sorted(standing)
-        return {net: routes[net] for net in self.nets}
+        return routes
+
+    def wide_clash(self, routes):
+        """(net, box) of the first wide Metal2 of a net with other Metal2 closer than Mn.e beside it for more than
+        Mn.e_cr, as the kit's rule reads it, or None."""
+        metal = {net: list(route.metal2) for net, route in routes.items()}
+        for pin in self.pins:
+            metal.setdefault(pin.net, []).append(self.pin_box(pin))
+        for net, box in self.fixed:
+            metal.setdefault(net, []).append(box)
+        everything = boxes_region([box for boxes in metal.values() for box in boxes])
+        half = round(WIDE * 500)
+        for net in self.nets:
+            wide = boxes_region(metal.get(net, [])).sized(-half).sized(half)
+            if wide.is_empty():
+                continue
+            found = everything.separation_check(wide, round(WIDE_SPACE * 1000), False, db.Metrics.Euclidian, None,
+                                                round(WIDE_RUN * 1000) + 1, None)
+            if not found.is_empty():
+                box = wide.bbox()
+                return net, (box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)
+        return None
 
     def spine_box(self, x):
         return (snap(x - HALF), self.bottom, snap(x + HALF), self.top)
@@ -283,27 +324,6 @@ class Router:
             return False, set()
         return True, crossed
 
-    def widens(self, net, box):
-        """True where a Metal2 box of the net, with the net's wires already on its lane, would run beside the
-        net's own wire on a neighbouring lane for WIDE or more, so that the two join into wide metal."""
-        x = (box[0] + box[2]) / 2
-        lane, beside = [], []
-        for other, shape in self.wired2.near((box[0] - WIDE, box[1], box[2] + WIDE, box[3])):
-            if other != net or shape[3] - shape[1] <= shape[2] - shape[0]:
-                continue
-            offset = abs((shape[0] + shape[2]) / 2 - x)
-            if offset < 1e-9:
-                lane.append((shape[1], shape[3]))
-            elif offset < 2 * HALF + SPACE - 1e-9:
-                beside.append((shape[1], shape[3]))
-        if not beside:
-            return False
-        low, high = box[1], box[3]
-        for start, end in joined(lane + [(low, high)]):
-            if start <= low + 1e-9 and high <= end + 1e-9:
-                low, high = start, end
-        return any(min(high, end) - max(low, start) >= WIDE - 1e-9 for start, end in beside)
-
     def metal2_free(self, net, box, crossing):
         return self.free(self.fixed2, self.wired2, net, box, crossing)
 
@@ -362,7 +382,7 @@ class Router:
                         if box[1] < self.bottom - 1e-9 or box[3] > self.top + 1e-9:
                             continue
                         allowed, crossed = self.metal2_free(net, box, crossing)
-                        if allowed and not self.widens(net, box):
+                        if allowed:
                             moves.append((high - low, (x, ys[other], METAL2), crossed))
                 if y in self.tracks and self.metal3_allowed(net, x) and self.via_apart(x, y):
                     allowed, crossed = self.metal3_free(net, self.cap(x, y), crossing)
@@ -619,11 +639,12 @@ class Router:
 
 
 def widened(low, high):
-    """An interval grown about its middle to one wire width, the least that Mn.a allows."""
+    """An interval grown about its middle to one wire width, the least that Mn.a allows. Its ends round
+    outwards onto the grid, since rounding both to the nearest point could leave it under Mn.a."""
     if high - low >= 2 * HALF - 1e-9:
         return low, high
     middle = (low + high) / 2
-    return snap(middle - HALF), snap(middle + HALF)
+    return snap(GRID * math.floor((middle - HALF) / GRID + 1e-6)), snap(GRID * math.ceil((middle + HALF) / GRID - 1e-6))
 
 
 def groups(boxes):
