@@ -8,7 +8,11 @@ from ogslice.writes import (EDGE_PS, SETTLE_FROM_PS, BenchError, Write, bench_ma
 CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE_A", "GATE_B", "Q", "VDD", "VSS")
 
-GATE_PULSE_PS = 450
+# The shortest pulse on both gate pins, 50 % to 50 %, that the latch must accept at every corner and skew. On the
+# netlist that signoff extracts from the 23-site layout, the least pulse that passed all three skews, in 25 ps
+# steps, was 575 ps at ss 1.08 V at 125 and 150 C and 550 ps at -40 and 27 C, and 350 to 400 ps at tt. 600 ps
+# keeps one step above the worst of them.
+GATE_PULSE_PS = 600
 # GATE_B against GATE_A: together, 50 ps early and 50 ps late, the skew that the two clock trees may have
 SKEWS_PS = (0, -50, 50)
 RESTORE_PULSE_PS = 1000

@@ -48,13 +48,13 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - No internal net reaches more than one node of a same-value pair, and Q comes from a C-element on X0 and X2. A second bench strikes every net of the cell.
      - ``dice_latch_strike_all`` and ``dice_srlatch_strike_all``, with upsets held at 0 at every corner.
-     - Covered for the nets inside ``ogslice_dice_latch_1``. ``dice_latch_strike_all`` strikes all 22 nets of the extracted latch at tt 27 C and ss 125 C, and every net inside the cell held, the clock-phase and data-complement nets among them. It counts 2 upsets at each corner, both from a strike on the driver of GATE, which is case S1 below and stands in the pending list. Covered for ``ogslice_dice_srlatch_1``, whose ``dice_srlatch_strike_all`` strikes all 30 nets and the pins' drivers and counts no upset.
+     - Covered for ``ogslice_dice_latch_1``. ``dice_latch_strike_all`` strikes all 25 nets of the extracted latch at tt 27 C and ss 125 C, the clock-phase and data-complement nets and the outputs of the inverters that drive D, GATE_A and GATE_B among them, and counts no upset. The strikes on the driver of the single GATE pin, case S1 below, upset the latch until its gate pin was doubled. Covered for ``ogslice_dice_srlatch_1``, whose ``dice_srlatch_strike_all`` strikes all 30 nets and the pins' drivers and counts no upset.
    * - L2
      - A strike on the node that drives Q left Q wrong for about 1.9 ns. On the SR latch this is a false LOCK pulse.
      - major
      - The settled-state read of O3, and Q from a C-element. The widest Q transient is printed as ``q_glitch_ps``.
      - The strike benches at ss 125 C and ss 150 C, with ``q_glitch_ps`` in the report.
-     - Covered for the DICE latch. ``dice_latch_strike`` gives ``q_glitch_ps`` = 0 at every combination, because the C-element holds Q while X0 and X2 disagree. ``dice_latch_strike_all`` gives about 3 ns at tt 27 C and 3.6 ns at ss 125 C, from strikes on the output stage, whose nets QB and Q have one driver each. The SR latch gives the same: no Q glitch from its storage nodes, and 2970 ps at tt 27 C and 3601 ps at ss 125 C from a strike on QB. A false LOCK pulse of that width stays possible from the output stage, which has no second driver.
+     - Covered for the DICE latch, whose C-element holds QB while X0 and X2 disagree. ``dice_latch_strike_all`` on the latch with doubled gate pins gives its widest Q glitch, about 2.9 ns at tt 27 C and 3.4 ns at ss 125 C, from a strike on QB, which has one driver. The SR latch gives the same: no Q glitch from its storage nodes, and 2970 ps at tt 27 C and 3601 ps at ss 125 C from a strike on QB. A false LOCK pulse of that width stays possible from the output stage, which has no second driver.
    * - L3
      - The kit's Liberty gives a rise minus fall delay of 12 to 34 ps on sg13g2_slgcp_1 and sg13g2_mux2_1 at every corner, so the first glitch check would flag every cycle there too.
      - major
@@ -90,7 +90,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - The row stack of O1. Signoff's area figures track every cell against its kit counterpart.
      - ``tests/test_template.py`` for the stack, and signoff's area figures against the kit LEF.
-     - The stack is covered, as in O1. Signoff gives ``ogslice_dice_latch_1`` 90.72 um2, 2.9 times sg13g2_dlhq_1. Its devices are single fingers on separate diffusions, so shared diffusion is the first place to win area back.
+     - The stack is covered, as in O1. The DICE latch now shares diffusion, and its area against sg13g2_dlhq_1 stays open as case D5.
    * - B4
      - At the plan's first grids CI needed about 110 minutes on 2 cores before signoff's own work, 9,216 constraint runs among them, so it could not end within the hour.
      - blocker
@@ -142,7 +142,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
      - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
-     - Open. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair, and the redrawn ``ogslice_dice_latch_1`` keeps every sensitive pair at 2.360 um or more, the two inverters at opposite ends of the two rows. ``qcrit_pairs`` is not built yet. The case is on the pending list.
+     - Open. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair, and ``ogslice_dice_latch_1`` keeps every sensitive pair over the rule, with the two NANDs that make these nets at opposite ends of the two rows. ``qcrit_pairs`` is not built yet. The case is on the pending list.
    * - R5
      - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
      - major
@@ -172,7 +172,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - blocker
      - The budget is rebuilt from the cost of runs on extracted netlists. The every-net mux strikes and the critical charge of the sensitive pairs run in ``make study`` only.
      - Each stage prints its run count. CI time is given in each closing note.
-     - Open for the parts still to come. ``dice_latch_strike`` makes 8 ngspice runs at each of its 8 combinations and ``dice_latch_strike_all`` 10 at each of its 2 corners, when nothing upsets.
+     - Open for the parts still to come. ``dice_latch_strike_all`` makes 8 ngspice runs at each of its 2 corners on the latch with doubled gate pins, where nothing upsets.
    * - C2
      - The sensitive-pair list was shorter than its own definition. X0 with W2P, and (W0N, W2N) and (W1N, W3N), flip the extracted latch when struck together, and no hand list held them.
      - major
@@ -196,7 +196,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - The check comes before the redraw, and lists the first latch's pairs as misses until the redraw passes.
      - The node spacing check in CI from its issue on.
-     - Covered. The signoff bench ``node_spacing`` runs in CI. It gave the first latch 1.300 um, a listed miss until the redraw, and gives the latch redrawn with shared diffusion 2.360 um, which passes.
+     - Covered. The signoff bench ``node_spacing`` runs in CI. It gave the first latch 1.300 um, a listed miss until the redraw, and gives the latch with doubled gate pins 2.449 um for its sensitive pairs, which passes. Its adjacent pairs, which the check now measures too, stand in the pending list, as the Single-event study describes in section Node spacing.
 
 Findings of the strike benches
 ------------------------------
@@ -218,7 +218,7 @@ The strike benches found one case that the reviews did not list. The id S1 is th
      - major
      - None in the latch as drawn. Every write driver takes GATE or its inverted phases, and the strike holds GATE open far longer than the least write pulse. A second GATE pin whose transistor lies in series in every write driver would need both pins open to write, as the SR latch doubles its control pins. That changes the cell's ports, so it is left to the plan.
      - ``dice_latch_strike_all`` at tt 27 C and ss 125 C.
-     - Open. The pending row of ``dice_latch_strike_all`` holds the 2 upsets at each corner and the struck net.
+     - Fixed by the doubled gate pins. ``ogslice_dice_latch_1`` has GATE_A and GATE_B, and no single pin opens write paths into more than one storage node. ``dice_latch_strike_all`` strikes the drivers of both pins and counts 0 upsets at tt 27 C and ss 125 C, and its pending row is gone.
 
 Review of the shared-diffusion redraw
 -------------------------------------
@@ -265,14 +265,14 @@ router's own failures while the latch was redrawn. The ids D1 to D6 are this tab
      - The latch is 20 sites wide, where the plan aims at 13 and the issue at 14 or fewer.
      - major
      - None found yet. The pad row, the drains' Metal2 lanes and the crossing of the VDD rail past both rows of pmos gate pads set the width, as the latch's reference page describes in section Width.
-     - ``tests/test_columns.py::test_too_narrow_a_cell_fails`` at 18 sites.
-     - Open, on the pending list as ``plan:area:dice_latch``.
+     - ``tests/test_columns.py::test_too_narrow_a_cell_fails`` at 21 sites.
+     - Open, on the pending list as ``plan:area:dice_latch``. The latch with doubled gate pins is 23 sites, where the doubled-gate issue asks for at most 20, for the reasons in section Width of the latch's reference page.
    * - D6
      - The least write pulse on the extracted latch is 425 ps at ss, where the plan aims at 200 ps at ss 125 C.
      - minor
      - None tried yet. A second finger on each write driver would add four gates to each row.
-     - The write bench's sweep with ``--width-ps``, as the latch's reference page lists it.
-     - Open, on the pending list as ``plan:speed:dice_latch_write``.
+     - The write bench at the pulse widths that the latch's reference page lists in section Results.
+     - Open, on the pending list as ``plan:speed:dice_latch_write``. The latch with doubled gate pins needs a longer pulse, as case G2 gives, and its stated pulse is 600 ps.
 
 Review of the SR latch
 ----------------------

@@ -45,7 +45,7 @@ with the bench code in ``ogslice/see/strikes.py``.
      - tt and ss, each at -40, 27, 125 and 150 C
      - ``upsets``, ``q_glitch_ps``, ``strikes``, ``ngspice_runs``
    * - ``dice_latch_strike_all``
-     - every net of the extracted cell but VDD and VSS, 22 nets
+     - every net of the extracted cell but VDD and VSS, 25 nets
      - tt at 27 C and ss at 125 C
      - the same
    * - ``dice_srlatch_strike``
@@ -60,9 +60,10 @@ with the bench code in ``ogslice/see/strikes.py``.
 Holding states
 ~~~~~~~~~~~~~~
 
-The latch holds each stored value with GATE low, once with D equal to the value and once with D opposite it,
-which gives four holding states. D and GATE each come from an inverter with the device sizes of sg13g2_inv_1, so a
-strike on either net meets a real driver and not an ideal source, which would absorb it. The SR latch holds each
+The latch holds each stored value with GATE_A and GATE_B both low, once with D equal to the value and once with D
+opposite it, which gives four holding states. D, GATE_A and GATE_B each come from an inverter with the device
+sizes of sg13g2_inv_1, so a strike on one of these nets meets a real driver and not an ideal source, which would
+absorb it. The SR latch holds each
 stored value with SA and SB low and RESET_BA and RESET_BB high, two holding states, each pin driven by such an
 inverter. Q drives 5 fF. The
 storage nodes start from ``.ic`` values, which hold only for the operating point.
@@ -94,10 +95,10 @@ net spent past VDD/2 and the nodes that were off their rail.
 Results
 -------
 
-The figures below are from the signoff run ``signoff run signoff/ogslice.toml`` of 2026-12-20 on the commit that
-added the benches, as its report and the benches' logs under ``build/signoff/ogslice/spec/`` give them.
+The DICE latch's figures below are from ``signoff run signoff/ogslice.toml`` on the commit that redrew the latch
+with doubled gate pins, as its report and the benches' logs under ``build/signoff/ogslice/spec/`` give them.
 
-.. list-table:: dice_latch_strike, 16 strikes and 8 ngspice runs at each combination
+.. list-table:: dice_latch_strike, 16 strikes at each combination
    :header-rows: 1
 
    * - corner
@@ -116,34 +117,25 @@ added the benches, as its report and the benches' logs under ``build/signoff/ogs
      - 0
      - 0
 
-``q_glitch_ps`` is 0 at every combination. The C-element keeps QB while X0 and X2 disagree, so a strike on one
-storage node never reaches Q.
+The C-element keeps QB while X0 and X2 disagree, which keeps a strike that disturbs only one of them from Q.
 
-.. list-table:: dice_latch_strike_all, 88 strikes and 10 ngspice runs at each corner
+.. list-table:: dice_latch_strike_all, 100 strikes and 8 ngspice runs at each corner
    :header-rows: 1
 
    * - corner
      - upsets
      - q_glitch_ps
-     - struck nets that upset the cell
    * - tt, 1.20 V, 27 C
-     - 2
-     - 2991
-     - GATE, holding 1 with D low and holding 0 with D high
+     - 0
+     - 2852.5
    * - ss, 1.08 V, 125 C
-     - 2
-     - 3632
-     - GATE, as at tt
+     - 0
+     - 3425.9
 
-Every net inside the cell held at both corners, the write-path nets, the clock-phase nets, the data complements
-and the C-element's nets among them. The widest Q glitch comes from strikes on the output stage, where QB and Q
-have one driver each.
-
-A strike on GATE lifts the output of GATE's driving inverter past VDD/2 for about 1.4 ns at tt and 1.9 ns at ss,
-as the logged time of the struck net shows. Every write driver takes GATE or its inverted phases, so all four
-drivers open together and the latch takes D. The latch has one GATE pin, and no node of it is hardened against a
-transient on that pin. The Design review keeps this as case S1, and the pending list holds the row with these
-figures.
+Every net held at both corners, the outputs of the inverters that drive D, GATE_A and GATE_B among them. The
+single-GATE latch before it took D when the driver of GATE was struck, case S1 of the Design review, and the
+doubled gate pins removed those upsets. The widest Q glitch at both corners comes from a strike on QB while the
+latch holds 0 with D high, because QB has one driver.
 
 The SR latch's figures are from ``signoff run signoff/ogslice.toml`` of 2026-12-20 on the commit that added the
 SR latch. ``dice_srlatch_strike`` made 8 strikes in 4 ngspice runs at each of its 8 combinations and counted no
@@ -163,8 +155,22 @@ upset and no Q glitch at any. ``dice_srlatch_strike_all`` made 60 strikes in 4 r
      - 3601
 
 A strike on the driver of one control pin opens no set or reset stack, since each stack holds both pins of a
-pair, so the SR latch has no counterpart of case S1. The widest Q glitch comes from a strike on QB, as in the
+pair, so the SR latch never had a counterpart of case S1. The widest Q glitch comes from a strike on QB, as in the
 DICE latch.
+
+One gate pin held high
+~~~~~~~~~~~~~~~~~~~~~~
+
+A strike on one gate pin's driver holds that pin alone high for a short time. The hold bench
+``dice_latch_hold`` (``benches/dice_latch_hold.py``) holds the same state for 100 us. GATE_A alone or GATE_B
+alone is high with D opposite the stored value, for both stored values, at tt and ss, each at 125 and 150 C. In
+the signoff run above it counted no failure.
+
+While one pin alone is high, its nmos write half pulls on the one node that D opposes, and that node stands off its
+rail by design, as the latch's reference page gives in section Results. The bench therefore allows that node, and
+only that node, to stand off its rail while the pin is high, on its own side of VDD/2. Once the pin has fallen it
+judges every storage node and Q against 10 % of VDD. ``tests/test_dice_latch_hold.py`` runs the bench on a copy
+of the schematic in which GATE_A also clocks X2's driver, which pulls X0 and X2 off their rails together and fails.
 
 Early read
 ~~~~~~~~~~
@@ -179,15 +185,14 @@ Fault
 
 ``tests/faults/dice_wire_cut_both.patch`` cuts the wire from X3 to the gate of the pmos that pulls X0 up, in the
 schematic and in the layout, and ties that gate to X1. LVS still matches and the stored values are the same, but
-X0 becomes a plain inverter of X1. In signoff's faults check ``dice_latch_strike`` counted 4 to 6 upsets at each
-of its 8 combinations on the patched copy, so the fault is caught.
+X0 becomes a plain inverter of X1. The row ``dice_latch_strike`` must then fail in signoff's faults check.
 
 Q glitch against a second measure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``tests/test_strikes.py`` strikes QB of the extracted latch at ss 125 C while it holds 1 with D high, and compares
 the bench's Q glitch and the struck net's excursion with ngspice's own ``meas`` of the time between the two
-crossings of VDD/2 in the same run, within 2 %. The Q glitch there is about 3.4 ns.
+crossings of VDD/2 in the same run, within 2 %.
 
 Node spacing
 ------------
@@ -208,8 +213,16 @@ The driving set of a storage node holds the node and every net with diffusion th
 each device on the node that the ring does not gate, the check follows the series stack to the supplies and takes
 the series nodes, and the gate nets of that stack that have diffusion in the cell. The ring's own pull-up and
 pull-down devices are the storage itself and are left out. Every net of one driving set paired with every net of
-the other gives the sensitive pairs of a same-value pair. The check prints the pairs with their distances, and
-the DICE latch's reference page lists them.
+the other gives the sensitive pairs of a same-value pair.
+
+Neighbouring nodes of the ring hold opposite values. A strike that pulls the low node up through its p+ diffusion,
+together with one that pulls the high node down through its n+ diffusion, flips the ring with less charge than a
+same-value pair needs. The strike probe of the ogslice architecture, section Node spacing, flipped the extracted
+single-GATE latch of 20 sites with 34 fC on each node of an adjacent pair at tt 27 C and 20 fC at ss 125 C,
+against 73 fC and 48 fC for a same-value pair. The check therefore also pairs every net of the low node's driving
+set with every net of the high node's, for each neighbouring pair and both stored values, and calls these the
+adjacent pairs. The check prints both kinds of pair with their distances, and the DICE latch's reference page
+lists them.
 
 Distances
 ~~~~~~~~~
@@ -217,11 +230,14 @@ Distances
 The check runs the kit's KLayout LVS on the cell's GDS against its CDL view, the form of the schematic that the
 kit's deck reads, and fails unless the netlists match. It reads the LVS database with ``klayout.db``, names each
 layout net by the schematic net that the cross-reference pairs with it, and takes the source and drain shapes of
-every MOS terminal on the net, n+ for sg13_lv_nmos and p+ for sg13_lv_pmos. For each pair and each kind that both
-nets have, it measures the least edge-to-edge distance. A pair whose nets share no kind of diffusion, such as
-(W0N, W2P), is listed as not measured, because the rule is stated for n+ against n+ and p+ against p+, with the
-guard bars between the two. The figure is the least distance over all pairs, printed as ``CELL = um``, and the
-log names its pair.
+every MOS terminal on the net, n+ for sg13_lv_nmos and p+ for sg13_lv_pmos. For each sensitive pair and each
+kind that both nets have, it measures the least edge-to-edge distance. A sensitive pair whose nets share no kind
+of diffusion, such as (W0N, W2P), is listed as not measured, because the rule for these pairs is stated for n+
+against n+ and p+ against p+, with the guard bars between the two. For each adjacent pair it measures the p+ of
+the low node's net against the n+ of the high node's net and names the guard bars that lie between them. An
+adjacent pair that lacks one of the two is listed as not measured. The figures are the least distance over the
+sensitive pairs, printed as ``CELL = um``, and over the adjacent pairs, printed as ``CELL_adjacent = um``, and the
+log names the pair of each.
 
 The check fails with a message on a schematic without a DICE ring of four nodes, a device that is not a MOS, a
 failed or mismatched kit LVS run, a report without a cross-reference, a net that the cross-reference lacks and a
@@ -230,7 +246,7 @@ net without source or drain diffusion.
 Results
 ~~~~~~~
 
-.. list-table::
+.. list-table:: sensitive pairs
    :header-rows: 1
 
    * - layout
@@ -239,7 +255,7 @@ Results
      - pair
    * - ``ogslice_dice_latch_1``
      - 40, 36 of them measured
-     - 2.360 um in p+
+     - 2.449 um in p+
      - X0, X2
    * - ``ogslice_dice_srlatch_1``
      - 101, 65 of them measured
@@ -250,29 +266,50 @@ Results
      - 2.019 um in p+
      - X0, X2
 
-The DICE latch's figure is that of the signoff bench ``node_spacing`` in ``signoff run signoff/ogslice.toml`` on
-the commit that redrew the latch with shared diffusion, and the test structure's that of ``make spacing-case`` on
-the same commit. The SR latch's figure is that of the bench ``node_spacing_srlatch`` in the signoff run on the
-commit that added it. The rows ``node_spacing_latch`` and ``node_spacing_srlatch`` of the signoff configuration
-hold the two latches to 2.0 um. The first
-drawing of the latch, one device per column without shared diffusion, gave 1.300 um, for DB0 and DB2 across the
-VDD rail.
+.. list-table:: adjacent pairs
+   :header-rows: 1
+
+   * - layout
+     - least distance
+     - pair
+   * - ``ogslice_dice_latch_1``
+     - 1.987 um
+     - GATE_BB (p+), X3 (n+)
+   * - ``ogslice_dice_srlatch_1``
+     - 1.893 um
+     - X0 (p+), X1 (n+)
+   * - test structure ``tests/cases/spacing_pair.py``
+     - 2.327 um
+     - X0 (p+), X1 (n+)
+
+The two latches' figures are those of the signoff benches ``node_spacing`` and ``node_spacing_srlatch`` in
+``signoff run signoff/ogslice.toml`` on the commit that redrew the DICE latch with doubled gate pins, and the test
+structure's those of ``make spacing-case``. The DICE latch has 154 adjacent pairs, and its least lies across the
+inner p+ and inner n+ guard bars of row 0.
+
+The rows ``node_spacing_latch``, ``node_spacing_latch_adjacent``, ``node_spacing_srlatch`` and
+``node_spacing_srlatch_adjacent`` of the signoff configuration hold each figure to 2.0 um. Both latches keep the
+rule for their sensitive pairs. Both fall under it for an adjacent pair, and the pending list holds the two
+adjacent rows as listed misses. The SR latch was drawn before the check measured adjacent pairs. The first drawing
+of the DICE latch, one device per column without shared diffusion, gave 1.300 um for its sensitive pairs, for DB0
+and DB2 across the VDD rail.
 
 The test structure is the four storage nodes of a DICE cell without drivers, drawn by the column generator with
 X0 and X2 two empty slots apart, as are X1 and X3, which puts the pair just past the rule.
 ``tests/test_node_spacing.py`` compares its (X0, X2) distance with the distance computed from the generator's
 gate positions, its diffusion ends and the template's PMOS band, within 1 nm. The fault
-``tests/faults/node_pair_closer.patch`` draws the latch two sites wider with two empty slots at the start of row
-0, which moves X0's drivers towards X2's and puts the pair 1.590 um apart, and the row ``node_spacing_latch``
-must then fail in signoff's faults check.
+``tests/faults/node_pair_closer.patch`` draws the latch wider with empty slots at the start of row 0, which brings a
+same-value pair under the rule, and the row ``node_spacing_latch`` must then fail in signoff's faults check.
 
 Not covered
 -----------
 
 * Nets are struck only in the polarity that pulls them away from their level. A net that floats between the
   rails while the cell holds is struck toward the rail it is farther from.
-* Strikes land only while the latch holds. Strikes while it is transparent, or near a GATE edge, are not run.
+* Strikes land only while the latch holds. Strikes while it is transparent, or near an edge of a gate pin, are
+  not run.
 * The critical charge per node and per sensitive pair is not built yet, and stands in ``signoff/pending``.
 * The SR latch is struck only while its pins are idle, not during a set or a reset, and its pins' drivers are
   inverters, not the time filters of the demonstrator.
-* The node spacing check measures only same-kind diffusion, and only in cells that it can read flat.
+* The node spacing check measures sensitive pairs only in same-kind diffusion and adjacent pairs only from the
+  low node's p+ to the high node's n+, and only in cells that it can read flat.

@@ -194,8 +194,19 @@ about the VDD rail, so that a slice flipped about x keeps its pins.
      - the PMOS band of each row
 
 The clock spine is one Metal3 stripe, Mn.a wide, centred on x = 0.72, from 0.105 above the bottom edge to 0.105
-below the top edge. Via1 positions over the gate pads are reserved at y = 0.435, 3.345, 4.215 and 7.125, each
-on its gate's x, for the Metal2 jumpers that cross the VDD rail.
+below the top edge. A slice with a second gate pin has a second spine centred on x = W - 0.72. Via1 positions over
+the gate pads are reserved at y = 0.435, 3.345, 4.215 and 7.125, each on its gate's x, for the Metal2 jumpers
+that cross the VDD rail.
+
+Each spine owns the column between the slice edge and Mn.b beyond the spine, x below 1.03 for the first spine and
+above W - 1.03 for the second. No Metal3 of another net enters a spine's column, and every Via1 pin of another
+net lies at least 1.175 from that edge, so that its Via2 clears the column. A second gate pin takes one of the
+data pin positions for its Metal1 pin and Metal2 stub, like the first.
+
+A data pin that lies outside a spine of another net cannot reach the slice's tracks on Metal3, since the spine
+stands between them. Its Metal1 pin then runs under the spine, at the pin's height and width, to a Via1 on the
+first Metal2 lane inside the spine's column, at x = 1.175 on the left and on the last lane before W - 1.175 on
+the right. The band that the Metal1 faces keeps M1.b from it.
 
 Tap and end slice
 -----------------

@@ -7,7 +7,7 @@ from ogslice.cells import ROOT, build_cell, parameters
 from ogslice.cells.column_cell import cell_pairs, edge_pins, planned
 from ogslice.cells.columns import (PIN_ORIGIN, PIN_STEP, TRACKS, Grid, Pin, PlanError, make_columns, plan, plan_rows,
                                    rules, series_nets)
-from ogslice.cells.router import RouteError, Router
+from ogslice.cells.router import Route, RouteError, Router, widened
 from ogslice.checks.node_spacing import read_devices
 from ogslice.draw import new_layout
 from ogslice.slices import slice_width
@@ -156,17 +156,20 @@ def test_pins_lie_on_the_pin_grid():
     assert all(grid.on(pin.x) for pin in layout.pins if pin.low is None)
 
 
+# X2's drivers right after X1's, across one shared VSS strip: one diffusion then holds DB2 and GATE_BA
+CROWDED_ROW = ("NA1", "NA2", "W1A", "W1B", "S1", "S2", "W2B", "W2A", "D2", "OUT")
+
+
 def test_sensitive_pair_never_shares_a_diffusion():
     values = dict(latch_parameters())
-    # X2's drivers right after X1's, across one shared VSS strip: one diffusion then holds DB2 and GATE_BA
-    values["rows"] = (values["rows"][0], ("GA", "W1A", "W1B", "S1", "S2", "W2B", "W2A", "D2", "OUT"))
+    values["rows"] = (values["rows"][0], CROWDED_ROW)
     with pytest.raises(PlanError, match="joins DB2 and GATE_BA, a sensitive pair"):
         planned(LATCH, **values)
 
 
 def test_the_same_order_places_without_the_pairs():
     values = dict(latch_parameters())
-    values["rows"] = (values["rows"][0], ("GA", "W1A", "W1B", "S1", "S2", "W2B", "W2A", "D2", "OUT"))
+    values["rows"] = (values["rows"][0], CROWDED_ROW)
     columns = make_columns(values["columns"])
     rows = [[columns[name] for name in row] for row in values["rows"]]
     plan_rows(rows, values["sites"], edge_pins(slice_width(values["sites"]), values["pins"]))
@@ -184,22 +187,47 @@ def test_too_narrow_a_cell_fails():
         planned(LATCH, **values)
 
 
-def test_edge_pin_left_of_the_spine_routes_only_for_the_spine_net():
-    # the clock spine's Metal3 stands between a left edge pin and the columns
+def test_edge_pin_outside_another_nets_spine_reaches_inside_on_metal1():
+    # the clock spine's Metal3 stands between a left edge pin and the columns, so the pin's Metal1 runs under it
     table = {"A": ("IN", "IN", "VSS OUT", "VDD OUT")}
     columns = make_columns(table)
     pins = edge_pins(slice_width(8), {"IN": ("left", 0.84)})
-    with pytest.raises(RouteError, match="net IN: finds no free path to the edge pin at x = 0.24") as error:
-        plan([[columns["A"]], []], 8, pins, "GATE")
-    assert error.value.net == "IN"
-    layout = plan([[columns["A"]], []], 8, pins, "IN")
+    layout = plan([[columns["A"]], []], 8, pins, ("GATE",))
+    (pin,) = [pin for pin in layout.pins if pin.low is not None]
+    keep_left = snap(slice_template().clock_spine_x + slice_template().clock_spine_width / 2 + SPACE)
+    assert pin.reach == snap(PIN_ORIGIN + 4 * PIN_STEP) and pin.reach - 0.145 >= keep_left - 1e-9
+    assert min(box[0] for box in layout.routes["IN"].metal3) >= keep_left - 1e-6
+    # the spine's own net reaches its edge pin from the spine, past the keep-out
+    layout = plan([[columns["A"]], []], 8, pins, ("IN",))
     assert set(layout.routes) == {"IN", "OUT"}
+    assert all(pin.reach is None for pin in layout.pins)
+
+
+def test_second_spine_keeps_other_metal3_left_of_its_column():
+    table = {"A": ("IN", "IN", "VSS OUT", "VDD OUT"), "B": ("CLK", "CLK", "VSS CB", "VDD CB")}
+    columns = make_columns(table)
+    width = slice_width(10)
+    pins = edge_pins(width, {"IN": ("right", 2.94), "OUT": ("right", 6.72), "CLK": ("right", 0.84)})
+    layout = plan([[columns["A"], columns["B"]], []], 10, pins, (None, "CLK"))
+    keep_right = snap(width - slice_template().clock_spine_x - slice_template().clock_spine_width / 2 - SPACE)
+    reaches = {pin.net: pin.reach for pin in layout.pins if pin.low is not None}
+    assert reaches["CLK"] is None and reaches["IN"] == reaches["OUT"] <= keep_right - 0.145 + 1e-9
+    for net, route in layout.routes.items():
+        if net != "CLK":
+            assert max((box[2] for box in route.metal3), default=0.0) <= keep_right + 1e-6, net
+    assert_spaced(layout.routes, layout.pins)
+
+
+def test_more_than_two_spines_fail():
+    columns = make_columns({"A": ("IN", "IN", "VSS OUT", "VDD OUT")})
+    with pytest.raises(PlanError, match="at most two clock spines"):
+        plan([[columns["A"]], []], 8, [], ("A", "B", "C"))
 
 
 def test_unroutable_order_fails_naming_the_net():
     values = dict(latch_parameters())
     # X2's drivers moved to the left of row 1, under X0's; the latch's nets then crowd the rail channel past repair
-    values["rows"] = (values["rows"][0], ("S2", "W2B", "W2A", "D2", "GA", "W1A", "W1B", "S1", "OUT"))
+    values["rows"] = (values["rows"][0], ("S2", "W2B", "W2A", "D2", "NA1", "NA2", "W1A", "W1B", "S1", "OUT"))
     with pytest.raises(RouteError, match=r"^net \w+: finds no free path") as error:
         planned(LATCH, **values)
     nets = {net for device in read_devices(ROOT / "cells" / f"{LATCH}.spice", LATCH)
@@ -221,10 +249,13 @@ def test_latch_routes_are_spaced_and_complete():
     assert {pin.net for pin in layout.pins} == set(layout.routes)
     t = slice_template()
     keep_left = snap(t.clock_spine_x + t.clock_spine_width / 2 + SPACE)
+    keep_right = snap(layout.width - keep_left)
+    left, right = values["spines"]
     for net, route in layout.routes.items():
-        if net == values["spine"]:
-            continue
-        assert min(box[0] for box in route.metal3) >= keep_left - 1e-6, net
+        if net != left:
+            assert min(box[0] for box in route.metal3) >= keep_left - 1e-6, net
+        if net != right:
+            assert max((box[2] for box in route.metal3), default=0.0) <= keep_right + 1e-6, net
 
 
 def test_router_crossing_nets_on_one_lane_use_two_tracks():
@@ -266,3 +297,37 @@ def test_sr_latch_pin_nets_cover_the_space_between_close_via2s():
                                box[2] >= between[2] - 1e-9 and box[3] >= between[3] - 1e-9
                                for box in getattr(route, layer)), (net, a, b, layer)
     assert pairs >= 1
+
+
+def wide_case(run, offset=0.41):
+    """A router whose net A holds two wires half a lane apart from y = 4 to 7, wide metal, and whose net B runs
+    a wire `offset` from A's nearer wire for `run` um beside it."""
+    router = Router([], TRACKS, [], 8.0)
+    routes = {"A": Route(metal2=[(2.51, 4.0, 2.71, 7.0), (2.715, 4.0, 2.915, 7.0), (2.71, 4.0, 2.715, 7.0)]),
+              "B": Route(metal2=[(snap(2.51 - offset - 0.2), 4.0, snap(2.51 - offset), 4.0 + run)])}
+    router.nets = ["A", "B"]
+    return router, routes
+
+
+@pytest.mark.parametrize("run, offset, clash", [(1.01, 0.21, True), (0.99, 0.21, False), (3.0, 0.24, False),
+                                                (3.0, 0.235, True)])
+def test_wide_metal_keeps_mn_e_beside_a_long_run(run, offset, clash):
+    router, routes = wide_case(run, offset)
+    found = router.wide_clash(routes)
+    assert (found is not None) is clash
+    if clash:
+        assert found[0] == "A" and found[1] == (2.51, 4.0, 2.915, 7.0)
+
+
+def test_wires_of_one_net_narrower_than_mn_e_w_are_not_wide():
+    router, routes = wide_case(3.0, 0.21)
+    routes["A"].metal2 = routes["A"].metal2[:1]
+    assert router.wide_clash(routes) is None
+
+
+@pytest.mark.parametrize("low, high", [(4.205, 4.36), (4.2, 4.355), (1.0, 1.1)])
+def test_notch_fill_is_at_least_one_wire_wide(low, high):
+    start, end = widened(low, high)
+    assert end - start >= 0.2 - 1e-9
+    assert start <= low and end >= high
+    assert abs(start / 0.005 - round(start / 0.005)) < 1e-6 and abs(end / 0.005 - round(end / 0.005)) < 1e-6

@@ -230,12 +230,13 @@ def test_latch_figure_and_worst_pair(latch_report, capsys):
                  "--run-dir", str(gds.parent / "main")]
     assert node_spacing.main(arguments) == 0
     out, err = capsys.readouterr()
-    assert out.splitlines()[0] == f"{LATCH} = 2.360"
-    assert len(out.splitlines()) == 2 and out.splitlines()[1].startswith(f"{LATCH}_adjacent = ")
-    assert "X1 X3 (p+) at 3.173 um" in err and "GATE_BA X2 (n+) at 4.120 um" in err
-    assert "40 sensitive pairs, least X0 X2 (p+) at 2.360 um" in err
-    assert node_spacing.main(arguments + ["--rule"]) == 0
-    assert "under the 2.0 um rule" not in capsys.readouterr().err
+    assert out == f"{LATCH} = 2.449\n{LATCH}_adjacent = 1.987\n"
+    assert "X1 X3 (p+) at 3.270 um" in err and "GATE_BA X2 (n+) at 4.735 um" in err
+    assert "40 sensitive pairs, least X0 X2 (p+) at 2.449 um" in err
+    assert "154 adjacent pairs, least GATE_BB (p+) X3 (n+) at 1.987 um" in err
+    # the adjacent pair under the rule is a listed miss of the pending list
+    assert node_spacing.main(arguments + ["--rule"]) == 1
+    assert "under the 2.0 um rule: GATE_BB (p+) X3 (n+) at 1.987 um" in capsys.readouterr().err
 
 
 def test_net_that_the_layout_lacks_fails(latch_report):
@@ -246,8 +247,8 @@ def test_net_that_the_layout_lacks_fails(latch_report):
 
 def test_net_without_diffusion_fails(latch_report):
     _, report = latch_report
-    with pytest.raises(NodeSpacingError, match="GATE has no source or drain diffusion"):
-        node_spacing.layout_diffusion(report, LATCH, ["GATE"])
+    with pytest.raises(NodeSpacingError, match="GATE_A has no source or drain diffusion"):
+        node_spacing.layout_diffusion(report, LATCH, ["GATE_A"])
 
 
 def test_missing_or_garbled_report_fails(tmp_path):
@@ -310,8 +311,11 @@ def test_parallel_stacks_matched_with_a_warning_are_measured(srlatch_report, cap
     arguments = ["--gds", str(gds), "--cell", SR_LATCH, "--schematic", str(ROOT / "cells" / f"{SR_LATCH}.spice"),
                  "--netlist", str(ROOT / "cdl" / f"{SR_LATCH}.cdl"), "--run-dir", str(gds.parent / "main"), "--rule"]
     judged = node_spacing.main(arguments)
-    assert capsys.readouterr().out == f"{SR_LATCH} = 2.172\n{SR_LATCH}_adjacent = 1.893\n"
-    assert judged == 0
+    out, err = capsys.readouterr()
+    assert out == f"{SR_LATCH} = 2.172\n{SR_LATCH}_adjacent = 1.893\n"
+    # the same-value pairs keep the rule; the adjacent pair under it is a listed miss of the pending list
+    assert judged == 1
+    assert "under the 2.0 um rule: X0 (p+) X1 (n+) at 1.893 um" in err
     monkeypatch.setattr(node_spacing, "ACCEPTED", (db.NetlistCrossReference.Match,))
     with pytest.raises(NodeSpacingError, match="is not matched without doubt"):
         node_spacing.layout_diffusion(report, SR_LATCH, ["X1", "X3"])

@@ -9,7 +9,7 @@ The slice template is described in `doc/slice_template.rst`, each built cell in 
 | cell | function | ports |
 |---|---|---|
 | ogslice_tapend | tap and row end, supply via stacks to Metal4 | VDD VSS |
-| ogslice_dice_latch_1 | DICE latch, transparent while GATE is high | D GATE Q VDD VSS |
+| ogslice_dice_latch_1 | DICE latch, transparent while GATE_A and GATE_B are both high, gate pin doubled | D GATE_A GATE_B Q VDD VSS |
 | ogslice_dice_srlatch_1 | DICE SR latch, reset dominant, each control pin doubled | SA SB RESET_BA RESET_BB Q VDD VSS |
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
