@@ -54,7 +54,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - The settled-state read of O3, and Q from a C-element. The widest Q transient is printed as ``q_glitch_ps``.
      - The strike benches at ss 125 C and ss 150 C, with ``q_glitch_ps`` in the report.
-     - Covered for the DICE latch, whose C-element holds QB while X0 and X2 disagree. ``dice_latch_strike_all`` on the latch with doubled gate pins gives its widest Q glitch, about 2.9 ns at tt 27 C and 3.4 ns at ss 125 C, from a strike on QB, which has one driver. The SR latch gives the same: no Q glitch from its storage nodes, and 2970 ps at tt 27 C and 3601 ps at ss 125 C from a strike on QB. A false LOCK pulse of that width stays possible from the output stage, which has no second driver.
+     - Covered for the DICE latch, whose C-element holds QB while X0 and X2 disagree. ``dice_latch_strike_all`` on the latch with doubled gate pins gives its widest Q glitch, about 2.9 ns at tt 27 C and 3.4 ns at ss 125 C, from a strike on QB, which has one driver. The SR latch gives no Q glitch from its storage nodes, and 2970 ps at tt 27 C and 3601 ps at ss 125 C from a strike on QB. A false LOCK pulse of that width stays possible from the output stage, which has no second driver.
    * - L3
      - The kit's Liberty gives a rise minus fall delay of 12 to 34 ps on sg13g2_slgcp_1 and sg13g2_mux2_1 at every corner, so the first glitch check would flag every cycle there too.
      - major
@@ -216,9 +216,9 @@ The strike benches found one case that the reviews did not list. The id S1 is th
    * - S1
      - The standard strike on the driver of GATE, a kit-sized inverter, while the DICE latch holds with D opposite its value, lifts GATE past VDD/2 for about 1.4 ns at tt 27 C and 1.9 ns at ss 125 C. All four write drivers open together and the latch takes D.
      - major
-     - None in the latch as drawn. Every write driver takes GATE or its inverted phases, and the strike holds GATE open far longer than the least write pulse. A second GATE pin whose transistor lies in series in every write driver would need both pins open to write, as the SR latch doubles its control pins. That changes the cell's ports, so it is left to the plan.
+     - Double the gate pin, as the SR latch doubles its control pins, so that a write needs GATE_A and GATE_B both high. That changes the cell's ports, so the plan took the fix up, and the review of the doubled gate pins below covers the change.
      - ``dice_latch_strike_all`` at tt 27 C and ss 125 C.
-     - Fixed by the doubled gate pins. ``ogslice_dice_latch_1`` has GATE_A and GATE_B, and no single pin opens write paths into more than one storage node. ``dice_latch_strike_all`` strikes the drivers of both pins and counts 0 upsets at tt 27 C and ss 125 C, and its pending row is gone.
+     - Fixed by the doubled gate pins. ``ogslice_dice_latch_1`` has GATE_A and GATE_B, and no single pin opens write paths into more than one storage node. Covered by ``dice_latch_strike_all``, which strikes the drivers of both pins and counts 0 upsets at tt 27 C and ss 125 C. The pending list no longer holds the case.
 
 Review of the shared-diffusion redraw
 -------------------------------------
@@ -272,7 +272,7 @@ router's own failures while the latch was redrawn. The ids D1 to D6 are this tab
      - minor
      - None tried yet. A second finger on each write driver would add four gates to each row.
      - The write bench at the pulse widths that the latch's reference page lists in section Results.
-     - Open, on the pending list as ``plan:speed:dice_latch_write``. The latch with doubled gate pins needs a longer pulse, as case G2 gives, and its stated pulse is 600 ps.
+     - Open, on the pending list as ``plan:speed:dice_latch_write``. The latch with doubled gate pins needs a longer pulse, as cases G2 and G3 give.
 
 Review of the SR latch
 ----------------------
@@ -327,3 +327,107 @@ kit's LVS, by signoff's lef check and by simulation of the extracted cell. The i
      - None in the cell. The state lies outside the legal inputs, where the pins of a pair switch together. A transient on one reset pin during a set lasts as long as a strike and the DICE storage restores the node, as the strike benches show for a struck storage node.
      - Not simulated. The hold bench asserts single pins only with the other pair idle.
      - Open, named in the SR latch's reference page as outside the legal inputs.
+
+Review of the doubled gate pins
+-------------------------------
+
+Case S1 led the plan to double the DICE latch's gate pin, to move the clock cells' gating onto a same-value pair
+and to add a second clock spine, and the changed parts had a review of their own. It simulated them on the
+extracted single-GATE latch, rewired in ngspice with the added devices and without their wiring capacitance, with
+the kit's models at ss -40, 125 and 150 C and tt 27 C. Case G4 was argued from the circuit and not simulated. The
+ids G1 to G5 are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - G1
+     - Gating the clock on X0 and X2 in a plain AND lets one storage strike cut or split GCLK while the cell is enabled. The standard strike on X0 0.3 ns after the CLK rise cut a 2.5 ns pulse to 280 ps at tt 27 C and 220 ps at ss 125 C, and one on X1 with CLK stopped high at ss 125 C added a whole GCLK edge. Gating on Q keeps the pulse but passes a 3 ns pulse while disabled, case L2.
+     - major
+     - The gating gate of the gated clock and of each mux path is a clocked C-element on X0 and X2. Its pull-down is CLK, X0 and X2 in series, and its pull-up a pmos on CLK in parallel with a series pmos pair on X0 and X2.
+     - ``lgcp_strike`` and ``ckmux_strike``, which judge GCLK over four cycles after each storage strike, at both clock levels.
+     - Waits for the gated clock and the clock mux.
+   * - G2
+     - The NAND form needed 500 ps at ss 125 C, over the 450 ps bound of the doubled-gate issue. The pull-down-only form with one stack never wrote, since GATE_A alone pulled the node only to 0.83 V.
+     - major
+     - The form is chosen by area, with the write bound held at ss -40, 125 and 150 C.
+     - The write bench at eight combinations, and the trial table on the latch's reference page, section The other form.
+     - Open for the bound. The NAND form was drawn as the smaller. On the extracted latch its least pulse with the pins together is 525 ps at ss -40 C, 550 ps at ss 125 C and 575 ps at ss 150 C, over the bound, and the pending list holds it as ``plan:speed:dice_latch_write``.
+   * - G3
+     - ``legal`` switches both gate pins together, so every characterised pulse width assumes no skew. Two 500 ps pulses 50 ps apart did not write the NAND form at ss 125 C, which needed 525 ps with GATE_B 50 ps early and more at 100 ps.
+     - major
+     - A stated skew of up to 50 ps in either order. The write bench and the minimum pulse width run at that skew, and the block holds its two clock trees to it.
+     - The write bench with GATE_B 50 ps early and late, and the minimum pulse width in the Liberty taken at that skew.
+     - Covered for the write bench, which runs GATE_B together with GATE_A, 50 ps early and 50 ps late, and passes with the stated pulse of 600 ps at all eight combinations. The minimum pulse width waits for the Liberty.
+   * - G4
+     - The clock mux's single RESET_B clears a same-value pair in every latch, so a struck RESET_B driver, 1.4 to 1.9 ns past VDD/2, clears both chains and GCLK loses two to three pulses at 400 MHz.
+     - major
+     - The mux reset is doubled, RESET_BA on the row 0 nodes and RESET_BB on the row 1 nodes, with ``legal`` pairing them.
+     - The mux strike bench with the reset drivers struck.
+     - Waits for the clock mux.
+   * - G5
+     - A second spine at x = W - 0.72 lands on the single-GATE latch's Metal3 tracks, which end at x = 8.905 and 9.46 um at five heights, with a vertical piece at 8.66 to 8.86 um.
+     - minor
+     - Inner Metal3 tracks keep the spine columns free.
+     - signoff's lvs and drc on the redrawn latch, and ``tests/test_columns.py::test_latch_routes_are_spaced_and_complete``.
+     - Covered. The redraw keeps every net but GATE_B's Metal3 left of x = 10.01 on the 11.04 um cell.
+
+Review of the doubled-gate redraw
+---------------------------------
+
+Redrawing the DICE latch with doubled gate pins on two clock spines extended the router and the hold bench, so
+that work had the same review. The cases below were found by the kit's DRC, by the router, by signoff's lef check,
+by the hold bench and by the node spacing check while the cell was drawn. The ids F1 to F6 are this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - F1
+     - The router's notch fill joins two wires of one net on lanes half a lane (0.205 um) apart into Metal2 0.405 um wide. With another net's wire 0.21 um beside it for 3.1 um, the kit's DRC rule M2.e failed, which asks for 0.24 um beside metal at least 0.39 um wide over a run of more than 1.0 um.
+     - major
+     - After routing, a net whose wires form such wide metal beside other metal is routed again with that place penalised, up to the rip-up limit (``Router.wide_clash``).
+     - signoff's drc on the latch, and ``tests/test_columns.py::test_wide_metal_keeps_mn_e_beside_a_long_run`` and ``test_wires_of_one_net_narrower_than_mn_e_w_are_not_wide``.
+     - Covered.
+   * - F2
+     - A notch fill 0.155 um tall, grown about its middle to one wire width, rounded both ends to the nearest 5 nm grid point and came out 0.195 um, under M2.a.
+     - minor
+     - The ends round outwards.
+     - signoff's drc, and ``tests/test_columns.py::test_notch_fill_is_at_least_one_wire_wide``.
+     - Covered.
+   * - F3
+     - With a spine at each edge, every data pin lies outside the spine of another net, and a Metal3 track cannot cross a spine.
+     - major
+     - Such a pin's Metal1 runs under the spine to a Via1 on the first lane inside the spine's column, at x = 1.175 for D and x = 9.785 for Q. The bands facing the Metal1 keep M1.b from it.
+     - signoff's lvs and lef, and ``tests/test_columns.py::test_edge_pin_outside_another_nets_spine_reaches_inside_on_metal1`` and ``test_second_spine_keeps_other_metal3_left_of_its_column``.
+     - Covered.
+   * - F4
+     - The router's fill for Magic's merged Via2 pairs, case E3, ran only for nets with an edge pin that the router sees. D, reached through its Metal1, was left out, and signoff's lef check found D off its net's Metal3.
+     - major
+     - Nets whose edge pin is reached on Metal1 get the same fill.
+     - signoff's lef check.
+     - Covered.
+   * - F5
+     - While one gate pin alone is high with D opposite the stored value, one storage node stands 23 to 28 % of VDD off its rail. The judge of the SR latch's hold bench, every node within 10 % of VDD, failed a latch that keeps its value.
+     - major
+     - The hold bench allows exactly the node that D opposes through the high pin to stand off its rail, on its own side of VDD/2, and judges every node once the pin has fallen. A copy in which GATE_A also clocks X2's driver fails it.
+     - ``dice_latch_hold``, and ``tests/test_dice_latch_hold.py``.
+     - Covered.
+   * - F6
+     - The node spacing check now measures adjacent pairs, the p+ of a node's driving set against the n+ of its neighbours' sets. In the redrawn latch the p+ of the GATE_BB NAND, at the right end of row 0, lies 1.987 um from X3's n+ beside it, and in the SR latch X0's p+ lies 1.893 um from X1's n+, both under the 2.0 um rule.
+     - major
+     - None yet. An empty slot between X3's storage pair and the NAND would move the NAND 0.51 um further off, but row 0 then does not fit in 23 sites. The SR latch was drawn before the check measured adjacent pairs.
+     - The signoff rows ``node_spacing_latch_adjacent`` and ``node_spacing_srlatch_adjacent``.
+     - Open, on the pending list with both figures.

@@ -454,7 +454,6 @@ marks a kind of diffusion that one of the two nets does not have.
    * - W1P, W3N
      - none
      - none
-ADJ
 
 Every pair keeps the project's 2.0 um rule. The least is X0 and X2 in p+ at 2.449 um, across the VDD rail.
 
