@@ -171,6 +171,9 @@ rail by design, as the latch's reference page gives in section Results. The benc
 only that node, to stand off its rail while the pin is high, on its own side of VDD/2. Once the pin has fallen it
 judges every storage node and Q against 10 % of VDD. ``tests/test_dice_latch_hold.py`` runs the bench on a copy
 of the schematic in which GATE_A also clocks X2's driver, which pulls X0 and X2 off their rails together and fails.
+The fault ``tests/faults/latch_single_gate_write.patch`` makes the same change in the schematic and the layout,
+where the patched latch routes only one site wider, and in signoff's faults check the row ``dice_latch_hold``
+caught it, with X0 and X2 both at 0.83 V at ss and 0.89 V at tt.
 
 Early read
 ~~~~~~~~~~
@@ -185,7 +188,8 @@ Fault
 
 ``tests/faults/dice_wire_cut_both.patch`` cuts the wire from X3 to the gate of the pmos that pulls X0 up, in the
 schematic and in the layout, and ties that gate to X1. LVS still matches and the stored values are the same, but
-X0 becomes a plain inverter of X1. The row ``dice_latch_strike`` must then fail in signoff's faults check.
+X0 becomes a plain inverter of X1. In signoff's faults check the row ``dice_latch_strike`` counted 4 to 6 upsets
+at each combination.
 
 Q glitch against a second measure
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -298,8 +302,9 @@ The test structure is the four storage nodes of a DICE cell without drivers, dra
 X0 and X2 two empty slots apart, as are X1 and X3, which puts the pair just past the rule.
 ``tests/test_node_spacing.py`` compares its (X0, X2) distance with the distance computed from the generator's
 gate positions, its diffusion ends and the template's PMOS band, within 1 nm. The fault
-``tests/faults/node_pair_closer.patch`` draws the latch wider with empty slots at the start of row 0, which brings a
-same-value pair under the rule, and the row ``node_spacing_latch`` must then fail in signoff's faults check.
+``tests/faults/node_pair_closer.patch`` draws the latch two sites wider with two empty slots at the start of row 0,
+which brings X0 and X2 to 1.671 um in p+, and in signoff's faults check the row ``node_spacing_latch`` failed on
+it.
 
 Not covered
 -----------
