@@ -1,16 +1,14 @@
-import importlib.util
 from pathlib import Path
 
 import pytest
+
+from scripts import load
 
 CASES = Path(__file__).parent / "cases"
 
 
 def load_case(name):
-    spec = importlib.util.spec_from_file_location(f"case_{name}", CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load(CASES / f"{name}.py")
 
 
 @pytest.fixture

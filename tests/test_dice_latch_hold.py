@@ -1,4 +1,3 @@
-import importlib.util
 import re
 from pathlib import Path
 
@@ -6,6 +5,7 @@ import pytest
 
 from ogslice import writes
 from ogslice.spice import kit_header
+from scripts import load_bench
 
 ROOT = Path(__file__).parents[1]
 CELL = "ogslice_dice_latch_1"
@@ -16,14 +16,7 @@ SETTINGS = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
 OPPOSED_VOLTS = 0.87
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-hold = load("dice_latch_hold")
+hold = load_bench("dice_latch_hold")
 
 
 def environment(monkeypatch, tmp_path, netlist, process="tt", temp=27, vdd=VDD):

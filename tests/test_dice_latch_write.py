@@ -1,4 +1,3 @@
-import importlib.util
 import math
 from pathlib import Path
 
@@ -6,11 +5,10 @@ import pytest
 
 from ogslice import writes as shared
 from ogslice.spice import kit_header, settled
+from scripts import load_bench
 
 ROOT = Path(__file__).parents[1]
-spec = importlib.util.spec_from_file_location("dice_latch_write", ROOT / "benches" / "dice_latch_write.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load_bench("dice_latch_write")
 
 SCHEMATIC = ROOT / "cells" / "ogslice_dice_latch_1.spice"
 VDD = 1.08

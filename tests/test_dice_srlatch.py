@@ -1,4 +1,3 @@
-import importlib.util
 import re
 from pathlib import Path
 
@@ -6,6 +5,7 @@ import pytest
 
 from ogslice import writes
 from ogslice.spice import NUMBER, kit_header, run_ngspice
+from scripts import load_bench
 
 ROOT = Path(__file__).parents[1]
 CELL = "ogslice_dice_srlatch_1"
@@ -13,16 +13,9 @@ SCHEMATIC = ROOT / "cells" / f"{CELL}.spice"
 VDD = 1.2
 
 
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-write = load("dice_srlatch_write")
-hold = load("dice_srlatch_hold")
-strike = load("dice_srlatch_strike")
+write = load_bench("dice_srlatch_write")
+hold = load_bench("dice_srlatch_hold")
+strike = load_bench("dice_srlatch_strike")
 
 
 def environment(monkeypatch, tmp_path, netlist, process="tt", temp=27, vdd=VDD):

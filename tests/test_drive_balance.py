@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import shutil
@@ -7,10 +6,9 @@ from pathlib import Path
 
 import pytest
 
-BENCH = Path(__file__).parents[1] / "benches" / "drive_balance.py"
-spec = importlib.util.spec_from_file_location("drive_balance", BENCH)
-drive_balance = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(drive_balance)
+from scripts import load_bench
+
+drive_balance = load_bench("drive_balance")
 
 KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
 

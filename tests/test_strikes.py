@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import re
 from pathlib import Path
@@ -9,15 +8,14 @@ from ogslice.see import strikes
 from ogslice.see.strikes import (FLIPPED, HELD, UNSETTLED, Bench, Result, StrikeError, Target,
                                  count_upsets, verdict, widest_excursion, widest_glitch, worst)
 from ogslice.spice import NUMBER, kit_header, kit_inverter, run_ngspice
+from scripts import load_bench
 
 ROOT = Path(__file__).parents[1]
 EXTRACTED = ROOT / "build" / "extracted" / "ogslice_dice_latch_1.spice"
 SCHEMATIC = ROOT / "cells" / "ogslice_dice_latch_1.spice"
 PORTS = "D GATE_A GATE_B Q VDD VSS"
 VDD = 1.08
-spec = importlib.util.spec_from_file_location("dice_latch_strike", ROOT / "benches" / "dice_latch_strike.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = load_bench("dice_latch_strike")
 
 
 def extracted():
