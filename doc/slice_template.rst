@@ -27,8 +27,8 @@ Site and rails
      - the site
 
 Both outer rails are VSS, so a slice may be flipped about x (MX) and mirrored about y (MY), and slices stack on
-shared VSS rails. Every rail and strap piece carries its own pin label (Metal1.pin with a Metal1.text label),
-because signoff joins the pieces of a supply only where each is labelled.
+shared VSS rails. Every rail and strap piece carries its own pin label (a Metal1.pin shape with the label text
+on Metal1.text and Metal1.pin), because signoff joins the pieces of a supply only where each is labelled.
 
 Row stack
 ---------
@@ -207,6 +207,34 @@ A data pin that lies outside a spine of another net cannot reach the slice's tra
 stands between them. Its Metal1 pin then runs under the spine, at the pin's height and width, to a Via1 on the
 first Metal2 lane inside the spine's column, at x = 1.175 on the left and on the last lane before W - 1.175 on
 the right. The band that the Metal1 faces keeps M1.b from it.
+
+LEF view
+--------
+
+Magic writes each LEF from the GDS with ``lef write -pinonly``, so that a port is the shape of its pins and the
+rest of its net is an obstruction. Every pin is drawn on its metal's pin layer (Metal1.pin, 8/2, and Metal2.pin,
+10/2), with its text on the metal's text layer, as the kit's cells have it, and again on the pin layer, which the
+kit's Magic input rules read as a port of the pin shape's size.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - PORT geometry
+     - obstruction
+   * - data and gate pins
+     - the Metal1 pin and the Metal2 stub
+     - the rest of the net, the GatPoly, the jumpers, the inner tracks and the clock spine among it
+   * - VDD and VSS
+     - each rail and strap on Metal1, and on a tap and end slice the Metal4 stripes
+     - the stubs and straps that tie devices and guards to them
+
+The clock spine carries no pin, so a router reaches a gate pin at its edge stub and never on the spine. The pin
+shape of an outer rail covers only its half inside the slice. With pins across the slice edge, Magic's
+``-pinonly`` made one of the two outer rails a port of its outer half alone and left the inner half an
+obstruction, whichever rail it met second. With the inner halves as pins, all rail metal is port geometry.
+``tests/test_lef_pins.py`` reads each committed LEF and fails when a signal port holds any layer other than
+Metal1 and Metal2. The fill slices are CLASS CORE SPACER and the tap and end slice CORE WELLTAP.
 
 Tap and end slice
 -----------------

@@ -49,9 +49,12 @@ class Canvas:
         self.cell.shapes(self.index(layer)).insert(db.Text(text, db.Trans(nm(x), nm(self._y(y)))))
 
     def pin(self, metal, text, x1, y1, x2, y2):
-        """A pin shape and its text on a metal, the way the kit's cells mark ports."""
+        """A pin shape with its text on the metal's text layer, the way the kit's cells mark ports, and again
+        on its pin layer, which Magic reads as a port of the pin shape's size."""
         self.box(f"{metal}.pin", x1, y1, x2, y2)
-        self.label(f"{metal}.text", text, (x1 + x2) / 2, (y1 + y2) / 2)
+        x, y = (x1 + x2) / 2, (y1 + y2) / 2
+        self.label(f"{metal}.text", text, x, y)
+        self.label(f"{metal}.pin", text, x, y)
 
 
 def new_layout():

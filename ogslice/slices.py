@@ -33,7 +33,9 @@ def label_supplies(canvas, width):
     t = slice_template()
     for name, kind, band, outer in t.guard_bars():
         net = "VSS" if kind == "p" else "VDD"
-        canvas.pin("Metal1", net, 0.0, band.low, width, band.high)
+        # An outer rail's pin covers only its half inside the slice. With pins across the slice edge, Magic's
+        # lef write -pinonly made one of the two outer rails a port of its outer half alone.
+        canvas.pin("Metal1", net, 0.0, max(band.low, 0.0), width, min(band.high, t.slice_height))
 
 
 def device_pair(canvas, x, l=0.13, fingers=1):

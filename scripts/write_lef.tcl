@@ -30,10 +30,15 @@ foreach net [dict keys $directions] {
     }
 }
 
-property LEFclass "CORE"
+switch -glob -- $cell {
+    ogslice_fill_* {property LEFclass "CORE SPACER"}
+    ogslice_tapend {property LEFclass "CORE WELLTAP"}
+    default {property LEFclass "CORE"}
+}
 property LEFsite "ogslice_slice"
 property LEFsymmetry "X Y"
 property FIXED_BBOX [property FIXED_BBOX]
 
-lef write $out/$cell.lef -toplayer
+# -pinonly: each port is its pin shapes, and the rest of its net an obstruction
+lef write $out/$cell.lef -toplayer -pinonly
 quit -noprompt

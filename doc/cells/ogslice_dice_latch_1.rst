@@ -71,10 +71,9 @@ Pins and reserved positions. Each gate pin also has its own Metal3 clock spine.
      - Metal1 rails at y = 0 and y = 7.56
 
 D and Q lie outside the other gate pin's spine, so each reaches the cell's inner wiring on Metal1 under that spine,
-to a Via1 at x = 1.175 for D and x = 9.785 for Q. The LEF that Magic writes from the layout gives the signal pins
-the geometry of their whole nets, GatPoly and the Metal3 tracks among it, where only the pin pads are meant.
-Signoff's lef check passes, and the pending list keeps the item open until the LEF pins are the Metal1 pads that
-the router needs.
+to a Via1 at x = 1.175 for D and x = 9.785 for Q. In the LEF each signal pin is its Metal1 pin and Metal2 stub,
+and the rest of its net, the clock spines among it, is an obstruction (Slice template document, section LEF
+view).
 
 Circuit
 -------

@@ -103,8 +103,7 @@ Pins and reserved positions.
      - Metal1 rails at y = 0 and y = 7.56
 
 The two pins of each pair stand at opposite edges, so that their drivers can stand apart. As for the DICE latch,
-the LEF that Magic writes gives the signal pins the geometry of their whole nets, and the pending list keeps that
-item open.
+each signal pin of the LEF is its Metal1 pin and Metal2 stub.
 
 Circuit
 -------

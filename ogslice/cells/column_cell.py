@@ -118,8 +118,8 @@ def draw_spines(canvas, spines, width):
     for net, x in Spines.of(spines).placed(width):
         left = snap(x - t.clock_spine_width / 2)
         right = snap(x + t.clock_spine_width / 2)
+        # no pin on the spine: the LEF's port is the edge pin, and the spine an obstruction
         canvas.box("Metal3", left, low, right, high)
-        canvas.pin("Metal3", net, left, low, right, high)
 
 
 def cell_pairs(name):
