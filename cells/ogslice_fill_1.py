@@ -1,0 +1,5 @@
+GENERATOR = "fill"
+
+PARAMETERS = {
+    "sites": 1,
+}
