@@ -1,14 +1,19 @@
 PYTHON ?= .venv/bin/python
 PYTEST ?= .venv/bin/pytest
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(patsubst cells/%.py,%,$(wildcard cells/ogslice_*.py))
 SCHEMATICS := $(patsubst cells/%.spice,%,$(wildcard cells/ogslice_*.spice))
 SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
 
-.PHONY: all gds lef cdl pictures extract test balance spacing-case signoff check clean
+KIT := $(PDK_ROOT)/ihp-sg13g2
+BLOCK_THREADS ?= 2
+export BLOCK_THREADS
 
-all: gds lef extract
+.PHONY: all gds lef cdl pictures extract block test balance spacing-case signoff check clean
+
+all: gds lef extract block
 
 $(PYTHON):
 	python3 -m venv .venv
@@ -43,6 +48,27 @@ build/pictures/%.png: build/gds/%.gds scripts/picture.py
 extract: gds
 	signoff extract signoff/ogslice.toml
 
+block: build/block/final.gds
+
+# placed and routed on the committed LEF views, with no Liberty
+build/block/final.odb: block/route.tcl block/ogslice_block.v lef/ogslice_site.lef $(CELLS:%=lef/%.lef)
+	@mkdir -p build/block
+	openroad -exit -no_init block/route.tcl > build/block/route.log 2>&1 || { tail -40 build/block/route.log; exit 1; }
+	@grep '^block:' build/block/route.log
+
+build/block/klayout.lyt: $(KIT)/libs.tech/klayout/tech/sg13g2.lyt lef/ogslice_site.lef $(CELLS:%=lef/%.lef)
+	@mkdir -p build/block
+	$(PYTHON) $(FLOW_HOME)/util/generate_klayout_tech.py --template $< --output $@ --reference-dir build/block \
+		--lef-files $(KIT)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/ogslice_site.lef $(CELLS:%=lef/%.lef) \
+		--map-files $(KIT)/libs.tech/klayout/tech/sg13g2.map
+
+# the block instantiates no kit cell, so only the cells' GDS are merged
+build/block/final.gds: build/block/final.odb build/block/klayout.lyt $(CELLS:%=build/gds/%.gds)
+	klayout -zz -rd design_name=ogslice_block -rd in_def=build/block/final.def \
+		-rd in_files="$(CELLS:%=build/gds/%.gds)" -rd seal_file="" -rd out_file=$@ \
+		-rd tech_file=build/block/klayout.lyt -rd layer_map="" -r $(FLOW_HOME)/util/def2stream.py \
+		> build/block/stream.log 2>&1 || { cat build/block/stream.log; exit 1; }
+
 test: extract | $(PYTHON)
 	$(PYTEST) -q
 
@@ -56,7 +82,7 @@ spacing-case: | $(PYTHON)
 	$(PYTHON) -m ogslice.checks.node_spacing --gds build/cases/spacing_pair.gds --cell spacing_pair \
 		--schematic tests/cases/spacing_pair.cdl --run-dir build/cases/spacing_pair_lvs --rule
 
-signoff: gds lef
+signoff: gds lef block
 	signoff run signoff/ogslice.toml
 
 check: all test balance signoff

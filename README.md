@@ -2,7 +2,7 @@
 
 ogslice is a library of radiation-tolerant cells for IHP SG13G2, drawn as KLayout PCells with `klayout.db`. Its cells are double-height slices (7.56 um, rails VSS, VDD, VSS on a 0.48 um site) with rigid p+ and n+ guard rings. They tile into a clock and lock-detect macro and place and route in OpenROAD. Devices are sg13_lv_nmos and sg13_lv_pmos at 1.2 V, with ptap1 and ntap1 taps.
 
-The slice template is described in `doc/slice_template.rst`, each built cell in `doc/cells/`, the cells still to come in `doc/planned_cells.rst`, the strike benches and their results in `doc/single_event.rst`, and the state of the design review in `doc/design_review.rst`.
+The slice template is described in `doc/slice_template.rst`, each built cell in `doc/cells/`, the routed block in `doc/routed_block.rst`, the cells still to come in `doc/planned_cells.rst`, the strike benches and their results in `doc/single_event.rst`, and the state of the design review in `doc/design_review.rst`.
 
 ## Cells
 
@@ -11,6 +11,7 @@ The slice template is described in `doc/slice_template.rst`, each built cell in 
 | ogslice_tapend | tap and row end, supply via stacks to Metal4 | VDD VSS |
 | ogslice_dice_latch_1 | DICE latch, transparent while GATE_A and GATE_B are both high, gate pin doubled | D GATE_A GATE_B Q VDD VSS |
 | ogslice_dice_srlatch_1 | DICE SR latch, reset dominant, each control pin doubled | SA SB RESET_BA RESET_BB Q VDD VSS |
+| ogslice_fill_1, ogslice_fill_2, ogslice_fill_4 | fill slice, rails, guard bars and NWell only | VDD VSS |
 
 The other cells of the plan are listed in `signoff/pending` until they are built.
 
@@ -25,6 +26,7 @@ The build needs these tools on the PATH and the process kit `ihp-sg13g2` under `
 | Netgen | LVS inside signoff |
 | ngspice | benches and characterisation |
 | OpenROAD | the routed block |
+| OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | `def2stream.py` and `generate_klayout_tech.py`, which stream the routed block's GDS |
 | Icarus Verilog | functional models |
 | signoff | the project's sign-off command |
 
@@ -33,11 +35,11 @@ The build needs these tools on the PATH and the process kit `ihp-sg13g2` under `
 ## Use
 
 ```
-make          # every cell's GDS, LEF and extracted netlist on the default corner (tt)
+make          # every cell's GDS, LEF and extracted netlist on the default corner (tt), and the routed block
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make block` places and routes the block of `block/` into `build/block/` and prints its size, cell count, utilisation and wire length. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
 
 Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A column holds an nmos under a pmos on one gate x, and may leave either band empty. A cell whose order cannot be routed fails to build with the name of the net.
 
