@@ -24,7 +24,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - Stripes lie only over tap/end columns, aligned from row to row, and the tap/end slice carries via stacks from its rails to Metal4 pins. pdngen's followpins are not used, because on this site they put VDD on row boundaries.
      - The routed block with a clocked slice placed under a stripe position, signed off routed.
-     - Covered by the routed block (Routed block document) and signoff's ``routed`` check, which passed DRC and LVS on it in the signoff run of the landing of the routed block. Each stripe position holds a tap/end slice in every row, so no slice can lie under a stripe, and the block fixes two DICE latches against both sides of a tap/end column with their clock spines facing it, the nearest a clocked slice can come.
+     - Covered by the routed block (Routed block document) and signoff's ``routed`` check, which passed DRC and LVS on it in the CI run on a clean clone of the commit that added the block. Each stripe position holds a tap/end slice in every row, so no slice can lie under a stripe, and the block fixes two DICE latches against both sides of a tap/end column with their clock spines facing it, the nearest a clocked slice can come.
    * - O3
      - The strike bench read the stored value 2 ns after the strike, while the injector still carried current. At ss 125 C every struck node of a latch that recovers still read wrong.
      - major

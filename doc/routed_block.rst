@@ -63,8 +63,8 @@ column. Every other cell is placed by the placer.
 Results
 -------
 
-The figures come from ``make block`` with ``BLOCK_THREADS=2`` on 2026-12-20, which printed them as its
-``block:`` lines.
+The figures are the ``block:`` lines that ``make block`` printed with ``BLOCK_THREADS=2`` in the CI run on a
+clean clone of the commit that added the block, held to 2 cores. The same command outside CI printed the same.
 
 .. list-table::
    :header-rows: 1
@@ -89,5 +89,5 @@ The figures come from ``make block`` with ``BLOCK_THREADS=2`` on 2026-12-20, whi
 Tap and end columns at most 20 um apart leave 37 free sites between them, which hold one DICE latch (23 sites)
 and not two, so the utilisation stays near 55 % whatever the core's shape. signoff's ``routed`` check finds
 that the block uses every row cell as now drawn and that its GDS passes the kit's KLayout DRC and an LVS match of
-every device. It states that the block's timing, antennas and density are not checked. The block takes about
-20 s to build on 2 threads.
+every device. It states that the block's timing, antennas and density are not checked. In that CI run the
+check took 80 s, and ``make block`` took about 20 s with 2 threads outside CI.
