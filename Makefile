@@ -10,10 +10,13 @@ SOURCES := $(shell find ogslice -name '*.py') $(wildcard cells/*.py)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 BLOCK_THREADS ?= 2
 export BLOCK_THREADS
+LIB_JOBS ?= $(shell nproc)
+LIBERTY := ogslice_tt_1p20V_27C ogslice_ss_1p08V_125C
+CHARACTERISED := ogslice_dice_latch_1 ogslice_dice_srlatch_1
 
-.PHONY: all gds lef cdl pictures extract block test balance spacing-case signoff check clean
+.PHONY: all gds lef cdl pictures extract lib verilog block test balance spacing-case signoff check clean
 
-all: gds lef extract block
+all: gds lef extract lib block
 
 $(PYTHON):
 	python3 -m venv .venv
@@ -47,6 +50,16 @@ build/pictures/%.png: build/gds/%.gds scripts/picture.py
 
 extract: gds
 	signoff extract signoff/ogslice.toml
+
+# Liberty at each corner from the extracted netlists; the committed copies in lib/ must equal these
+lib: extract | $(PYTHON)
+	$(PYTHON) -m ogslice.characterise --corner tt --out build/lib --run-dir build/lib --jobs $(LIB_JOBS) $(CHARACTERISED)
+	$(PYTHON) -m ogslice.characterise --corner ss --out build/lib --run-dir build/lib --jobs $(LIB_JOBS) $(CHARACTERISED)
+
+# the specify blocks of the characterised cells' models, from the committed tt Liberty; tests/test_specify.py
+# fails when one is stale
+verilog: lib/ogslice_tt_1p20V_27C.lib ogslice/views/specify.py | $(PYTHON)
+	$(PYTHON) -m ogslice.views.specify $< $(CHARACTERISED:%=verilog/%.v)
 
 block: build/block/final.gds
 
