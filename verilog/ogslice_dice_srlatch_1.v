@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 module ogslice_dice_srlatch_1 (SA, SB, RESET_BA, RESET_BB, Q, VDD, VSS);
   input SA;
   input SB;
@@ -17,4 +18,17 @@ module ogslice_dice_srlatch_1 (SA, SB, RESET_BA, RESET_BB, Q, VDD, VSS);
       state = 1'b1;
 
   assign Q = state;
+
+  // make verilog writes this block from ogslice_tt_1p20V_27C.lib; do not edit
+  // delays in ns at a slew of 0.0186 ns and a load of 0.0234 pF
+  specify
+    (posedge SA => (Q +: 1'b1)) = 0.732;
+    (posedge SB => (Q +: 1'b1)) = 0.732;
+    (negedge RESET_BA => (Q +: 1'b0)) = 0.864;
+    (negedge RESET_BB => (Q +: 1'b0)) = 0.864;
+    $width(posedge SA, 0.232);
+    $width(posedge SB, 0.232);
+    $width(negedge RESET_BA, 0.313);
+    $width(negedge RESET_BB, 0.313);
+  endspecify
 endmodule
