@@ -295,3 +295,128 @@ both in p+. The n+ of X1's set and X3's set stand at least 5.6 um apart, in oppo
 KLayout's LVS matches the inner nodes of identical parallel stacks with a warning, since any of them could pair
 with any other. The check accepts such a match, because the pairs come from the schematic's structure, which
 maps those nodes onto each other, so every pairing that the comparison accepts gives the same least distance.
+
+Comparison with the kit
+-----------------------
+
+The kit has no set-reset latch. The nearest cell is sg13g2_dllrq_1, a latch with an active-low gate GATE_N and an
+active-low reset RESET_B, and the table below sets each figure of this cell beside the nearest of that latch, at
+tt 27 C and ss 125 C. The set, a preset from SA and SB with Q rising, stands beside D to Q with Q rising while
+GATE_N holds the latch open. The reset, a clear from RESET_BA and RESET_BB, stands beside the clear from RESET_B.
+The least set pulse stands beside the least low pulse on GATE_N, and the least reset pulse beside the least low
+pulse on RESET_B. The capacitance of the set pins stands beside that of D, and that of the reset pins beside that
+of RESET_B. This cell has no setup or hold, since no pin samples another, so the setup, hold and GATE_N to Q delay
+of sg13g2_dllrq_1 have nothing to stand beside.
+
+Each figure is read at one point of its table. Delays and energies are at an input slew of 0.0966 ns and a load
+of 0.0234 pF, and the least pulses have edges of 0.0186 ns. The figures of a pin pair are those of its two pins
+switched together, and a capacitance is the greater of the two pins' and of each pin's rising and falling value.
+The clear is the slower of the two states of the set pins that the characteriser runs, and the clear of the bench
+on the kit's netlist likewise the slower of GATE_N high and low. Energy is the internal energy of one output edge,
+without the charge of the load.
+
+Each row has three figures at each corner. The first is read from this cell's Liberty in ``lib/``, which
+``make lib`` wrote on 2026-12-20 from the extracted netlist. The second is read from the kit's Liberty at the
+nearest corner, ``sg13g2_stdcell_typ_1p20V_25C.lib`` beside tt and ``sg13g2_stdcell_slow_1p08V_125C.lib`` beside
+ss, since the kit's corners are 25 C and 125 C. Its tables have 7 x 7 and 4 x 4 grids with other indexes than
+this cell's, so they are interpolated bilinearly at the point. The third comes from the characteriser's own
+procedures run at this cell's corners on the kit's netlist, ``sg13g2_stdcell.spice`` in the kit's
+``libs.ref/sg13g2_stdcell/spice/``, with the description ``benches/kit/sg13g2_dllrq_1.toml``. That netlist is the
+schematic, without wiring capacitance. The description writes 1 through the gate and 0 through the reset, as this
+cell's set and reset write them, so the bench's GATE_N pulse is the least that writes 1 into a cleared latch. All
+three columns were read or run by ``.venv/bin/python benches/kit_compare.py`` on 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure of ogslice_dice_srlatch_1
+     - figure of sg13g2_dllrq_1
+     - tt 27 C, ogslice Liberty
+     - tt 25 C, kit Liberty
+     - tt 27 C, bench on the kit's netlist
+     - ss 125 C, ogslice Liberty
+     - ss 125 C, kit Liberty
+     - ss 125 C, bench on the kit's netlist
+   * - SA and SB to Q delay, preset, ps
+     - D to Q delay, Q rising, ps
+     - 766
+     - 291
+     - 282
+     - 1314
+     - 440
+     - 427
+   * - RESET_BA and RESET_BB to Q delay, clear, ps
+     - RESET_B to Q delay, clear, ps
+     - 902
+     - 162
+     - 156
+     - 1418
+     - 234
+     - 227
+   * - least high pulse on SA and SB, ps
+     - least low pulse on GATE_N, ps
+     - 231
+     - 109
+     - 95.3
+     - 450
+     - 166
+     - 147
+   * - least low pulse on RESET_BA and RESET_BB, ps
+     - least low pulse on RESET_B, ps
+     - 312
+     - 179
+     - 75.0
+     - 475
+     - 291
+     - 116
+   * - capacitance of SA or SB, fF
+     - capacitance of D, fF
+     - 12.1
+     - 2.26
+     - 2.81
+     - 12.1
+     - 2.11
+     - 2.64
+   * - capacitance of RESET_BA or RESET_BB, fF
+     - capacitance of RESET_B, fF
+     - 13.1
+     - 3.10
+     - 3.23
+     - 13.4
+     - 2.77
+     - 2.72
+   * - energy of SA and SB to Q, preset, fJ
+     - energy of D to Q, Q rising, fJ
+     - 64.5
+     - 6.77
+     - 15.6
+     - 59.6
+     - 5.11
+     - 12.4
+   * - energy of RESET_BA and RESET_BB to Q, clear, fJ
+     - energy of RESET_B to Q, clear, fJ
+     - 142
+     - 7.85
+     - 17.2
+     - 109
+     - 6.26
+     - 13.8
+   * - leakage, pW
+     - leakage, pW
+     - 230
+     - 397
+     - 398
+     - 894
+     - 1837
+     - 1809
+
+The set is about three times as slow as D to Q of sg13g2_dllrq_1, and the reset about six times as slow as its
+clear. The set pulse is two to three times as long as the kit's GATE_N pulse. Against the bench on the kit's
+netlist, each pin loads its driver four to five times as much as the pin it stands beside, a set takes four to
+five times the energy and a reset about eight times. The leakage is 50 to 60 % of the kit's.
+
+The bench on the kit's netlist agrees with the kit's Liberty within 5 % in delay and 2 % in leakage, and its GATE_N
+pulse is 11 to 13 % shorter. It differs in three figures. The kit's Liberty gives a RESET_B pulse 2.4 to 2.5 times
+the bench's, which asks only that Q settle at 0, and energies under half the bench's, while the bench's capacitance
+of D is about 25 % higher. The kit's Liberty does not state how it measured these, so the third column, which is
+measured as this cell's figures are, is the one to set them beside.
