@@ -36,7 +36,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - At most 1,500 transients per corner, constraint points on 3 x 3 grids bisected from a bracket seeded by a neighbour in at most 6 steps, and a coarser time step in pass and fail runs.
      - ``make lib`` prints the transient count and the seconds per transient for each cell. CI time is recorded on each landing.
-     - Waits for the characteriser (Liberty) and the benches. The budget rule of the ogslice architecture (section CI budget on a 2-core machine) holds from the start. Each stage is limited by the runs it counts, never by seconds.
+     - Covered for the characteriser, which counts 869 transients per corner (761 for the DICE latch and 108 for the DICE SR latch) and stops a corner that would pass 1,500. Its constraints take a fixed scan of 10 to 13 trial values and five bisections instead of a bracket seeded by a neighbour, and every run keeps the 10 ps step. ``make lib`` used 42 core-minutes for both corners (``time make lib`` on 8 cores on 2026-12-20), more than the 25 that the budget table gives it, and the CI time of its landing is in that landing's note.
    * - O5
      - Rise and fall delays of a clock cell differ (sg13g2_slgcp_1 at ss 125 C has 114 ps rise and 91 ps fall), so a check that wanted output pulses as wide as input pulses flagged every clock cycle.
      - major
@@ -96,7 +96,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - blocker
      - The budget of O4, with 5 x 5 delay grids, critical charge at tt only in CI, the strikes on every net batched in one transient and one long transient per glitch sweep.
      - ``make lib`` and each bench print run counts and seconds per run. A stage over its count fails.
-     - Waits for the characteriser (Liberty) and the benches, under the budget rule named in O4.
+     - Covered for the characteriser, under O4. The critical charge and the glitch sweeps are not built yet and keep to the same rule.
    * - B5
      - A latch that recovers fully still read wrong 2 ns after the strike in 1 to 4 of 8 cases at every combination.
      - major
@@ -364,7 +364,7 @@ ids G1 to G5 are those of that review.
      - major
      - A stated skew of up to 50 ps in either order. The write bench and the minimum pulse width run at that skew, and the block holds its two clock trees to it.
      - The write bench with GATE_B 50 ps early and late, and the minimum pulse width in the Liberty taken at that skew.
-     - Covered for the write bench, which runs GATE_B together with GATE_A, 50 ps early and 50 ps late, and passes with the stated pulse of 600 ps at all eight combinations. The minimum pulse width waits for the Liberty.
+     - Covered. The write bench runs GATE_B together with GATE_A, 50 ps early and 50 ps late, and passes with the stated pulse of 600 ps at all eight combinations. The characteriser takes the minimum pulse width of GATE_A and GATE_B as the greatest over the pins together and GATE_B 50 ps late and early (Characterisation document).
    * - G4
      - The clock mux's single RESET_B clears a same-value pair in every latch, so a struck RESET_B driver, 1.4 to 1.9 ns past VDD/2, clears both chains and GCLK loses two to three pulses at 400 MHz.
      - major

@@ -29,17 +29,18 @@ The build needs these tools on the PATH and the process kit `ihp-sg13g2` under `
 | OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`) | `def2stream.py` and `generate_klayout_tech.py`, which stream the routed block's GDS |
 | Icarus Verilog | functional models |
 | signoff | the project's sign-off command |
+| liberty-parser (Python package, installed into `.venv`) | reading Liberty wherever the project reads it |
 
 `.ci/run` installs what Debian packages can bring and stops with a message when a tool is missing.
 
 ## Use
 
 ```
-make          # every cell's GDS, LEF and extracted netlist on the default corner (tt), and the routed block
+make          # every cell's GDS, LEF and extracted netlist, the tt and ss Liberty, and the routed block
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make block` places and routes the block of `block/` into `build/block/` and prints its size, cell count, utilisation and wire length. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make lib` characterises the DICE latch and the DICE SR latch with ngspice on their extracted netlists and writes `build/lib/ogslice_tt_1p20V_27C.lib` and `build/lib/ogslice_ss_1p08V_125C.lib`; copy them to `lib/` after a change, because signoff compares the committed Liberty with the rebuilt one. The method is described in `doc/characterisation.rst`. `make verilog` then writes the specify blocks of those cells' Verilog models from the committed tt Liberty. `make block` places and routes the block of `block/` into `build/block/` and prints its size, cell count, utilisation and wire length. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
 
 Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A column holds an nmos under a pmos on one gate x, and may leave either band empty. A cell whose order cannot be routed fails to build with the name of the net.
 
