@@ -222,19 +222,23 @@ class Characteriser:
 
     # constraints
 
-    def setup_point(self, constraint, data_rising, clock_slew, data_slew, setup):
-        """D moves to the new value `setup` before the clock's closing edge."""
-        clock = constraint["clock"]
+    def closing_point(self, constraint, data_rising, clock_slew, data_slew, data_time, close, moves=True):
+        """The cell written with the old value and its clock closing at `close`, with D moving to the new
+        value at `data_time` unless `moves` is false; and the time the run stops."""
         data = constraint["pin"]
         new = int(data_rising)
-        start = self.levels(1 - new)
-        data_time = LEAD + ramp_time(data_slew * NS) + max(0.0, -setup) * NS + ramp_time(clock_slew * NS)
-        close = data_time + setup * NS
-        edges = {data: [(data_time, bool(new), data_slew * NS)]}
-        for pin in clock:
+        edges = {data: [(data_time, bool(new), data_slew * NS)]} if moves else {}
+        for pin in constraint["clock"]:
             edges[pin] = [(close, False, clock_slew * NS)]
         stop = max(close, data_time) + window(max(clock_slew, data_slew), LOADS[0])
-        return Point(start, LOADS[0] * PF, stop, edges), (data, data_time, new, stop)
+        return Point(self.levels(1 - new), LOADS[0] * PF, stop, edges), stop
+
+    def setup_point(self, constraint, data_rising, clock_slew, data_slew, setup):
+        """D moves to the new value `setup` before the clock's closing edge."""
+        data_time = LEAD + ramp_time(data_slew * NS) + max(0.0, -setup) * NS + ramp_time(clock_slew * NS)
+        point, stop = self.closing_point(constraint, data_rising, clock_slew, data_slew, data_time,
+                                         data_time + setup * NS)
+        return point, (constraint["pin"], data_time, int(data_rising), stop)
 
     def setup_passes(self, wave, plan, reference):
         data, data_time, new, stop = plan
@@ -252,17 +256,10 @@ class Characteriser:
     def hold_point(self, constraint, data_rising, clock_slew, data_slew, hold, moves=True):
         """The cell holds the old value; D moves to the new value `hold` after the clock's closing edge, or
         without `moves` stays, for the clock edge's own disturbance of the output."""
-        clock = constraint["clock"]
-        data = constraint["pin"]
-        new = int(data_rising)
-        start = self.levels(1 - new)
         close = LEAD + ramp_time(clock_slew * NS) + max(0.0, -hold) * NS + ramp_time(data_slew * NS)
         data_time = close + hold * NS
-        edges = {data: [(data_time, bool(new), data_slew * NS)]} if moves else {}
-        for pin in clock:
-            edges[pin] = [(close, False, clock_slew * NS)]
-        stop = max(close, data_time) + window(max(clock_slew, data_slew), LOADS[0])
-        return Point(start, LOADS[0] * PF, stop, edges), (data, data_time, 1 - new, stop)
+        point, stop = self.closing_point(constraint, data_rising, clock_slew, data_slew, data_time, close, moves)
+        return point, (constraint["pin"], data_time, 1 - int(data_rising), stop)
 
     def hold_excursion(self, wave, plan):
         data, data_time, held, stop = plan
