@@ -32,8 +32,9 @@ Decks
 -----
 
 One ngspice process runs each table of one cell at one corner, with every point of the table in one
-``.control`` loop of ``alter`` and ``tran``, in a run folder of its own under ``build/lib/CORNER/CELL/``. The
-tables of a cell run on parallel threads, ``LIB_JOBS`` at a time. Inputs are straight ramps whose 20 to 80 %
+``.control`` loop of ``alter`` and ``tran``, in a run folder of its own under ``build/lib/CORNER/CELL/``, on
+one thread, which the start-up file written into the folder sets (``set num_threads=1``). The tables of a cell
+run in parallel, ``LIB_JOBS`` at a time. Inputs are straight ramps whose 20 to 80 %
 time is the table's slew. The output carries the table's load.
 
 Definitions

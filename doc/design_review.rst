@@ -36,7 +36,7 @@ This table keeps the result of the design review of the architecture, and it is 
      - major
      - At most 1,500 transients per corner, constraint points on 3 x 3 grids bisected from a bracket seeded by a neighbour in at most 6 steps, and a coarser time step in pass and fail runs.
      - ``make lib`` prints the transient count and the seconds per transient for each cell. CI time is recorded on each landing.
-     - Covered for the characteriser, which counts 869 transients per corner (761 for the DICE latch and 108 for the DICE SR latch) and stops a corner that would pass 1,500. Its constraints take a fixed scan of 10 to 13 trial values and five bisections instead of a bracket seeded by a neighbour, and every run keeps the 10 ps step. ``make lib`` used 42 core-minutes for both corners (``time make lib`` on 8 cores on 2026-12-20), more than the 25 that the budget table gives it, and the CI time of its landing is in that landing's note.
+     - Covered for the characteriser, which counts 869 transients per corner (761 for the DICE latch and 108 for the DICE SR latch) and stops a corner that would pass 1,500. Its constraints take a fixed scan of 10 to 13 trial values and five bisections instead of a bracket seeded by a neighbour, and every run keeps the 10 ps step. ``make lib`` used 23 core-minutes for both corners (``time make lib`` on 8 cores on 2026-12-20), within the 25 that the budget table gives it, once each ngspice run was held to one thread. ngspice built with OpenMP runs two threads unless its start-up file sets ``num_threads``, and ignores OMP_NUM_THREADS, so every earlier run of the project's benches used two. The CI time of this landing is in its note.
    * - O5
      - Rise and fall delays of a clock cell differ (sg13g2_slgcp_1 at ss 125 C has 114 ps rise and 91 ps fall), so a check that wanted output pulses as wide as input pulses flagged every clock cycle.
      - major

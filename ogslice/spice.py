@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -36,10 +35,14 @@ def kit_header(process, temp, vdd):
 
 
 def spiceinit(folder, environment):
-    """Copy the kit's start-up file into `folder` when no other one is set, so the OSDI models load."""
+    """Write the kit's start-up file into `folder` when no other one is set, so the OSDI models load, and hold
+    ngspice to one thread."""
     if environment.get("SPICE_USERINIT_DIR"):
         return
-    shutil.copyfile(kit_file(".spiceinit"), Path(folder, ".spiceinit"))
+    # ngspice built with OpenMP evaluates devices on num_threads threads, 2 unless set, and ignores
+    # OMP_NUM_THREADS; two runs of two threads each on two cores ran up to ten times slower than one thread each
+    text = kit_file(".spiceinit").read_text()
+    Path(folder, ".spiceinit").write_text(text.rstrip("\n") + "\nset num_threads=1\n")
     # the kit's start-up file finds its models through $PDK, which may name another kit here
     environment.update(PDK_ROOT=str(pdk_root()), PDK=KIT)
 

@@ -1,11 +1,11 @@
 import math
 import os
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from ogslice.spice import spiceinit
 from scripts import load_bench
 
 drive_balance = load_bench("drive_balance")
@@ -16,7 +16,7 @@ KIT_NGSPICE = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 def operating_point(folder):
     """I_n and I_p at Wp = 0.44 um from an .op deck with a 0 V ammeter in each drain."""
     folder.mkdir()
-    shutil.copyfile(KIT_NGSPICE / ".spiceinit", folder / ".spiceinit")
+    spiceinit(folder, {})
     (folder / "op.sp").write_text(f"""* drain currents at one operating point
 .lib {KIT_NGSPICE}/models/cornerMOSlv.lib mos_tt
 .temp 27
