@@ -38,9 +38,9 @@ def measures(log):
     return {name: float(value) for name, value in re.findall(rf"^(\w+)\s*=\s*({NUMBER})", log, re.M)}
 
 
-def hand_deck(point, windows, vdd):
+def separate_deck(point, windows, vdd):
     """The D->Q arc point as a plain deck: gates held open, D ramped straight, .meas for each edge."""
-    lines = [f"* {CELL} D->Q by hand", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
+    lines = [f"* {CELL} D->Q, separate deck", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
              f"xdut d gate_a gate_b q vdd vss {CELL}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vgate_a gate_a 0 {vdd}", f"vgate_b gate_b 0 {vdd}"]
     ramps = ["0 0"]
@@ -63,7 +63,7 @@ def hand_deck(point, windows, vdd):
 
 @pytest.fixture(scope="module")
 def arc_runs(tmp_path_factory):
-    """Both edges of D->Q at one grid point, by the characteriser and by a hand-written deck; the energy
+    """Both edges of D->Q at one grid point, by the characteriser and by a separate deck; the energy
     windows start one input ramp before each input's 50 % time, as the characteriser's do."""
     folder = tmp_path_factory.mktemp("arc")
     worker = characteriser(folder / "characterise")
@@ -76,9 +76,9 @@ def arc_runs(tmp_path_factory):
     wave = worker.run([point], "arc")[0]
     found = {entry[2]: worker.measure_edge(wave, slew, load, *entry) for entry in measured}
     windows = {rising: (start - slew * NS / 0.6, stop) for _, _, rising, start, stop in measured}
-    deck = folder / "hand" / "hand.sp"
+    deck = folder / "separate" / "separate.sp"
     deck.parent.mkdir()
-    deck.write_text(hand_deck(point, windows, worker.vdd))
+    deck.write_text(separate_deck(point, windows, worker.vdd))
     return found, measures(run_ngspice(deck)), windows, worker.vdd, load
 
 
@@ -86,20 +86,20 @@ def close_to(value, reference, share, floor=0.0):
     return abs(value - reference) <= max(share * abs(reference), floor)
 
 
-def test_delay_and_slew_of_both_edges_match_a_hand_deck(arc_runs):
-    found, hand, _, _, _ = arc_runs
+def test_delay_and_slew_of_both_edges_match_a_separate_deck(arc_runs):
+    found, separate, _, _, _ = arc_runs
     for rising, word in ((True, "rise"), (False, "fall")):
         delay, slew, _ = found[rising]
-        assert close_to(delay, hand[f"{word}_delay"] / NS, 0.02, 0.002), (word, delay, hand)
-        assert close_to(slew, hand[f"{word}_slew"] / NS, 0.02, 0.002), (word, slew, hand)
+        assert close_to(delay, separate[f"{word}_delay"] / NS, 0.02, 0.002), (word, delay, separate)
+        assert close_to(slew, separate[f"{word}_slew"] / NS, 0.02, 0.002), (word, slew, separate)
 
 
 def test_energy_of_both_edges_matches_the_integrated_supply_charge(arc_runs):
-    found, hand, windows, vdd, load = arc_runs
+    found, separate, windows, vdd, load = arc_runs
     for rising, word in ((True, "rise"), (False, "fall")):
         start, stop = windows[rising]
         # the source's current is counted into its positive terminal, so the delivered charge is its negative
-        energy = -vdd * hand[f"{word}_charge"] - LEAKAGE * (stop - start)
+        energy = -vdd * separate[f"{word}_charge"] - LEAKAGE * (stop - start)
         if rising:
             energy -= load * PF * vdd ** 2
         assert close_to(found[rising][2], energy / 1e-12, 0.02), (word, found[rising][2], energy)
@@ -146,7 +146,7 @@ def test_leakage_of_a_driven_state_matches_an_operating_point(tmp_path, state):
     (power,) = worker.leakages("leakage")
     vdd = worker.vdd
     levels = {"vdd": vdd} | {pin.lower(): vdd * state[pin] for pin in description.inputs}
-    lines = [f"* {CELL} leakage by hand", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
+    lines = [f"* {CELL} leakage, separate deck", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
              f"xdut d gate_a gate_b q vdd vss {CELL}", "vvss vss 0 0"]
     lines += [f"v{node} {node} 0 {volts}" for node, volts in levels.items()]
     # the source's current is counted into its positive terminal, so the delivered power is its negative
@@ -154,12 +154,12 @@ def test_leakage_of_a_driven_state_matches_an_operating_point(tmp_path, state):
     lines += [f"cload q 0 {LOADS[0] * PF:.6g}", ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7",
               ".control", "op", "let held = v(q)", f"let power = -({delivered})", "print held power", "quit",
               ".endc", ".end", ""]
-    deck = tmp_path / "hand" / "hand.sp"
+    deck = tmp_path / "separate" / "separate.sp"
     deck.parent.mkdir()
     deck.write_text("\n".join(lines))
-    hand = measures(run_ngspice(deck))
-    assert abs(hand["held"] - vdd * state["Q"]) <= SETTLED * vdd, hand
-    assert close_to(power, hand["power"] / 1e-12, 0.05), (power, hand["power"])
+    separate = measures(run_ngspice(deck))
+    assert abs(separate["held"] - vdd * state["Q"]) <= SETTLED * vdd, separate
+    assert close_to(power, separate["power"] / 1e-12, 0.05), (power, separate["power"])
 
 
 def setup_trials(worker, values, step, reference):
@@ -205,12 +205,12 @@ def ramp_source(node, level, edges, vdd):
 def copies_deck(title, vdd, sources, copies, start, stop):
     """Copies of the cell in one plain transient, each by name with its D node and one node for both gates,
     and .meas of each copy's lowest and highest Q from `start` to `stop`."""
-    lines = [f"* {CELL} {title} by hand", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
+    lines = [f"* {CELL} {title}, separate deck", kit_header("tt", 27, vdd).rstrip(), f'.include "{NETLIST}"',
              f"vvdd vdd 0 {vdd}", "vvss vss 0 0", *sources]
     for name, (data, gate) in copies.items():
         lines += [f"x{name} {data} {gate} {gate} q_{name} vdd vss {CELL}",
                   f"cload_{name} q_{name} 0 {LOADS[0] * PF:.6g}"]
-    # The longest step is the characteriser's 10 ps, not a finer one as in the arc's hand deck: a 2 ps step
+    # The longest step is the characteriser's 10 ps, not a finer one as in the arc's separate deck: a 2 ps step
     # moves the hold of a rising D at tt by about 5 ps, and the failing trial just below the hold found may
     # lie closer than that to it.
     lines += [".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7", f".tran 1p {stop:.12g} 0 10p"]
@@ -220,8 +220,8 @@ def copies_deck(title, vdd, sources, copies, start, stop):
     return "\n".join(lines + [".end", ""])
 
 
-def run_hand(folder, text):
-    deck = folder / "hand" / "hand.sp"
+def run_separate(folder, text):
+    deck = folder / "separate" / "separate.sp"
     deck.parent.mkdir()
     deck.write_text(text)
     return measures(run_ngspice(deck))
@@ -254,7 +254,7 @@ def holds(tmp_path_factory):
 
 
 @pytest.mark.parametrize("rising", [True, False], ids=["rise", "fall"])
-def test_hold_lies_between_a_pass_and_a_fail_in_a_hand_deck(holds, tmp_path, rising):
+def test_hold_lies_between_a_pass_and_a_fail_in_a_separate_deck(holds, tmp_path, rising):
     """Copies of the cell with both gates closing at 1 ns and D changing a resolution after and before the
     hold found; a third copy keeps D still, for the closing edge's own disturbance of Q."""
     found, vdd = holds
@@ -267,15 +267,16 @@ def test_hold_lies_between_a_pass_and_a_fail_in_a_hand_deck(holds, tmp_path, ris
     for name, hold in (("above", passing + resolution), ("below", passing - resolution)):
         sources.append(ramp_source(f"d_{name}", old, [(close + hold * NS, rising, slew)], vdd))
     copies = {name: (f"d_{name}", "gate") for name in ("still", "above", "below")}
-    hand = run_hand(tmp_path, copies_deck("hold", vdd, sources, copies, 0.1 * NS, close + 4 * NS))
+    separate = run_separate(tmp_path, copies_deck("hold", vdd, sources, copies, 0.1 * NS, close + 4 * NS))
     rail = vdd * old
-    away = {name: max(abs(hand[f"{name}_low"] - rail), abs(hand[f"{name}_high"] - rail)) / vdd for name in copies}
+    away = {name: max(abs(separate[f"{name}_low"] - rail), abs(separate[f"{name}_high"] - rail)) / vdd
+            for name in copies}
     assert away["above"] < away["still"] + HOLD_MARGIN, (passing, resolution, away)
     assert away["below"] >= away["still"] + HOLD_MARGIN, (passing, resolution, away)
 
 
-def test_pulse_width_lies_between_a_pass_and_a_fail_in_a_hand_deck(tmp_path):
-    """The gate pins together writing a 1; in the hand deck D rises while the gates are shut, then each copy
+def test_pulse_width_lies_between_a_pass_and_a_fail_in_a_separate_deck(tmp_path):
+    """The gate pins together writing a 1; in the separate deck D rises while the gates are shut, then each copy
     opens both gates at 1 ns for a resolution more and less than the width found."""
     worker = characteriser(tmp_path / "characterise")
     pulse = worker.cell.pulses[0]
@@ -302,9 +303,9 @@ def test_pulse_width_lies_between_a_pass_and_a_fail_in_a_hand_deck(tmp_path):
                                                          (begin + width * NS, False, slew)], vdd))
     stop = begin + (passing + resolution) * NS + 3 * NS
     copies = {name: ("d", f"gate_{name}") for name in ("above", "below")}
-    hand = run_hand(tmp_path, copies_deck("pulse", vdd, sources, copies, stop - 0.2 * NS, stop))
-    assert hand["above_low"] >= (1 - SETTLED) * vdd, (passing, resolution, hand)
-    assert hand["below_high"] <= SETTLED * vdd, (passing, resolution, hand)
+    separate = run_separate(tmp_path, copies_deck("pulse", vdd, sources, copies, stop - 0.2 * NS, stop))
+    assert separate["above_low"] >= (1 - SETTLED) * vdd, (passing, resolution, separate)
+    assert separate["below_high"] <= SETTLED * vdd, (passing, resolution, separate)
 
 
 @pytest.mark.parametrize("skew", [0.05, -0.05], ids=["late", "early"])
