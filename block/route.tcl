@@ -52,6 +52,12 @@ set dbu [$block getDbUnitsPerMicron]
 proc dbu {microns} {
     return [expr {round($microns * $::dbu)}]
 }
+proc place {inst row site orient} {
+    set origin [$row getOrigin]
+    $inst setOrient $orient
+    $inst setLocation [expr {[lindex $origin 0] + [dbu [expr {$site * $::site_width}]]}] [lindex $origin 1]
+    $inst setPlacementStatus FIRM
+}
 
 # Tap/end columns at the same x in every row. tapcell staggers its interior taps from row to row, and the
 # Metal4 stripes must meet a tap/end slice in every row, so the script places every column itself.
@@ -63,12 +69,9 @@ lappend columns [expr {$row_sites - $tap_sites}]
 set tap_master [[ord::get_db] findMaster ogslice_tapend]
 set row_index 0
 foreach row [$block getRows] {
-    set origin [$row getOrigin]
     foreach site $columns {
-        set inst [odb::dbInst_create $block $tap_master [format "tap_%d_%d" $row_index $site]]
-        $inst setOrient [$row getOrient]
-        $inst setLocation [expr {[lindex $origin 0] + [dbu [expr {$site * $site_width}]]}] [lindex $origin 1]
-        $inst setPlacementStatus FIRM
+        place [odb::dbInst_create $block $tap_master [format "tap_%d_%d" $row_index $site]] $row $site \
+            [$row getOrient]
     }
     incr row_index
 }
@@ -77,15 +80,11 @@ foreach row [$block getRows] {
 # nearest that a clocked slice can come to a stripe, with their clock spines on the column's side.
 set column [lindex $columns 1]
 set row [lindex [$block getRows] 0]
-set origin [$row getOrigin]
 set latch_master [[ord::get_db] findMaster ogslice_dice_latch_1]
 set latch_sites [expr {round([$latch_master getWidth] / [dbu $site_width])}]
 foreach name {latch_00 latch_01} site [list [expr {$column + $tap_sites}] [expr {$column - $latch_sites}]] \
         orient {R0 MY} {
-    set inst [$block findInst $name]
-    $inst setOrient $orient
-    $inst setLocation [expr {[lindex $origin 0] + [dbu [expr {$site * $site_width}]]}] [lindex $origin 1]
-    $inst setPlacementStatus FIRM
+    place [$block findInst $name] $row $site $orient
 }
 
 # supply nets and the Metal4 stripes over the tap/end columns

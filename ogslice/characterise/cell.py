@@ -273,11 +273,12 @@ class Characteriser:
         trials = {key: [] for key in keys}
         references = {}
 
+        make = self.setup_point if kind == "setup" else self.hold_point
+
         def judge(values, step):
             points, plans = [], []
             for key, value in values:
                 rising, clock, data = key
-                make = self.setup_point if kind == "setup" else self.hold_point
                 point, plan = make(constraint, rising, clock, data, value)
                 points.append(point)
                 plans.append(plan)
@@ -386,13 +387,13 @@ class Characteriser:
     def leakages(self, label):
         """Leakage power in pW of each state, after the state is written and settled."""
         points = []
+        enable = set(re.findall(r"\w+", self.cell.latch.get("enable", "")))
         for state in self.cell.leakage:
             value = state[self.cell.output]
             start = self.levels(value)
             levels = dict(start)
             edges = {}
             wanted = {pin: state[pin] for pin in self.cell.inputs}
-            enable = set(re.findall(r"\w+", self.cell.latch.get("enable", "")))
             order = sorted(wanted, key=lambda pin: pin not in enable)
             for step, pin in enumerate(order):
                 self.move(edges, levels, {pin: wanted[pin]}, LEAD * (step + 1))

@@ -1,8 +1,9 @@
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+from ..spice import RAIL_FRACTION
 
 # thresholds of the kit's libraries, as shares of VDD
 DELAY_THRESHOLD = 0.5
@@ -109,14 +110,14 @@ def supply_energy(wave, vdd, start, stop, source="i(vvdd)"):
 
 
 def settled_level(wave, name, vdd, start, stop):
-    """1 or 0 where the node stays within 10 % of a rail over [start, stop], else None."""
+    """1 or 0 where the node stays within RAIL_FRACTION of VDD of a rail over [start, stop], else None."""
     inside = (wave.time >= start) & (wave.time <= stop)
     if not inside.any():
         raise MeasureError(f"no sample of {name} in [{start:g}, {stop:g}] s")
     values = wave[name][inside]
-    if numpy.all(values >= 0.9 * vdd):
+    if numpy.all(values >= (1 - RAIL_FRACTION) * vdd):
         return 1
-    if numpy.all(values <= 0.1 * vdd):
+    if numpy.all(values <= RAIL_FRACTION * vdd):
         return 0
     return None
 
@@ -129,8 +130,3 @@ def excursion(wave, name, level, vdd, start, stop):
     rail = vdd if level else 0.0
     return float(numpy.max(numpy.abs(wave[name][inside] - rail))) / vdd
 
-
-def finite(value, what):
-    if value is None or not math.isfinite(value):
-        raise MeasureError(f"{what} is not a finite number")
-    return value
