@@ -14,7 +14,7 @@ LIB_JOBS ?= $(shell nproc)
 LIBERTY := ogslice_tt_1p20V_27C ogslice_ss_1p08V_125C
 CHARACTERISED := ogslice_dice_latch_1 ogslice_dice_srlatch_1
 
-.PHONY: all gds lef cdl pictures extract lib verilog block test balance spacing-case signoff check clean
+.PHONY: all gds lef cdl pictures extract lib verilog block test balance study spacing-case signoff check clean
 
 all: gds lef extract lib block
 
@@ -88,6 +88,12 @@ test: extract | $(PYTHON)
 # the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use
 balance: | $(PYTHON)
 	$(PYTHON) benches/drive_balance.py --run-dir build/runs/drive_balance
+
+# critical charge of every node and every sensitive pair at tt and ss over four temperatures; not part of CI
+# because of its cost, it writes the table that doc/single_event.rst includes
+STUDY_JOBS ?= $(shell nproc)
+study: extract | $(PYTHON)
+	$(PYTHON) -m ogslice.see.study --out build/study --table doc/tables/critical_charge.rst --jobs $(STUDY_JOBS)
 
 # the node spacing check on its test structure, whose same-value pairs lie three column pitches apart
 spacing-case: | $(PYTHON)

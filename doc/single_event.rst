@@ -306,6 +306,112 @@ gate positions, its diffusion ends and the template's PMOS band, within 1 nm. Th
 which brings X0 and X2 to 1.671 um in p+, and in signoff's faults check the row ``node_spacing_latch`` failed on
 it.
 
+Critical charge
+---------------
+
+The critical charge of a net is the least charge of the standard pulse shape that upsets the cell when the net is
+struck alone. The critical charge of a pair is the least charge that upsets it when both nets are struck at the
+same time, each with that charge. Both are found on the extracted netlist by ``ogslice/see/qcrit.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what is struck
+     - where it runs
+     - figures
+   * - ``qcrit_latch``, ``qcrit_srlatch``
+     - every net with diffusion, alone
+     - CI, as signoff benches at tt 27 and 125 C
+     - ``upsets``, ``least_fc`` when a net upsets, ``strikes``, ``ngspice_runs``
+   * - ``make study``
+     - every net with diffusion alone, and both nets of every derived pair together
+     - ``make study`` only, at tt and ss, each at -40, 27, 125 and 150 C
+     - the tables under Results below
+
+The pair search runs in ``make study`` only, because it takes about 20 times the strikes of the single nets. The
+spec rows ``qcrit_latch`` and ``qcrit_srlatch`` name the tt corner only and give that reason. Each counts the
+cases of net and holding state that upset at 1 pC or less, and holds the count to 0.
+
+Nets and pairs
+~~~~~~~~~~~~~~
+
+The nets are those of the extracted cell that are a source or drain of a MOS device, less VDD and VSS. That gives
+22 nets for the DICE latch and 26 for the SR latch. The pins D, GATE_A, GATE_B, SA, SB, RESET_BA and RESET_BB reach
+only gates inside the cell, so the strike benches above cover them through their drivers. Magic names a net that
+carries no label after a point on it. The bench therefore runs the kit's LVS of the cell against its CDL view,
+takes the source and drain shapes of each schematic net from the cross-reference, and gives each such net the name
+of the one schematic net whose diffusion holds its point. The 18 series nodes of the SR latch's set and reset
+stacks are named that way. A net that matches no schematic net, or more than one, stops the bench.
+
+The pairs are those that the node spacing check derives from the schematic, its sensitive pairs and its adjacent
+pairs, each pair once. The DICE latch has 102 and the SR latch 141.
+
+Each net and each pair is struck in every holding state of the strike benches, four for the DICE latch and two for
+the SR latch. A no-strike run reads the level of every net, and each net is struck in the polarity that pulls it
+away from its level, so both nets of a pair are struck in the polarity that their stored values make harmful.
+
+Search
+~~~~~~
+
+The strike has the standard shape, tau_r = 100 ps and tau_f = 600 ps, with I0 = Q / (tau_f - tau_r). It starts
+1 ns into the run, and the cell is judged from 6 ns to 7.5 ns after it as in the strike benches. A node that has not
+settled counts as an upset.
+
+The first run strikes with 1 pC. A case that holds is reported as "no upset up to 1 pC" and takes no other run. A
+case that upsets is bisected on a log scale between 7.8 fC (1 pC / 128) and 1 pC in 8 steps, which closes the bracket
+to a ratio of 1.019, inside 2 % of the charge. The reported value is the least charge that upset. A search in which
+every step upset never brackets the charge, and stops the bench with an error rather than report the lowest charge
+tried. The search assumes that a case which upsets at one charge also upsets at every greater one.
+
+The cases of one bisection step share decks, eight instances of the cell to a deck. Each instance has its own input
+drivers, load and strike sources, so the instances do not interact. Every deck runs on one ngspice thread. A bench
+prints its strikes and ngspice runs and stops when the next step would take it over its count, which is 200 strikes
+for ``qcrit_latch``, 120 for ``qcrit_srlatch``, and in ``make study`` 400 for a search over the nets and 5,000 for a
+search over the pairs.
+
+The paper's estimates
+~~~~~~~~~~~~~~~~~~~~~
+
+Equation (3) of the reference paper estimates the critical charge as C U plus the holding current times the
+switching time. The study prints the first term beside each simulated value, and compares it only. It never uses
+it as a pass mark. The second term is not estimated.
+
+* C extracted is the sum of the capacitors on the net in the extracted netlist.
+* C devices is the capacitance of the MOS terminals on the net that ngspice reports at the operating point while the
+  cell holds a state. Each terminal adds its own diagonal term of the PSP103 model, the intrinsic term with the
+  overlap and junction terms, which the model reports apart (``ogslice/see/estimates.py``). The table gives the least
+  over the holding states, at tt 27 C.
+* U is VDD at tt, 1.2 V.
+
+``make balance`` (``benches/drive_balance.py``) prints the figures of Table 2 of the reference paper for this kit at
+tt 27 C. It finds the Wp/Wn at which an inverter's short-circuit currents I_n and I_p match, and reads the ratio
+that each DICE cell's storage ring uses from its schematic. For an inverter with the device sizes of sg13g2_inv_1 it
+gives I_n and I_p, and the strike that just upsets a cross-coupled pair of two such inverters for each stored value,
+found by the same search.
+
+Tests
+~~~~~
+
+``tests/test_qcrit.py`` holds the search and the least-value selection to their limits. A case that upsets at
+1.01 pC takes one run and reads no upset, one at exactly 1 pC reads 1 pC, and cases at 50 fC, 123 fC and 0.99 pC are
+found within 2 % in 9 runs. A case under 7.8 fC never brackets and fails. The least of two unequal values is found
+in both orders. An empty list, a result that the search did not ask for, a run past the count, a missing waveform
+file and a file with a short, unreadable or wrongly named column fail.
+
+One critical charge is compared with a hand calculation. ``tests/cases/qcrit/capacitor_latch.spice`` is a 200 fF
+node that a regenerative source drives to the rail on its side of VDD/2, switched on 4 ns after the strike, when the
+strike has delivered all but 0.2 % of its charge. Its critical charge is C VDD/2 = 120 fC. The bench finds 122.0 fC
+for the high node struck toward VSS and for the low node struck toward VDD, and the test holds it between 120 fC and
+123 fC. A charge off by a factor of 2, a pulse that delivers I0 tau_f, or a swapped polarity, which never upsets,
+fails the test.
+
+``tests/test_estimates.py`` compares the device capacitance of a kit inverter's output with an AC run of the same
+node at 100 MHz, and ``tests/test_drive_balance.py`` checks the ring ratio read from both cells' schematics.
+
+Results
+~~~~~~~
+
 Not covered
 -----------
 
@@ -313,7 +419,6 @@ Not covered
   rails while the cell holds is struck toward the rail it is farther from.
 * Strikes land only while the latch holds. Strikes while it is transparent, or near an edge of a gate pin, are
   not run.
-* The critical charge per node and per sensitive pair is not built yet, and stands in ``signoff/pending``.
 * The SR latch is struck only while its pins are idle, not during a set or a reset, and its pins' drivers are
   inverters, not the time filters of the demonstrator.
 * The node spacing check measures sensitive pairs only in same-kind diffusion and adjacent pairs only from the

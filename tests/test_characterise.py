@@ -450,7 +450,7 @@ def test_read_wave_reads_time_and_vectors(tmp_path):
 def test_crossing_refuses_a_wave_that_never_crosses():
     time = numpy.linspace(0.0, 1e-9, 11)
     volts = numpy.linspace(0.0, 0.5, 11)
-    assert crossing(time, volts, 0.25, True) == pytest.approx(0.5e-9)
+    assert crossing(time, volts, 0.25, True) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         crossing(time, volts, 0.6, True)
     with pytest.raises(MeasureError):
@@ -462,7 +462,7 @@ def test_crossing_refuses_a_wave_that_never_crosses():
 def test_crossing_looks_only_after_its_start():
     time = numpy.array([0.0, 1e-9, 2e-9])
     volts = numpy.array([0.0, 1.2, 1.2])
-    assert crossing(time, volts, 0.6, True) == pytest.approx(0.5e-9)
+    assert crossing(time, volts, 0.6, True) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         crossing(time, volts, 0.6, True, after=0.8e-9)
 

@@ -189,7 +189,7 @@ def test_strike_holdings_keep_every_pin_idle():
 def test_crossing_by_hand(level, volts, expected):
     times = [0.0, 1e-9, 2e-9, 3e-9]
     found = writes.crossing(times, volts, level, VDD, 0.0, 3e-9)
-    assert found == expected if expected is None else found == pytest.approx(expected)
+    assert found == expected if expected is None else found == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_crossing_needs_two_samples():

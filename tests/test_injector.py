@@ -16,7 +16,7 @@ def measured(log, name):
 
 
 def test_standard_strike():
-    assert STANDARD.charge == pytest.approx(1.0e-12)
+    assert STANDARD.charge == pytest.approx(1.0e-12, rel=1e-6, abs=0)
     assert STANDARD.alpha == pytest.approx(1 / 6)
 
 
@@ -52,7 +52,7 @@ r_slow slow_meter slow 1k
     log = run_ngspice(deck)
     for label, strike in (("fast", FAST), ("slow", SLOW)):
         assert measured(log, f"peak_{label}") == pytest.approx(strike.peak, rel=0.01)
-        assert measured(log, f"charge_{label}") == pytest.approx(strike.charge, rel=0.01)
+        assert measured(log, f"charge_{label}") == pytest.approx(strike.charge, rel=0.01, abs=0)
 
 
 def test_polarity_pulls_the_node_toward_the_junction_bulk(tmp_path):

@@ -104,8 +104,8 @@ def test_wiring_capacitance_against_a_hand_sum():
     from ogslice.checks.netlists import wiring_capacitance
 
     # A: 1 fF to ground and 2.5 fF to B; B: 2.5 fF to A and 3 fF to ground; a capacitor from A to A adds nothing
-    assert wiring_capacitance(wiring_case(), "A") == pytest.approx(3.5e-15)
-    assert wiring_capacitance(wiring_case(), "b") == pytest.approx(5.5e-15)
+    assert wiring_capacitance(wiring_case(), "A") == pytest.approx(3.5e-15, rel=1e-6, abs=0)
+    assert wiring_capacitance(wiring_case(), "b") == pytest.approx(5.5e-15, rel=1e-6, abs=0)
 
 
 def test_wiring_capacitance_of_a_missing_net_fails():
@@ -120,7 +120,7 @@ def test_wiring_capacitance_of_a_missing_net_fails():
 def test_spice_numbers(text, value):
     from ogslice.checks.netlists import number
 
-    assert number(text, "case") == pytest.approx(value)
+    assert number(text, "case") == pytest.approx(value, rel=1e-6, abs=0)
 
 
 def test_garbled_capacitor_value_fails(tmp_path):

@@ -96,11 +96,11 @@ def dips(widths):
 @pytest.mark.parametrize("widths", [(0.2, 0.5), (0.5, 0.2)])
 def test_widest_excursion_of_written_dips(widths):
     times, volts = dips(widths)
-    assert widest_excursion(times, volts, True, VDD, 0, 5e-9) == pytest.approx(0.6e-9)
-    assert widest_excursion(times, volts, True, VDD, 0, 3e-9) == pytest.approx((widths[0] + 0.1) * 1e-9)
-    assert widest_excursion(times, volts, True, VDD, 3e-9, 5e-9) == pytest.approx((widths[1] + 0.1) * 1e-9)
+    assert widest_excursion(times, volts, True, VDD, 0, 5e-9) == pytest.approx(0.6e-9, rel=1e-6, abs=0)
+    assert widest_excursion(times, volts, True, VDD, 0, 3e-9) == pytest.approx((widths[0] + 0.1) * 1e-9, rel=1e-6, abs=0)
+    assert widest_excursion(times, volts, True, VDD, 3e-9, 5e-9) == pytest.approx((widths[1] + 0.1) * 1e-9, rel=1e-6, abs=0)
     # on a node held low the same waveform is wrong from the start until the first dip
-    assert widest_excursion(times, volts, False, VDD, 0, 1.5e-9) == pytest.approx(1.05e-9)
+    assert widest_excursion(times, volts, False, VDD, 0, 1.5e-9) == pytest.approx(1.05e-9, rel=1e-6, abs=0)
     with pytest.raises(StrikeError):
         widest_excursion(times, volts, True, VDD, 6e-9, 7e-9)
 
@@ -269,8 +269,8 @@ def test_q_glitch_against_ngspice_measure(tmp_path):
     log = run_ngspice(deck)
     measured = {name: float(re.search(rf"^{name}\s*=\s*({NUMBER})", log, re.M).group(1))
                 for name in ("width", "struck")}
-    assert result.q_glitch == pytest.approx(measured["width"], rel=0.02)
-    assert result.struck_glitch == pytest.approx(measured["struck"], rel=0.02)
+    assert result.q_glitch == pytest.approx(measured["width"], rel=0.02, abs=0)
+    assert result.struck_glitch == pytest.approx(measured["struck"], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("missing", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR"])
