@@ -412,6 +412,37 @@ node at 100 MHz, and ``tests/test_drive_balance.py`` checks the ring ratio read 
 Results
 ~~~~~~~
 
+The tables of ``make study`` follow. The spec rows in CI hold the same single-net search at tt 27 and 125 C.
+
+.. include:: tables/critical_charge.rst
+
+Drive balance
+~~~~~~~~~~~~~
+
+``make balance`` on commit 9d4e5bf printed the figures below at tt 27 C. The inverter has the device sizes of
+sg13g2_inv_1, Wn = 0.74 um and Wp = 1.12 um. The upset currents are the peak of the least standard-shape strike
+that upsets a cross-coupled pair of two such inverters, with the charge it carries.
+
+.. list-table:: figures in the style of Table 2 of the reference paper
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - I_n, output held at VDD
+     - 289.5 uA
+   * - I_p, output held at 0
+     - 236.4 uA
+   * - upset of a stored 1, struck toward VSS against I_p
+     - 185.3 uA peak, 159.1 fC
+   * - upset of a stored 0, struck toward VDD against I_n
+     - 250.9 uA peak, 215.4 fC
+
+The pair upsets at 78 % of the opposing current for a stored 1 and at 87 % for a stored 0. The paper finds its
+trigger about 30 % under the transistor currents in its 90 nm process. The currents of an inverter with Wn = 0.30 um
+match at Wp/Wn = 1.838. Both DICE cells use 1.467 in their storage rings, 0.44 um over 0.30 um, so their nmos is the
+stronger device, and a stored 1, held by the pmos, is the easier value to upset. These figures are compared only,
+never used as a pass mark.
+
 Not covered
 -----------
 

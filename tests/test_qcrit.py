@@ -172,8 +172,9 @@ def test_critical_charge_of_a_known_capacitor(tmp_path):
     assert bench.strikes == 18
 
 
-def test_bench_records_schematic_names(tmp_path, monkeypatch):
-    """The command prints upsets and the least charge, and records each outcome under its schematic name."""
+@pytest.fixture
+def command(tmp_path, monkeypatch):
+    """qcrit.main on the capacitor latch held at 1, with its naming, nets and holding states given."""
     monkeypatch.setattr(qcrit, "naming", lambda nets, *rest: ({"N": "N"}, []))
     monkeypatch.setattr(qcrit, "diffusion_nets", lambda netlist, cell: ["N"])
     monkeypatch.setattr(qcrit, "load_holdings", lambda path: [HOLD_ONE])
@@ -182,25 +183,23 @@ def test_bench_records_schematic_names(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+    def run(*options):
+        return qcrit.main(["--cell-of", str(CAPACITOR_LATCH), "--holdings", "unused", "--gds", "unused",
+                           "--schematic", "unused", "--netlist", "unused", *options])
+    return run
+
+
+def test_bench_records_schematic_names(tmp_path, command):
+    """The command prints upsets and the least charge, and records each outcome under its schematic name."""
     record = tmp_path / "record.json"
-    assert qcrit.main(["--cell-of", str(CAPACITOR_LATCH), "--holdings", "unused", "--gds", "unused",
-                       "--schematic", "unused", "--netlist", "unused", "--budget", "9",
-                       "--record", str(record)]) == 0
+    assert command("--budget", "9", "--record", str(record)) == 0
     written = json.loads(record.read_text())
     assert written["cell"] == "capacitor_latch"
     assert written["records"][0]["nets"] == ["N"] and written["records"][0]["polarities"] == ["n"]
     assert 120e-15 <= written["records"][0]["charge"] <= 123e-15
 
 
-def test_bench_over_its_count_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(qcrit, "naming", lambda nets, *rest: ({"N": "N"}, []))
-    monkeypatch.setattr(qcrit, "diffusion_nets", lambda netlist, cell: ["N"])
-    monkeypatch.setattr(qcrit, "load_holdings", lambda path: [HOLD_ONE])
-    header = tmp_path / "header.sp"
-    header.write_text(kit_header("tt", 27, 1.2))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    assert qcrit.main(["--cell-of", str(CAPACITOR_LATCH), "--holdings", "unused", "--gds", "unused",
-                       "--schematic", "unused", "--netlist", "unused", "--budget", "8"]) == 1
+def test_bench_over_its_count_fails(command, capsys):
+    assert command("--budget", "8") == 1
     assert "count of 8" in capsys.readouterr().err

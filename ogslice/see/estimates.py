@@ -2,8 +2,8 @@ import math
 import re
 
 from ..checks.netlists import SUPPLIES, NetlistError, read_subckt, wiring_capacitance
-from ..spice import NUMBER, SimulationError, kit_inverter, run_ngspice, settled
-from .strikes import LOAD_FF, RELTOL, Bench
+from ..spice import NUMBER, SimulationError, run_ngspice, settled
+from .strikes import LOAD_FF, Bench, StrikeError
 
 MODELS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 # A node's capacitance is the derivative of the charge on it by its own voltage, so each MOS terminal on the net
@@ -83,17 +83,11 @@ def device_capacitance(header, netlist, cell, holding, vdd, folder, executable="
     def node(net):
         return nodes.get(net.upper()) or bench.probe(net)
 
-    lines = [f"* {cell} holding {holding.name}, capacitances at the operating point",
-             f'.include "{bench.header}"',
-             f'.include "{bench.netlist}"',
-             f".options reltol={RELTOL}",
-             f"vsupply vdd 0 {vdd}"]
-    for pin, level in holding.inputs.items():
-        lines.append(f"v{pin.lower()}_in {pin.lower()}_in 0 {0 if level else vdd}")
-        lines += kit_inverter(f"drive_{pin.lower()}", pin.lower(), f"{pin.lower()}_in")
-    if missing := [port for port in bench.ports if port not in nodes and port not in holding.inputs
-                   and port != holding.output.upper()]:
-        raise EstimateError(f"{cell}: the bench drives no {' '.join(missing)}")
+    try:
+        lines = bench.preamble(f"{cell} holding {holding.name}, capacitances at the operating point")
+        lines += bench.drivers(holding)
+    except StrikeError as error:
+        raise EstimateError(str(error)) from None
     lines.append(f"xdut {' '.join(node(port) for port in bench.ports)} {bench.subckt.name}")
     lines.append(f"cload {holding.output.lower()} 0 {LOAD_FF}f")
     # an operating point takes .ic values only as a first guess and can settle between the rails, so the

@@ -14,8 +14,8 @@ import klayout.db as db
 from ..checks import node_spacing
 from ..checks.kit_lvs import KitLvsError, lvs_match, run_kit_lvs
 from ..checks.netlists import NetlistError, chosen_cell, read_subckt
-from ..spice import SimulationError, kit_inverter, required, run_ngspice
-from .strikes import (FIRST_STRIKE, HELD, HOLD_CHECK_FROM, JUDGE_TO, LOAD_FF, RELTOL, STEP, Bench, StrikeError,
+from ..spice import SimulationError, required, run_ngspice
+from .strikes import (FIRST_STRIKE, HELD, HOLD_CHECK_FROM, JUDGE_TO, LOAD_FF, STEP, Bench, StrikeError,
                       read_waveforms, verdict, worst)
 
 LIMIT = 1e-12
@@ -129,22 +129,11 @@ class ParallelBench(Bench):
 
     def cases_deck(self, cases, data_file):
         """A deck with one instance for each (item, charge), its strikes at FIRST_STRIKE."""
-        lines = [f"* {self.subckt.name}, {len(cases)} critical-charge cases",
-                 f'.include "{self.header}"',
-                 f'.include "{self.netlist}"',
-                 f".options reltol={RELTOL}",
-                 f"vsupply vdd 0 {self.vdd}"]
+        lines = self.preamble(f"{self.subckt.name}, {len(cases)} critical-charge cases")
         ic, probes = [], []
         for index, (item, charge) in enumerate(cases):
             holding = item.holding
-            for pin, level in holding.inputs.items():
-                source = f"{pin.lower()}_in_{index}"
-                lines.append(f"v{source} {source} 0 {0 if level else self.vdd}")
-                lines += kit_inverter(f"drive_{pin.lower()}_{index}", self.instance_probe(index, pin), source)
-            missing = [port for port in self.ports if port not in ("VDD", "VSS") and port not in holding.inputs
-                       and port != holding.output.upper()]
-            if missing:
-                raise QcritError(f"{self.subckt.name}: the bench drives no {' '.join(missing)}")
+            lines += self.drivers(holding, f"_{index}")
             nets = [{"VDD": "vdd", "VSS": "0"}.get(port, self.instance_probe(index, port)) for port in self.ports]
             lines.append(f"xdut{index} {' '.join(nets)} {self.subckt.name}")
             lines.append(f"cload{index} {self.instance_probe(index, holding.output)} 0 {LOAD_FF}f")

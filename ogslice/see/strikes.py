@@ -179,21 +179,33 @@ class Bench:
         """The bench's name of a cell net: ports are nets of the bench, other nets lie inside xdut."""
         return net.lower() if net.upper() in self.ports else f"xdut.{net.lower()}"
 
-    def deck(self, holding, targets, stop, probes, data_file):
-        lines = [f"* {self.subckt.name} holding {holding.name}, {len(targets)} strikes",
-                 f'.include "{self.header}"',
-                 f'.include "{self.netlist}"',
-                 f".options reltol={RELTOL}",
-                 f"vsupply vdd 0 {self.vdd}"]
+    def preamble(self, title):
+        """The deck's title, models, netlist, options and supply."""
+        return [f"* {title}",
+                f'.include "{self.header}"',
+                f'.include "{self.netlist}"',
+                f".options reltol={RELTOL}",
+                f"vsupply vdd 0 {self.vdd}"]
+
+    def drivers(self, holding, suffix=""):
+        """A source and an inverter for each input pin, on nets named with `suffix`. Every port but the
+        supplies and the output must be an input of the holding state."""
+        lines = []
         for pin, level in holding.inputs.items():
             # each input comes from an inverter of sg13g2_inv_1's size, so a strike on it meets a real driver
-            lines.append(f"v{pin.lower()}_in {pin.lower()}_in 0 {0 if level else self.vdd}")
-            lines += kit_inverter(f"drive_{pin.lower()}", pin.lower(), f"{pin.lower()}_in")
-        nets = {"VDD": "vdd", "VSS": "0"}
-        missing = [port for port in self.ports if port not in nets and port not in holding.inputs
+            source = f"{pin.lower()}_in{suffix}"
+            lines.append(f"v{source} {source} 0 {0 if level else self.vdd}")
+            lines += kit_inverter(f"drive_{pin.lower()}{suffix}", f"{pin.lower()}{suffix}", source)
+        missing = [port for port in self.ports if port not in ("VDD", "VSS") and port not in holding.inputs
                    and port != holding.output.upper()]
         if missing:
             raise StrikeError(f"{self.subckt.name}: the bench drives no {' '.join(missing)}")
+        return lines
+
+    def deck(self, holding, targets, stop, probes, data_file):
+        lines = self.preamble(f"{self.subckt.name} holding {holding.name}, {len(targets)} strikes")
+        lines += self.drivers(holding)
+        nets = {"VDD": "vdd", "VSS": "0"}
         lines.append(f"xdut {' '.join(nets.get(port, port.lower()) for port in self.ports)} {self.subckt.name}")
         lines.append(f"cload {holding.output.lower()} 0 {LOAD_FF}f")
         # without uic these values hold only for the operating point

@@ -206,6 +206,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()
     try:
+        # the commit is read before the runs, since the tree may change while they go on
+        made_on = commit()
         found_corners = corners()
         cells = {name: prepare(name, folder) for name in CELLS}
         cases = [Case(name, corner, temp, kind) for name in CELLS for corner in ("tt", "ss")
@@ -227,7 +229,7 @@ def main(argv=None):
                     for kind in ("nodes", "pairs"):
                         lowest = least_of_records(results[(name, corner, temp, kind)])
                         print(f"study: {name} {corner} {temp} C {kind}: least {charge_text(lowest)}")
-        run = {"commit": commit(), "date": time.strftime("%Y-%m-%d"), "strikes": strikes, "runs": runs,
+        run = {"commit": made_on, "date": time.strftime("%Y-%m-%d"), "strikes": strikes, "runs": runs,
                "minutes": (time.monotonic() - started) / 60, "jobs": options.jobs,
                "vdd": {name: corner.vdd for name, corner in found_corners.items()}}
         text = table(results, cells, capacitance, run)
