@@ -85,7 +85,8 @@ build/block/final.gds: build/block/final.odb build/block/klayout.lyt $(CELLS:%=b
 test: extract | $(PYTHON)
 	$(PYTEST) -q
 
-# the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use
+# the inverter's equal-current Wp/Wn at tt 27 C beside the ratio the cells use, and the strike currents that
+# upset a pair of sg13g2_inv_1-sized inverters
 balance: | $(PYTHON)
 	$(PYTHON) benches/drive_balance.py --run-dir build/runs/drive_balance
 

@@ -329,7 +329,7 @@ same time, each with that charge. Both are found on the extracted netlist by ``o
      - ``make study`` only, at tt and ss, each at -40, 27, 125 and 150 C
      - the tables under Results below
 
-The pair search runs in ``make study`` only, because it takes about 20 times the strikes of the single nets. The
+The pair search runs in ``make study`` only, because it takes about 8 times the strikes of the single nets. The
 spec rows ``qcrit_latch`` and ``qcrit_srlatch`` name the tt corner only and give that reason. Each counts the
 cases of net and holding state that upset at 1 pC or less, and holds the count to 0.
 
@@ -415,6 +415,18 @@ Results
 The tables of ``make study`` follow. The spec rows in CI hold the same single-net search at tt 27 and 125 C.
 
 .. include:: tables/critical_charge.rst
+
+No net of either cell upset when struck alone with 1 pC, at any corner or temperature. The least charge comes from
+adjacent pairs, a low storage node struck toward VDD together with its high neighbour struck toward VSS. They
+upset both cells at 33.6 to 34.3 fC on each net at tt and 18.7 to 20.2 fC at ss, which agrees with the strike probe
+of the ogslice architecture, section Node spacing. The same-value pairs (X0, X2) and (X1, X3) need about twice that,
+47 to 80 fC. The pair (GATE_BA, GATE_BB) of the DICE latch held to 1 pC everywhere, and (X0, W2P) upset it only with
+D low while it holds 1, at 380 fC at tt 27 C.
+
+The C U estimates of the storage nodes are 6 to 9 fC from the extracted capacitance and 8 to 12 fC with the devices, at most a third of the least pair charge at tt. The DICE ring restores a
+node that is struck alone, so equation (3) of the reference paper, which estimates a node that nothing restores
+but its own driver, says nothing about the single-net figures. Its second term, the holding current times the
+switching time, is what the simulated pair charges add to C U.
 
 Drive balance
 ~~~~~~~~~~~~~
