@@ -142,7 +142,7 @@ These five cases came from a second reading of the ogslice architecture. Nothing
      - blocker
      - Treat the split phase nets as sensitive pairs in the node spacing check (2.0 um rule), and strike them together in ``qcrit_pairs``.
      - The node spacing check with the split phase nets among its pairs, and ``qcrit_pairs`` on each split pair.
-     - Covered. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair, and ``ogslice_dice_latch_1`` keeps every sensitive pair over the rule, with the two NANDs that make these nets at opposite ends of the two rows. The pair search of ``make study`` (Single-event study, section Critical charge) struck the two nets together in all four holding states at tt and ss, each at -40, 27, 125 and 150 C, and found no upset up to 1 pC. Pairs of either net with a storage node upset at 95 fC or more at ss, and those pairs stay in the check.
+     - Covered. The node spacing check derives (GATE_BA, GATE_BB) as a sensitive pair, and ``ogslice_dice_latch_1`` keeps every sensitive pair over the rule, with the two NANDs that make these nets at opposite ends of the two rows. ``qcrit_pairs`` in ``make study`` (Single-event study, section Critical charge) struck the two nets together in all four holding states at tt and ss, each at -40, 27, 125 and 150 C, and found no upset up to 1 pC. Pairs of either net with a storage node upset at 95 fC or more at ss, and those pairs stay in the check.
    * - R5
      - With only the last latch of each mux chain hardened, the enable stays soft. A strike on the plain first latch passes through the DICE latch while it is transparent.
      - major
@@ -178,7 +178,7 @@ latch and an SR latch netlist written from the plan. The ids C1 to C5 are those 
      - major
      - Pairs are derived from the schematic, every cross pair of the driving sets of a same-value pair.
      - The node spacing check on the DICE latch, and ``qcrit_pairs`` in ``make study``.
-     - Covered. ``ogslice/checks/node_spacing.py`` derives the pairs from the schematic, and ``tests/test_node_spacing.py`` finds (X0, W2P), (W0N, W2N) and (W1N, W3N) among the latch's 40 pairs. The pair search of ``make study`` struck every derived pair of both DICE cells together. On the latch with doubled gate pins (X0, W2P) upsets at 380 fC at tt 27 C and at 981 fC at ss 125 C, with D low while the cell holds 1, and holds to 1 pC at 150 C. (W0N, W2N) and (W1N, W3N) hold to 1 pC at every corner and temperature. The least same-value pair is (X0, X2) or (X1, X3), at 70 to 80 fC at tt and 49 to 60 fC at ss.
+     - Covered. ``ogslice/checks/node_spacing.py`` derives the pairs from the schematic, and ``tests/test_node_spacing.py`` finds (X0, W2P), (W0N, W2N) and (W1N, W3N) among the latch's 40 pairs. ``qcrit_pairs`` in ``make study`` struck every derived pair of both DICE cells together. On the latch with doubled gate pins (X0, W2P) upsets at 380 fC at tt 27 C and at 981 fC at ss 125 C, with D low while the cell holds 1, and holds to 1 pC at 150 C. (W0N, W2N) and (W1N, W3N) hold to 1 pC at every corner and temperature. The least same-value pair is (X0, X2) or (X1, X3), at 70 to 80 fC at tt and 49 to 60 fC at ss.
    * - C3
      - With SA alone acting on X1 of the SR latch, SA held high and SB low left X0 floating, and leakage set the cell after 9.6 us at ss 150 C.
      - major

@@ -324,12 +324,12 @@ same time, each with that charge. Both are found on the extracted netlist by ``o
      - every net with diffusion, alone
      - CI, as signoff benches at tt 27 and 125 C
      - ``upsets``, ``least_fc`` when a net upsets, ``strikes``, ``ngspice_runs``
-   * - ``make study``
-     - every net with diffusion alone, and both nets of every derived pair together
-     - ``make study`` only, at tt and ss, each at -40, 27, 125 and 150 C
+   * - ``qcrit_pairs`` (``python -m ogslice.see.qcrit --pairs``)
+     - both nets of every derived pair together
+     - ``make study`` only, with ``qcrit`` on every net, at tt and ss, each at -40, 27, 125 and 150 C
      - the tables under Results below
 
-The pair search runs in ``make study`` only, because it takes about 8 times the strikes of the single nets. The
+``qcrit_pairs`` runs in ``make study`` only, because it takes about 8 times the strikes of the single nets. The
 spec rows ``qcrit_latch`` and ``qcrit_srlatch`` name the tt corner only and give that reason. Each counts the
 cases of net and holding state that upset at 1 pC or less, and holds the count to 0.
 

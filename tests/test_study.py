@@ -29,7 +29,7 @@ def test_least_of_records():
 
 
 def test_table_reports_holds_in_words(monkeypatch):
-    monkeypatch.setattr(study, "pair_kind", lambda cell, pair: "sensitive")
+    monkeypatch.setattr(study, "pair_kinds", lambda cell: {("X0", "X2"): "sensitive", ("X1", "X3"): "sensitive"})
     cells = {"cell": Cell("cell", [], {}, [])}
     results = {}
     for corner in ("tt", "ss"):

@@ -115,11 +115,14 @@ def least_by(found, key):
     return table
 
 
-def pair_kind(cell, pair):
-    sensitive = {tuple(sorted(pair)) for pair in node_spacing.sensitive_pairs(cell.devices)}
-    adjacent = {tuple(sorted(pair)) for pair in node_spacing.adjacent_pairs(cell.devices)}
-    kinds = [word for word, pairs in (("sensitive", sensitive), ("adjacent", adjacent)) if tuple(pair) in pairs]
-    return " and ".join(kinds)
+def pair_kinds(cell):
+    """{pair in name order: "sensitive", "adjacent" or both} of the pairs derived from a cell's schematic."""
+    kinds = {}
+    for word, pairs in (("sensitive", node_spacing.sensitive_pairs(cell.devices)),
+                        ("adjacent", node_spacing.adjacent_pairs(cell.devices))):
+        for pair in {tuple(sorted(pair)) for pair in pairs}:
+            kinds[pair] = f"{kinds[pair]} and {word}" if pair in kinds else word
+    return kinds
 
 
 def list_table(title, header_row, rows):
@@ -174,10 +177,11 @@ def table(results, cells, capacitance, run):
                    for corner, temp in shown}
         upset = sorted({pair for found in by_pair.values() for pair, charge in found.items() if charge is not None})
         rows = []
+        kinds = pair_kinds(cell)
         for pair in upset:
             wire = [estimates.charge_estimate(capacitance[name][net][0], run["vdd"][ESTIMATE_CORNER]) * 1e15
                     for net in pair]
-            rows.append([", ".join(pair), pair_kind(cell, pair), f"{wire[0]:.2f}, {wire[1]:.2f}",
+            rows.append([", ".join(pair), kinds[pair], f"{wire[0]:.2f}, {wire[1]:.2f}",
                          *(charge_text(by_pair[combination][pair]) for combination in shown)])
         held = len({tuple(record["nets"]) for record in results[(name, "tt", 27, "pairs")]}) - len(upset)
         lines += list_table(f"{name}, critical charge per pair in fC, least over the holding states, for the "
