@@ -309,16 +309,22 @@ def under_rule(measure, rule=RULE_UM):
     return measure.distance < rule
 
 
-def run(gds, cell, schematic, netlist, run_dir):
-    """The Spacing of `cell`: its derived sensitive and adjacent pairs and their distances."""
-    devices = read_devices(schematic, cell)
-    pairs, adjacent = sensitive_pairs(devices), adjacent_pairs(devices)
+def matched_report(gds, cell, netlist, run_dir):
+    """The report of the kit's LVS of `cell` against `netlist`, which must match."""
     try:
         report, log, _ = run_kit_lvs(gds, cell, netlist, run_dir)
         if not lvs_match(log):
             raise NodeSpacingError(f"the kit's LVS finds that {gds} and {netlist} differ, so no net can be named")
     except KitLvsError as error:
         raise NodeSpacingError(str(error)) from None
+    return report
+
+
+def run(gds, cell, schematic, netlist, run_dir):
+    """The Spacing of `cell`: its derived sensitive and adjacent pairs and their distances."""
+    devices = read_devices(schematic, cell)
+    pairs, adjacent = sensitive_pairs(devices), adjacent_pairs(devices)
+    report = matched_report(gds, cell, netlist, run_dir)
     names = sorted({net for pair in pairs + adjacent for net in pair})
     diffusion, dbu = layout_diffusion(report, cell, names)
     kinds = {net: {kind for kind, region in regions.items() if not region.is_empty()}

@@ -12,7 +12,6 @@ from pathlib import Path
 import klayout.db as db
 
 from ..checks import node_spacing
-from ..checks.kit_lvs import KitLvsError, lvs_match, run_kit_lvs
 from ..checks.netlists import NetlistError, chosen_cell, read_subckt
 from ..spice import SimulationError, required, run_ngspice
 from .strikes import (FIRST_STRIKE, HELD, HOLD_CHECK_FROM, JUDGE_TO, LOAD_FF, STEP, Bench, StrikeError,
@@ -226,10 +225,7 @@ def diffusion_nets(netlist, cell):
 
 def node_items(bench, holdings, nets):
     """One item for each net in each holding, struck away from the level it holds."""
-    items = []
-    for holding in holdings:
-        items += [Item(holding, (target,)) for target in bench.targets(holding, nets)]
-    return items
+    return pair_items(bench, holdings, [(net,) for net in nets])
 
 
 def pair_items(bench, holdings, pairs):
@@ -287,12 +283,7 @@ def naming(extracted_nets, gds, cell, schematic, netlist, run_dir):
     """schematic_names from the kit's LVS of the cell against its CDL view, which must match."""
     devices = node_spacing.read_devices(schematic, cell)
     wanted = sorted(node_spacing.diffusion_nets(devices))
-    try:
-        report, log, _ = run_kit_lvs(gds, cell, netlist, run_dir)
-        if not lvs_match(log):
-            raise QcritError(f"the kit's LVS finds that {gds} and {netlist} differ, so no net can be named")
-    except KitLvsError as error:
-        raise QcritError(str(error)) from None
+    report = node_spacing.matched_report(gds, cell, netlist, run_dir)
     diffusion, dbu = node_spacing.layout_diffusion(report, cell, wanted)
     names = schematic_names(extracted_nets, diffusion, dbu)
     if missing := sorted(set(wanted) - set(names.values())):
