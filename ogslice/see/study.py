@@ -115,6 +115,13 @@ def least_by(found, key):
     return table
 
 
+def least_of_records(found):
+    """The least charge of a search's records, or None when every case held."""
+    if not found:
+        raise StudyError("a search with no records")
+    return min((record["charge"] for record in found if record["charge"] is not None), default=None)
+
+
 def pair_kinds(cell):
     """{pair in name order: "sensitive", "adjacent" or both} of the pairs derived from a cell's schematic."""
     kinds = {}
@@ -150,7 +157,7 @@ def table(results, cells, capacitance, run):
                          key=lambda record: record["charge"], default=None)
             rows.append([f"{corner} {temp} C",
                          sum(1 for record in nodes if record["charge"] is not None),
-                         charge_text(min((r["charge"] for r in nodes if r["charge"] is not None), default=None)),
+                         charge_text(least_of_records(nodes)),
                          f"{sum(1 for record in pairs if record['charge'] is not None)} of {len(pairs)}",
                          charge_text(None if lowest is None else lowest["charge"]),
                          "" if lowest is None else f"{', '.join(lowest['nets'])} holding {lowest['holding']}"])
@@ -246,13 +253,6 @@ def main(argv=None):
     print(f"study: {strikes} strikes, {runs} ngspice runs, {(time.monotonic() - started) / 60:.1f} minutes; "
           f"wrote {options.table}")
     return 0
-
-
-def least_of_records(found):
-    """The least charge of a search's records, or None when every case held."""
-    if not found:
-        raise StudyError("a search with no records")
-    return min((record["charge"] for record in found if record["charge"] is not None), default=None)
 
 
 if __name__ == "__main__":
