@@ -306,21 +306,23 @@ class KitBench:
             plans.append(measured)
         waves = self.worker.run(points, f"arc{index}")
         by_edge = {}
-        for wave, measured in zip(waves, plans):
+        for side, wave, measured in zip(arc["sides"], waves, plans):
             for pin, input_rising, output_rising, start, stop in measured:
                 delay, slew, energy = self.worker.measure_edge(wave, DELAY_SLEW, DELAY_LOAD, pin, input_rising,
                                                                output_rising, start, stop)
-                energy -= self.held(arc, input_rising)
+                energy -= self.held(arc, side, input_rising)
                 by_edge.setdefault("rise" if output_rising else "fall", []).append((delay, slew, energy))
         return {edge: worst(results) for edge, results in by_edge.items()}
 
-    def held(self, arc, input_rising):
+    def held(self, arc, side, input_rising):
+        """The held energy of the arc's pins on the same edge, in the held state that the characteriser takes
+        off the arc's energy for this side state."""
         entries = [entry for entry, power in enumerate(self.cell.powers) if set(power["pins"]) == set(arc["pins"])]
         if not entries:
             return 0.0
         (entry,) = entries
-        return max(self.powers[(entry, value, input_rising)][SLEWS.index(DELAY_SLEW)]
-                   for value in self.cell.powers[entry]["values"])
+        value = self.worker.held_value(entry, side, self.powers)
+        return self.powers[(entry, value, input_rising)][SLEWS.index(DELAY_SLEW)]
 
     def constraint(self, index, constraint, kind):
         found = self.worker.constraint_tables(dict(constraint, kinds=[kind]), f"{kind}{index}", (CONSTRAINT_SLEW,))

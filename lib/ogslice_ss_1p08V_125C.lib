@@ -53,30 +53,30 @@ library (ogslice_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (ogslice_dice_latch_1) {
-    area : 83.4624;
-    cell_leakage_power : 1460.04;
+    area : 123.379;
+    cell_leakage_power : 1856.44;
     leakage_power () {
-      value : 938.711;
+      value : 1148.79;
       when : "!D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 1102.07;
+      value : 1534.15;
       when : "!D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 1436.42;
+      value : 1868.43;
       when : "D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 1155.93;
+      value : 1366.09;
       when : "D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 1954.95;
+      value : 2501.93;
       when : "!D&GATE_A&GATE_B&!Q";
     }
     leakage_power () {
-      value : 2172.17;
+      value : 2719.23;
       when : "D&GATE_A&GATE_B&Q";
     }
     latch (IQ, IQN) {
@@ -85,9 +85,9 @@ library (ogslice_ss_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0126947;
-      rise_capacitance : 0.012769;
-      fall_capacitance : 0.0126204;
+      capacitance : 0.0162157;
+      rise_capacitance : 0.0163157;
+      fall_capacitance : 0.0161156;
       timing () {
         related_pin : "GATE_A";
         timing_type : setup_falling;
@@ -95,17 +95,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.9, 1.035, 2.06272", \
-          "0.99, 1.11375, 1.85849", \
-          "2.43744, 2.53392, 3.55787");
+          "0.54375, 0.54375, 1.3605", \
+          "0.54375, 0.679688, 1.29221", \
+          "2.17725, 2.31315, 2.8058");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.6375, 0.765, 1.53597", \
-          "0.82875, 0.95625, 1.69285", \
-          "2.49568, 2.6411, 3.33471");
+          "0.4125, 0.55236, 1.20576", \
+          "0.59898, 0.719588, 1.38527", \
+          "2.31415, 2.42951, 3.02224");
         }
       }
       timing () {
@@ -115,17 +115,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.9, 1.035, 2.06272", \
-          "0.99, 1.11375, 1.85849", \
-          "2.43744, 2.53392, 3.55787");
+          "0.54375, 0.54375, 1.3605", \
+          "0.54375, 0.679688, 1.29221", \
+          "2.17725, 2.31315, 2.8058");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.6375, 0.765, 1.53597", \
-          "0.82875, 0.95625, 1.69285", \
-          "2.49568, 2.6411, 3.33471");
+          "0.4125, 0.55236, 1.20576", \
+          "0.59898, 0.719588, 1.38527", \
+          "2.31415, 2.42951, 3.02224");
         }
       }
       timing () {
@@ -135,17 +135,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.4375, -0.57736, -1.55746", \
-          "-0.53074, -0.66486, -1.62193", \
-          "-1.55168, -1.65988, -2.65433");
+          "-0.25, -0.38986, -1.0841", \
+          "-0.31993, -0.471445, -1.10447", \
+          "-0.728305, -0.844901, -1.49545");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.5, -0.625, -1.37845", \
-          "-0.575, -0.72, -1.47561", \
-          "-1.63147, -1.75362, -2.6281");
+          "-0.278125, -0.417985, -1.03055", \
+          "-0.348055, -0.47626, -1.12094", \
+          "-0.674755, -0.820532, -1.6349");
         }
       }
       timing () {
@@ -155,120 +155,120 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.4375, -0.57736, -1.55746", \
-          "-0.53074, -0.66486, -1.62193", \
-          "-1.55168, -1.65988, -2.65433");
+          "-0.25, -0.38986, -1.0841", \
+          "-0.31993, -0.471445, -1.10447", \
+          "-0.728305, -0.844901, -1.49545");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.5, -0.625, -1.37845", \
-          "-0.575, -0.72, -1.47561", \
-          "-1.63147, -1.75362, -2.6281");
+          "-0.278125, -0.417985, -1.03055", \
+          "-0.348055, -0.47626, -1.12094", \
+          "-0.674755, -0.820532, -1.6349");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00610962, 0.00556195, 0.00524054, 0.00566655, 0.00669658");
+          values ("0.00847674, 0.0080403, 0.00765609, 0.0079283, 0.00882508");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00747015, 0.00688258, 0.00661907, 0.00704857, 0.00802866");
+          values ("0.0110663, 0.0105513, 0.0101997, 0.010504, 0.0113693");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00642815, 0.0058428, 0.00551894, 0.00594031, 0.00696556");
+          values ("0.008677, 0.00817887, 0.00779369, 0.00806455, 0.00896932");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00718596, 0.0066311, 0.00635948, 0.00679233, 0.0077788");
+          values ("0.0108794, 0.0104246, 0.0100789, 0.0103735, 0.0112335");
         }
       }
     }
     pin (GATE_A) {
       direction : input;
       clock : true;
-      capacitance : 0.0104827;
-      rise_capacitance : 0.0105054;
-      fall_capacitance : 0.0104599;
+      capacitance : 0.0123991;
+      rise_capacitance : 0.0124292;
+      fall_capacitance : 0.012369;
       timing () {
         related_pin : "GATE_A";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.55, 0.784516, 2.75464");
+          values ("0.3375, 0.586129, 2.01179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00522762, 0.00482491, 0.00465066, 0.00476876, 0.005126");
+          values ("0.00744295, 0.00708226, 0.00687231, 0.00693814, 0.00725946");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00232919, 0.00205868, 0.0018405, 0.00193416, 0.00233941");
+          values ("0.0021884, 0.0019908, 0.00178034, 0.00180802, 0.0021688");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00466829, 0.00427391, 0.00410032, 0.00421609, 0.00457532");
+          values ("0.00668257, 0.00633117, 0.00612265, 0.00619261, 0.00651802");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00291386, 0.00263943, 0.00242331, 0.00252556, 0.00293805");
+          values ("0.00297529, 0.00277295, 0.00256875, 0.00261246, 0.00298517");
         }
       }
     }
     pin (GATE_B) {
       direction : input;
       clock : true;
-      capacitance : 0.0118664;
-      rise_capacitance : 0.011855;
-      fall_capacitance : 0.0118778;
+      capacitance : 0.0119594;
+      rise_capacitance : 0.0119491;
+      fall_capacitance : 0.0119698;
       timing () {
         related_pin : "GATE_B";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.55, 0.784516, 2.75464");
+          values ("0.3375, 0.586129, 2.01179");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00522762, 0.00482491, 0.00465066, 0.00476876, 0.005126");
+          values ("0.00744295, 0.00708226, 0.00687231, 0.00693814, 0.00725946");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00232919, 0.00205868, 0.0018405, 0.00193416, 0.00233941");
+          values ("0.0021884, 0.0019908, 0.00178034, 0.00180802, 0.0021688");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00466829, 0.00427391, 0.00410032, 0.00421609, 0.00457532");
+          values ("0.00668257, 0.00633117, 0.00612265, 0.00619261, 0.00651802");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00291386, 0.00263943, 0.00242331, 0.00252556, 0.00293805");
+          values ("0.00297529, 0.00277295, 0.00256875, 0.00261246, 0.00298517");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.15669;
+      max_capacitance : 0.15675;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -277,41 +277,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.870536, 1.1304, 1.58853, 2.85559, 4.17287", \
-          "0.903477, 1.16325, 1.6214, 2.88848, 4.20576", \
-          "1.01339, 1.2733, 1.73137, 2.99845, 4.31577", \
-          "1.45627, 1.7162, 2.17427, 3.44134, 4.75865", \
-          "2.01977, 2.27998, 2.73807, 4.00486, 5.3222");
+          "0.634515, 0.895759, 1.35673, 2.62742, 3.94595", \
+          "0.667921, 0.929152, 1.3902, 2.6609, 3.97943", \
+          "0.777065, 1.03827, 1.49915, 2.76986, 4.08841", \
+          "1.13171, 1.39395, 1.85435, 3.12444, 4.44296", \
+          "1.46501, 1.72878, 2.1893, 3.45863, 4.77698");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.103027, 0.436143, 1.0777, 2.86685, 4.73076", \
-          "0.103497, 0.436044, 1.07766, 2.86683, 4.73075", \
-          "0.103303, 0.436111, 1.0777, 2.86685, 4.73076", \
-          "0.103116, 0.436142, 1.07769, 2.86685, 4.73076", \
-          "0.10346, 0.436167, 1.07768, 2.86684, 4.73076");
+          "0.103221, 0.435375, 1.07681, 2.86589, 4.72984", \
+          "0.103416, 0.435329, 1.07681, 2.86588, 4.72983", \
+          "0.103443, 0.435401, 1.07681, 2.86591, 4.72983", \
+          "0.103435, 0.435352, 1.07679, 2.86589, 4.72982", \
+          "0.103433, 0.435748, 1.07727, 2.86589, 4.72982");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.939739, 1.17699, 1.57049, 2.65381, 3.77952", \
-          "0.972252, 1.20945, 1.60289, 2.68622, 3.81192", \
-          "1.07647, 1.31362, 1.70708, 2.79039, 3.9162", \
-          "1.43351, 1.67061, 2.06391, 3.14712, 4.27303", \
-          "1.81839, 2.05617, 2.44957, 3.53256, 4.65843");
+          "0.685333, 0.927074, 1.32341, 2.40903, 3.53547", \
+          "0.718691, 0.960402, 1.35672, 2.44232, 3.56877", \
+          "0.825661, 1.06727, 1.46347, 2.54907, 3.67563", \
+          "1.16281, 1.40472, 1.80034, 2.88572, 4.01246", \
+          "1.45058, 1.69324, 2.08908, 3.17421, 4.30091");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.104741, 0.372801, 0.896368, 2.36864, 3.90295", \
-          "0.104817, 0.372741, 0.896379, 2.36863, 3.90294", \
-          "0.104783, 0.372799, 0.89638, 2.36863, 3.90295", \
-          "0.104798, 0.372691, 0.896383, 2.36863, 3.90296", \
-          "0.104964, 0.373345, 0.896599, 2.36865, 3.90296");
+          "0.10608, 0.373352, 0.896347, 2.36842, 3.90274", \
+          "0.106075, 0.373342, 0.896343, 2.36842, 3.90275", \
+          "0.106054, 0.373333, 0.896345, 2.36842, 3.90274", \
+          "0.105772, 0.373229, 0.896311, 2.36841, 3.90274", \
+          "0.105218, 0.37384, 0.897352, 2.36853, 3.90274");
         }
       }
       internal_power () {
@@ -320,21 +320,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0569145, 0.0572469, 0.0574688, 0.0576925, 0.0577698", \
-          "0.0568644, 0.0571939, 0.0574157, 0.0576404, 0.0577201", \
-          "0.0581967, 0.058527, 0.058743, 0.0589683, 0.0590507", \
-          "0.0728744, 0.0732007, 0.0734119, 0.0736324, 0.0737196", \
-          "0.0985746, 0.0989016, 0.0991108, 0.0993145, 0.0994029");
+          "0.0544042, 0.0547695, 0.055172, 0.055626, 0.0557919", \
+          "0.0543802, 0.0547393, 0.0551451, 0.0556014, 0.0557671", \
+          "0.0565166, 0.0568655, 0.0572524, 0.0577104, 0.0578756", \
+          "0.0650856, 0.0654842, 0.0658345, 0.0662476, 0.0664171", \
+          "0.0752415, 0.0757058, 0.0760227, 0.0763773, 0.076536");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0597258, 0.0601366, 0.0603955, 0.0606123, 0.0606883", \
-          "0.0597166, 0.0601261, 0.0603801, 0.0605917, 0.0606645", \
-          "0.0608686, 0.0612648, 0.0615126, 0.0617208, 0.0617973", \
-          "0.0697132, 0.0701056, 0.070333, 0.0705135, 0.0705841", \
-          "0.0843307, 0.0847306, 0.0849379, 0.0850965, 0.0851552");
+          "0.0542608, 0.0548401, 0.0553002, 0.0557088, 0.0558591", \
+          "0.0541817, 0.0547485, 0.0552004, 0.055601, 0.0557493", \
+          "0.0567008, 0.0572396, 0.0576811, 0.0580697, 0.0582184", \
+          "0.0656527, 0.0662213, 0.066588, 0.0669318, 0.0670694", \
+          "0.0738923, 0.0744701, 0.074783, 0.0750709, 0.0751908");
         }
       }
       timing () {
@@ -345,41 +345,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.928816, 1.18882, 1.64582, 2.91008, 4.22719", \
-          "0.957369, 1.21742, 1.67446, 2.93821, 4.2552", \
-          "1.0751, 1.33494, 1.79232, 3.05555, 4.3718", \
-          "1.57466, 1.83448, 2.29196, 3.55574, 4.87069", \
-          "2.19042, 2.45006, 2.90735, 4.17205, 5.48738");
+          "0.697782, 0.958332, 1.41756, 2.68806, 4.00734", \
+          "0.729844, 0.990485, 1.44935, 2.71954, 4.0388", \
+          "0.844969, 1.10555, 1.56421, 2.83348, 4.15252", \
+          "1.29742, 1.55863, 2.01742, 3.28535, 4.60336", \
+          "1.76237, 2.0246, 2.48346, 3.75079, 5.0683");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.103309, 0.436076, 1.07768, 2.86683, 4.73075", \
-          "0.102998, 0.436089, 1.0777, 2.86684, 4.73076", \
-          "0.103014, 0.436142, 1.07767, 2.86684, 4.73075", \
-          "0.103328, 0.436029, 1.07769, 2.86683, 4.73076", \
-          "0.1035, 0.436145, 1.07767, 2.86685, 4.73076");
+          "0.102951, 0.435329, 1.07681, 2.8659, 4.72983", \
+          "0.102967, 0.435436, 1.07676, 2.86589, 4.72984", \
+          "0.102964, 0.435437, 1.07681, 2.86589, 4.72984", \
+          "0.103076, 0.435398, 1.0768, 2.8659, 4.72984", \
+          "0.102863, 0.435131, 1.07667, 2.86589, 4.72983");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.961682, 1.19934, 1.59467, 2.67937, 3.80458", \
-          "0.990674, 1.22825, 1.62362, 2.70879, 3.83409", \
-          "1.10718, 1.3446, 1.73981, 2.82596, 3.95167", \
-          "1.60356, 1.84085, 2.23535, 3.32217, 4.44956", \
-          "2.23868, 2.47604, 2.87021, 3.95616, 5.08407");
+          "0.673571, 0.917026, 1.31236, 2.39659, 3.52262", \
+          "0.703467, 0.946761, 1.34183, 2.42614, 3.55225", \
+          "0.817746, 1.0608, 1.4553, 2.53954, 3.66581", \
+          "1.29769, 1.53957, 1.93408, 3.01773, 4.14416", \
+          "1.79309, 2.03399, 2.42871, 3.51247, 4.63877");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.10473, 0.372698, 0.896369, 2.36865, 3.90296", \
-          "0.104724, 0.37272, 0.896356, 2.36864, 3.90296", \
-          "0.104685, 0.372768, 0.896321, 2.36863, 3.90296", \
-          "0.104773, 0.372662, 0.896382, 2.36864, 3.90295", \
-          "0.104666, 0.37263, 0.896328, 2.36864, 3.90294");
+          "0.105141, 0.37285, 0.896227, 2.36835, 3.90269", \
+          "0.105122, 0.372917, 0.896228, 2.36835, 3.9027", \
+          "0.105142, 0.372906, 0.896191, 2.36836, 3.9027", \
+          "0.105721, 0.373194, 0.89625, 2.36835, 3.90268", \
+          "0.106196, 0.373496, 0.896285, 2.36836, 3.9027");
         }
       }
       timing () {
@@ -390,41 +390,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.928816, 1.18882, 1.64582, 2.91008, 4.22719", \
-          "0.957369, 1.21742, 1.67446, 2.93821, 4.2552", \
-          "1.0751, 1.33494, 1.79232, 3.05555, 4.3718", \
-          "1.57466, 1.83448, 2.29196, 3.55574, 4.87069", \
-          "2.19042, 2.45006, 2.90735, 4.17205, 5.48738");
+          "0.697782, 0.958332, 1.41756, 2.68806, 4.00734", \
+          "0.729844, 0.990485, 1.44935, 2.71954, 4.0388", \
+          "0.844969, 1.10555, 1.56421, 2.83348, 4.15252", \
+          "1.29742, 1.55863, 2.01742, 3.28535, 4.60336", \
+          "1.76237, 2.0246, 2.48346, 3.75079, 5.0683");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.103309, 0.436076, 1.07768, 2.86683, 4.73075", \
-          "0.102998, 0.436089, 1.0777, 2.86684, 4.73076", \
-          "0.103014, 0.436142, 1.07767, 2.86684, 4.73075", \
-          "0.103328, 0.436029, 1.07769, 2.86683, 4.73076", \
-          "0.1035, 0.436145, 1.07767, 2.86685, 4.73076");
+          "0.102951, 0.435329, 1.07681, 2.8659, 4.72983", \
+          "0.102967, 0.435436, 1.07676, 2.86589, 4.72984", \
+          "0.102964, 0.435437, 1.07681, 2.86589, 4.72984", \
+          "0.103076, 0.435398, 1.0768, 2.8659, 4.72984", \
+          "0.102863, 0.435131, 1.07667, 2.86589, 4.72983");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.961682, 1.19934, 1.59467, 2.67937, 3.80458", \
-          "0.990674, 1.22825, 1.62362, 2.70879, 3.83409", \
-          "1.10718, 1.3446, 1.73981, 2.82596, 3.95167", \
-          "1.60356, 1.84085, 2.23535, 3.32217, 4.44956", \
-          "2.23868, 2.47604, 2.87021, 3.95616, 5.08407");
+          "0.673571, 0.917026, 1.31236, 2.39659, 3.52262", \
+          "0.703467, 0.946761, 1.34183, 2.42614, 3.55225", \
+          "0.817746, 1.0608, 1.4553, 2.53954, 3.66581", \
+          "1.29769, 1.53957, 1.93408, 3.01773, 4.14416", \
+          "1.79309, 2.03399, 2.42871, 3.51247, 4.63877");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.10473, 0.372698, 0.896369, 2.36865, 3.90296", \
-          "0.104724, 0.37272, 0.896356, 2.36864, 3.90296", \
-          "0.104685, 0.372768, 0.896321, 2.36863, 3.90296", \
-          "0.104773, 0.372662, 0.896382, 2.36864, 3.90295", \
-          "0.104666, 0.37263, 0.896328, 2.36864, 3.90294");
+          "0.105141, 0.37285, 0.896227, 2.36835, 3.90269", \
+          "0.105122, 0.372917, 0.896228, 2.36835, 3.9027", \
+          "0.105142, 0.372906, 0.896191, 2.36836, 3.9027", \
+          "0.105721, 0.373194, 0.89625, 2.36835, 3.90268", \
+          "0.106196, 0.373496, 0.896285, 2.36836, 3.9027");
         }
       }
       internal_power () {
@@ -433,21 +433,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0592615, 0.0595981, 0.0597044, 0.0595747, 0.0595478", \
-          "0.0590266, 0.0593551, 0.0594564, 0.0593033, 0.0592668", \
-          "0.0605994, 0.0609166, 0.0610303, 0.0608477, 0.0607696", \
-          "0.0737051, 0.0740217, 0.074129, 0.0739743, 0.0738289", \
-          "0.0946772, 0.094971, 0.0950697, 0.0949644, 0.0948392");
+          "0.0583653, 0.0586485, 0.0588758, 0.0592433, 0.0594216", \
+          "0.0586426, 0.0589347, 0.0591355, 0.0594853, 0.0596644", \
+          "0.0612529, 0.0615297, 0.0617038, 0.061995, 0.0621633", \
+          "0.0749353, 0.0752337, 0.0754161, 0.0756257, 0.0757352", \
+          "0.0885521, 0.088912, 0.0890923, 0.0892537, 0.0893297");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0604408, 0.0608979, 0.0613922, 0.0618928, 0.0620057", \
-          "0.0601758, 0.0606292, 0.0611253, 0.0616489, 0.0617691", \
-          "0.061571, 0.0620072, 0.0624906, 0.0630863, 0.0632304", \
-          "0.0735817, 0.0740005, 0.0744416, 0.0750749, 0.0753233", \
-          "0.0944719, 0.0949048, 0.0953189, 0.095894, 0.0961739");
+          "0.0573721, 0.0580226, 0.0583603, 0.0586563, 0.0587617", \
+          "0.0568129, 0.0574462, 0.0577677, 0.0580583, 0.0581633", \
+          "0.0590326, 0.0596356, 0.0599164, 0.0601977, 0.0603221", \
+          "0.0727822, 0.0732891, 0.0735689, 0.073803, 0.0739261", \
+          "0.0871183, 0.0875402, 0.0878312, 0.088068, 0.0881806");
         }
       }
       internal_power () {
@@ -456,21 +456,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0592615, 0.0595981, 0.0597044, 0.0595747, 0.0595478", \
-          "0.0590266, 0.0593551, 0.0594564, 0.0593033, 0.0592668", \
-          "0.0605994, 0.0609166, 0.0610303, 0.0608477, 0.0607696", \
-          "0.0737051, 0.0740217, 0.074129, 0.0739743, 0.0738289", \
-          "0.0946772, 0.094971, 0.0950697, 0.0949644, 0.0948392");
+          "0.0583653, 0.0586485, 0.0588758, 0.0592433, 0.0594216", \
+          "0.0586426, 0.0589347, 0.0591355, 0.0594853, 0.0596644", \
+          "0.0612529, 0.0615297, 0.0617038, 0.061995, 0.0621633", \
+          "0.0749353, 0.0752337, 0.0754161, 0.0756257, 0.0757352", \
+          "0.0885521, 0.088912, 0.0890923, 0.0892537, 0.0893297");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0604408, 0.0608979, 0.0613922, 0.0618928, 0.0620057", \
-          "0.0601758, 0.0606292, 0.0611253, 0.0616489, 0.0617691", \
-          "0.061571, 0.0620072, 0.0624906, 0.0630863, 0.0632304", \
-          "0.0735817, 0.0740005, 0.0744416, 0.0750749, 0.0753233", \
-          "0.0944719, 0.0949048, 0.0953189, 0.095894, 0.0961739");
+          "0.0573721, 0.0580226, 0.0583603, 0.0586563, 0.0587617", \
+          "0.0568129, 0.0574462, 0.0577677, 0.0580583, 0.0581633", \
+          "0.0590326, 0.0596356, 0.0599164, 0.0601977, 0.0603221", \
+          "0.0727822, 0.0732891, 0.0735689, 0.073803, 0.0739261", \
+          "0.0871183, 0.0875402, 0.0878312, 0.088068, 0.0881806");
         }
       }
     }

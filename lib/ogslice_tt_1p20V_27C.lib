@@ -53,30 +53,30 @@ library (ogslice_tt_1p20V_27C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (ogslice_dice_latch_1) {
-    area : 83.4624;
-    cell_leakage_power : 317.868;
+    area : 123.379;
+    cell_leakage_power : 394.769;
     leakage_power () {
-      value : 221.633;
+      value : 252.204;
       when : "!D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 269.029;
+      value : 361.83;
       when : "!D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 325.555;
+      value : 418.356;
       when : "D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 248.334;
+      value : 278.788;
       when : "D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 407.925;
+      value : 515.315;
       when : "!D&GATE_A&GATE_B&!Q";
     }
     leakage_power () {
-      value : 434.732;
+      value : 542.123;
       when : "D&GATE_A&GATE_B&Q";
     }
     latch (IQ, IQN) {
@@ -85,9 +85,9 @@ library (ogslice_tt_1p20V_27C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0134649;
-      rise_capacitance : 0.0135975;
-      fall_capacitance : 0.0133324;
+      capacitance : 0.016901;
+      rise_capacitance : 0.0170378;
+      fall_capacitance : 0.0167642;
       timing () {
         related_pin : "GATE_A";
         timing_type : setup_falling;
@@ -95,17 +95,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.54375, 0.679688, 1.42812", \
-          "0.598125, 0.702797, 1.55472", \
-          "2.28597, 2.3748, 3.20967");
+          "0.31875, 0.4353, 0.884513", \
+          "0.400335, 0.534368, 0.974886", \
+          "2.11551, 2.22637, 2.39293");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.39375, 0.5103, 1.08203", \
-          "0.58023, 0.708844, 1.26441", \
-          "2.29541, 2.44282, 3.00917");
+          "0.25, 0.38986, 0.839072", \
+          "0.45979, 0.587995, 1.04023", \
+          "2.17496, 2.32074, 2.67301");
         }
       }
       timing () {
@@ -115,17 +115,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.54375, 0.679688, 1.42812", \
-          "0.598125, 0.702797, 1.55472", \
-          "2.28597, 2.3748, 3.20967");
+          "0.31875, 0.4353, 0.884513", \
+          "0.400335, 0.534368, 0.974886", \
+          "2.11551, 2.22637, 2.39293");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.39375, 0.5103, 1.08203", \
-          "0.58023, 0.708844, 1.26441", \
-          "2.29541, 2.44282, 3.00917");
+          "0.25, 0.38986, 0.839072", \
+          "0.45979, 0.587995, 1.04023", \
+          "2.17496, 2.32074, 2.67301");
         }
       }
       timing () {
@@ -135,17 +135,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.26875, -0.40861, -1.30703", \
-          "-0.3853, -0.513505, -1.40032", \
-          "-1.3654, -1.51118, -2.53842");
+          "-0.146875, -0.263425, -0.753475", \
+          "-0.22846, -0.362493, -0.782592", \
+          "-0.55516, -0.642597, -1.12098");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.30625, -0.4228, -0.994525", \
-          "-0.4228, -0.53935, -1.13447", \
-          "-1.44374, -1.56327, -2.42141");
+          "-0.175, -0.29155, -0.740762", \
+          "-0.24493, -0.36148, -0.836983", \
+          "-0.530793, -0.650324, -1.41794");
         }
       }
       timing () {
@@ -155,120 +155,120 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.26875, -0.40861, -1.30703", \
-          "-0.3853, -0.513505, -1.40032", \
-          "-1.3654, -1.51118, -2.53842");
+          "-0.146875, -0.263425, -0.753475", \
+          "-0.22846, -0.362493, -0.782592", \
+          "-0.55516, -0.642597, -1.12098");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.30625, -0.4228, -0.994525", \
-          "-0.4228, -0.53935, -1.13447", \
-          "-1.44374, -1.56327, -2.42141");
+          "-0.175, -0.29155, -0.740762", \
+          "-0.24493, -0.36148, -0.836983", \
+          "-0.530793, -0.650324, -1.41794");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00737935, 0.00665496, 0.00657155, 0.00840993, 0.0116407");
+          values ("0.0104304, 0.00978841, 0.00956001, 0.0110891, 0.0140365");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00896115, 0.0082357, 0.00826067, 0.0101536, 0.0133713");
+          values ("0.0135102, 0.0127803, 0.0126632, 0.0142752, 0.0172446");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00772583, 0.00696624, 0.00687928, 0.00871834, 0.0119525");
+          values ("0.0105927, 0.0098951, 0.00966035, 0.0111953, 0.014151");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00863142, 0.00793523, 0.00795223, 0.00984376, 0.0130627");
+          values ("0.0133559, 0.0126854, 0.0125549, 0.0141676, 0.0171267");
         }
       }
     }
     pin (GATE_A) {
       direction : input;
       clock : true;
-      capacitance : 0.0106384;
-      rise_capacitance : 0.0106586;
-      fall_capacitance : 0.0106181;
+      capacitance : 0.0126085;
+      rise_capacitance : 0.0126392;
+      fall_capacitance : 0.0125778;
       timing () {
         related_pin : "GATE_A";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.35, 0.603891, 2.41515");
+          values ("0.20625, 0.463368, 1.62682");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00629732, 0.00582722, 0.00575644, 0.00641195, 0.00758316");
+          values ("0.00913112, 0.00865562, 0.00851285, 0.00908476, 0.0101874");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00277491, 0.0023824, 0.00223856, 0.00297803, 0.00432549");
+          values ("0.00262708, 0.00230505, 0.00212442, 0.00274982, 0.00402335");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00561061, 0.00514816, 0.00507526, 0.00572279, 0.00689547");
+          values ("0.00818233, 0.00771303, 0.00757177, 0.00815422, 0.00926013");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00349038, 0.00309307, 0.00295431, 0.00370115, 0.0050556");
+          values ("0.003596, 0.00326974, 0.00309057, 0.00373445, 0.00501892");
         }
       }
     }
     pin (GATE_B) {
       direction : input;
       clock : true;
-      capacitance : 0.0120088;
-      rise_capacitance : 0.01199;
-      fall_capacitance : 0.0120275;
+      capacitance : 0.0121112;
+      rise_capacitance : 0.0120959;
+      fall_capacitance : 0.0121264;
       timing () {
         related_pin : "GATE_B";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.35, 0.603891, 2.41515");
+          values ("0.20625, 0.463368, 1.62682");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00629732, 0.00582722, 0.00575644, 0.00641195, 0.00758316");
+          values ("0.00913112, 0.00865562, 0.00851285, 0.00908476, 0.0101874");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00277491, 0.0023824, 0.00223856, 0.00297803, 0.00432549");
+          values ("0.00262708, 0.00230505, 0.00212442, 0.00274982, 0.00402335");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00561061, 0.00514816, 0.00507526, 0.00572279, 0.00689547");
+          values ("0.00818233, 0.00771303, 0.00757177, 0.00815422, 0.00926013");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00349038, 0.00309307, 0.00295431, 0.00370115, 0.0050556");
+          values ("0.003596, 0.00326974, 0.00309057, 0.00373445, 0.00501892");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.15669;
+      max_capacitance : 0.15675;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -277,41 +277,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.5249, 0.688955, 0.978473, 1.77919, 2.61158", \
-          "0.557703, 0.721787, 1.01131, 1.812, 2.64441", \
-          "0.661908, 0.826129, 1.11558, 1.91621, 2.74865", \
-          "1.08129, 1.24558, 1.53502, 2.33557, 3.16802", \
-          "1.60007, 1.76448, 2.0541, 2.85459, 3.687");
+          "0.377609, 0.54247, 0.833851, 1.63682, 2.47", \
+          "0.410511, 0.575376, 0.866719, 1.66968, 2.50286", \
+          "0.509128, 0.674088, 0.965191, 1.76814, 2.60139", \
+          "0.770827, 0.937009, 1.22803, 2.03034, 2.86352", \
+          "1.00085, 1.16754, 1.45819, 2.2604, 3.0935");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0645971, 0.278146, 0.688474, 1.83307, 3.02554", \
-          "0.0643061, 0.278041, 0.688445, 1.83307, 3.02554", \
-          "0.0641811, 0.278111, 0.68849, 1.83306, 3.02553", \
-          "0.0644148, 0.278224, 0.688459, 1.83306, 3.02554", \
-          "0.0645018, 0.27817, 0.68875, 1.83309, 3.02555");
+          "0.0645737, 0.277655, 0.687907, 1.83252, 3.02499", \
+          "0.0644943, 0.277495, 0.687843, 1.8325, 3.02499", \
+          "0.0644954, 0.277704, 0.687933, 1.83248, 3.02499", \
+          "0.0648316, 0.277843, 0.688137, 1.83252, 3.02498", \
+          "0.0646671, 0.277655, 0.688275, 1.83296, 3.02522");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.571651, 0.713888, 0.944972, 1.58043, 2.24099", \
-          "0.603677, 0.745932, 0.976933, 1.61242, 2.27296", \
-          "0.694902, 0.837116, 1.06814, 1.7036, 2.36415", \
-          "0.983779, 1.12618, 1.35713, 1.9925, 2.65307", \
-          "1.26134, 1.40371, 1.63483, 2.27084, 2.93132");
+          "0.41573, 0.561015, 0.793734, 1.43049, 2.09142", \
+          "0.448071, 0.593294, 0.826021, 1.46276, 2.12369", \
+          "0.545558, 0.690735, 0.923411, 1.56013, 2.22106", \
+          "0.786167, 0.931854, 1.16444, 1.80099, 2.4619", \
+          "0.976307, 1.12158, 1.35358, 1.99066, 2.65184");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0638006, 0.221731, 0.529389, 1.39806, 2.30356", \
-          "0.0638037, 0.221865, 0.529438, 1.39806, 2.30356", \
-          "0.0639766, 0.221859, 0.529435, 1.39808, 2.30357", \
-          "0.0638811, 0.222009, 0.529534, 1.39806, 2.30357", \
-          "0.0638092, 0.222045, 0.530145, 1.39878, 2.30392");
+          "0.0644891, 0.222305, 0.52955, 1.39803, 2.30352", \
+          "0.0644868, 0.222132, 0.529544, 1.39804, 2.30352", \
+          "0.0644405, 0.22222, 0.529512, 1.39803, 2.30351", \
+          "0.0642629, 0.22245, 0.529922, 1.39804, 2.30351", \
+          "0.06341, 0.222335, 0.530164, 1.39901, 2.30424");
         }
       }
       internal_power () {
@@ -320,21 +320,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.071523, 0.0719241, 0.0721988, 0.0724798, 0.0725807", \
-          "0.0718738, 0.0722762, 0.072549, 0.0728261, 0.0729329", \
-          "0.0769219, 0.0773523, 0.0776104, 0.0778724, 0.0779795", \
-          "0.116411, 0.116819, 0.117081, 0.117335, 0.117442", \
-          "0.175978, 0.176392, 0.176641, 0.176875, 0.176976");
+          "0.0664699, 0.0669146, 0.067414, 0.0679626, 0.0681712", \
+          "0.0672092, 0.0676427, 0.0681324, 0.0686855, 0.0688881", \
+          "0.0725637, 0.072996, 0.0734636, 0.0740099, 0.0742189", \
+          "0.090009, 0.090553, 0.0909685, 0.0914299, 0.0916285", \
+          "0.110447, 0.111044, 0.111414, 0.111805, 0.111988");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0760172, 0.0765475, 0.0768536, 0.0770869, 0.077173", \
-          "0.0764293, 0.0769773, 0.0772692, 0.0775011, 0.077585", \
-          "0.0791312, 0.0796466, 0.0799473, 0.0801662, 0.0802509", \
-          "0.0992327, 0.0997465, 0.100014, 0.100208, 0.100283", \
-          "0.124917, 0.125423, 0.125665, 0.125844, 0.125903");
+          "0.0678062, 0.0685637, 0.0691099, 0.0695501, 0.0697161", \
+          "0.0685725, 0.0693234, 0.0698542, 0.0702875, 0.0704475", \
+          "0.074279, 0.0750179, 0.0755328, 0.0759501, 0.0761123", \
+          "0.0892173, 0.0899736, 0.09038, 0.0907538, 0.0908744", \
+          "0.103749, 0.104507, 0.104843, 0.105144, 0.105279");
         }
       }
       timing () {
@@ -345,41 +345,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.552138, 0.71629, 1.00495, 1.80303, 2.63508", \
-          "0.584433, 0.748516, 1.03723, 1.83515, 2.66699", \
-          "0.70375, 0.867919, 1.15675, 1.95473, 2.78597", \
-          "1.18026, 1.34418, 1.63305, 2.43198, 3.26299", \
-          "1.73855, 1.9022, 2.19065, 2.99034, 3.82191");
+          "0.408438, 0.572943, 0.862848, 1.66544, 2.49904", \
+          "0.441692, 0.606133, 0.895985, 1.69819, 2.5318", \
+          "0.556285, 0.72071, 1.01058, 1.81226, 2.64555", \
+          "0.922155, 1.08742, 1.37733, 2.17829, 3.01089", \
+          "1.26964, 1.43566, 1.72548, 2.5259, 3.35835");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0646806, 0.278218, 0.688459, 1.83308, 3.02554", \
-          "0.0646301, 0.278134, 0.688478, 1.83306, 3.02554", \
-          "0.0646492, 0.278049, 0.688485, 1.83305, 3.02554", \
-          "0.0643712, 0.27808, 0.688394, 1.83307, 3.02554", \
-          "0.0644548, 0.277081, 0.68775, 1.83308, 3.02552");
+          "0.0645576, 0.277748, 0.687913, 1.83253, 3.02497", \
+          "0.0645734, 0.277749, 0.687905, 1.8325, 3.02499", \
+          "0.0645787, 0.277653, 0.687939, 1.83253, 3.02499", \
+          "0.0645318, 0.277594, 0.687926, 1.83252, 3.02497", \
+          "0.0641478, 0.277526, 0.687524, 1.83238, 3.02495");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.570538, 0.71299, 0.945605, 1.58225, 2.24238", \
-          "0.602762, 0.745193, 0.977716, 1.61472, 2.27493", \
-          "0.720154, 0.862495, 1.09476, 1.73239, 2.39302", \
-          "1.20308, 1.34551, 1.57716, 2.21454, 2.87616", \
-          "1.77658, 1.91892, 2.15061, 2.78716, 3.44875");
+          "0.388481, 0.534489, 0.766458, 1.4026, 2.06329", \
+          "0.420705, 0.566545, 0.798396, 1.43445, 2.09521", \
+          "0.538054, 0.68374, 0.915281, 1.55115, 2.21197", \
+          "0.937776, 1.08252, 1.31441, 1.95021, 2.61097", \
+          "1.29866, 1.44293, 1.67485, 2.31087, 2.97151");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0637211, 0.221552, 0.529413, 1.39807, 2.30355", \
-          "0.0637826, 0.221611, 0.529419, 1.39807, 2.30358", \
-          "0.0636669, 0.221588, 0.529428, 1.39807, 2.30357", \
-          "0.0637623, 0.221801, 0.529439, 1.39807, 2.30355", \
-          "0.0640258, 0.222285, 0.529869, 1.39807, 2.30357");
+          "0.0637806, 0.22176, 0.529431, 1.398, 2.3035", \
+          "0.0637453, 0.221721, 0.529413, 1.398, 2.3035", \
+          "0.063767, 0.221919, 0.529444, 1.398, 2.30349", \
+          "0.0647086, 0.222332, 0.529455, 1.39799, 2.30348", \
+          "0.0647086, 0.222521, 0.529687, 1.3981, 2.30356");
         }
       }
       timing () {
@@ -390,41 +390,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.552138, 0.71629, 1.00495, 1.80303, 2.63508", \
-          "0.584433, 0.748516, 1.03723, 1.83515, 2.66699", \
-          "0.70375, 0.867919, 1.15675, 1.95473, 2.78597", \
-          "1.18026, 1.34418, 1.63305, 2.43198, 3.26299", \
-          "1.73855, 1.9022, 2.19065, 2.99034, 3.82191");
+          "0.408438, 0.572943, 0.862848, 1.66544, 2.49904", \
+          "0.441692, 0.606133, 0.895985, 1.69819, 2.5318", \
+          "0.556285, 0.72071, 1.01058, 1.81226, 2.64555", \
+          "0.922155, 1.08742, 1.37733, 2.17829, 3.01089", \
+          "1.26964, 1.43566, 1.72548, 2.5259, 3.35835");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0646806, 0.278218, 0.688459, 1.83308, 3.02554", \
-          "0.0646301, 0.278134, 0.688478, 1.83306, 3.02554", \
-          "0.0646492, 0.278049, 0.688485, 1.83305, 3.02554", \
-          "0.0643712, 0.27808, 0.688394, 1.83307, 3.02554", \
-          "0.0644548, 0.277081, 0.68775, 1.83308, 3.02552");
+          "0.0645576, 0.277748, 0.687913, 1.83253, 3.02497", \
+          "0.0645734, 0.277749, 0.687905, 1.8325, 3.02499", \
+          "0.0645787, 0.277653, 0.687939, 1.83253, 3.02499", \
+          "0.0645318, 0.277594, 0.687926, 1.83252, 3.02497", \
+          "0.0641478, 0.277526, 0.687524, 1.83238, 3.02495");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.570538, 0.71299, 0.945605, 1.58225, 2.24238", \
-          "0.602762, 0.745193, 0.977716, 1.61472, 2.27493", \
-          "0.720154, 0.862495, 1.09476, 1.73239, 2.39302", \
-          "1.20308, 1.34551, 1.57716, 2.21454, 2.87616", \
-          "1.77658, 1.91892, 2.15061, 2.78716, 3.44875");
+          "0.388481, 0.534489, 0.766458, 1.4026, 2.06329", \
+          "0.420705, 0.566545, 0.798396, 1.43445, 2.09521", \
+          "0.538054, 0.68374, 0.915281, 1.55115, 2.21197", \
+          "0.937776, 1.08252, 1.31441, 1.95021, 2.61097", \
+          "1.29866, 1.44293, 1.67485, 2.31087, 2.97151");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0637211, 0.221552, 0.529413, 1.39807, 2.30355", \
-          "0.0637826, 0.221611, 0.529419, 1.39807, 2.30358", \
-          "0.0636669, 0.221588, 0.529428, 1.39807, 2.30357", \
-          "0.0637623, 0.221801, 0.529439, 1.39807, 2.30355", \
-          "0.0640258, 0.222285, 0.529869, 1.39807, 2.30357");
+          "0.0637806, 0.22176, 0.529431, 1.398, 2.3035", \
+          "0.0637453, 0.221721, 0.529413, 1.398, 2.3035", \
+          "0.063767, 0.221919, 0.529444, 1.398, 2.30349", \
+          "0.0647086, 0.222332, 0.529455, 1.39799, 2.30348", \
+          "0.0647086, 0.222521, 0.529687, 1.3981, 2.30356");
         }
       }
       internal_power () {
@@ -433,21 +433,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0732312, 0.073647, 0.0738132, 0.0736367, 0.0735595", \
-          "0.0734739, 0.073864, 0.0740374, 0.0738377, 0.0737477", \
-          "0.0785311, 0.078951, 0.0791098, 0.0789099, 0.0787529", \
-          "0.113874, 0.114247, 0.114423, 0.11433, 0.114145", \
-          "0.162847, 0.163238, 0.163437, 0.163419, 0.163299");
+          "0.0695887, 0.0699812, 0.0702501, 0.0706663, 0.0708683", \
+          "0.0705899, 0.070959, 0.0712258, 0.0715891, 0.0717916", \
+          "0.0778632, 0.0782391, 0.0784977, 0.0787901, 0.0789593", \
+          "0.103193, 0.103651, 0.103901, 0.104104, 0.104188", \
+          "0.12793, 0.128466, 0.128715, 0.128877, 0.128926");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0748575, 0.0754451, 0.0760357, 0.0766701, 0.0768119", \
-          "0.0750322, 0.0756051, 0.0761884, 0.0768744, 0.0770313", \
-          "0.0794488, 0.0800006, 0.0805545, 0.0813197, 0.0815316", \
-          "0.113622, 0.114174, 0.114642, 0.115374, 0.11573", \
-          "0.162978, 0.163476, 0.163878, 0.164502, 0.164847");
+          "0.0684735, 0.0693516, 0.0697045, 0.0700176, 0.0701266", \
+          "0.0685095, 0.0693491, 0.0696879, 0.0699714, 0.0700917", \
+          "0.0752218, 0.0760261, 0.0763136, 0.0765812, 0.0767202", \
+          "0.10135, 0.101975, 0.1023, 0.102554, 0.102682", \
+          "0.126689, 0.127243, 0.127559, 0.127823, 0.127921");
         }
       }
       internal_power () {
@@ -456,21 +456,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0732312, 0.073647, 0.0738132, 0.0736367, 0.0735595", \
-          "0.0734739, 0.073864, 0.0740374, 0.0738377, 0.0737477", \
-          "0.0785311, 0.078951, 0.0791098, 0.0789099, 0.0787529", \
-          "0.113874, 0.114247, 0.114423, 0.11433, 0.114145", \
-          "0.162847, 0.163238, 0.163437, 0.163419, 0.163299");
+          "0.0695887, 0.0699812, 0.0702501, 0.0706663, 0.0708683", \
+          "0.0705899, 0.070959, 0.0712258, 0.0715891, 0.0717916", \
+          "0.0778632, 0.0782391, 0.0784977, 0.0787901, 0.0789593", \
+          "0.103193, 0.103651, 0.103901, 0.104104, 0.104188", \
+          "0.12793, 0.128466, 0.128715, 0.128877, 0.128926");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0748575, 0.0754451, 0.0760357, 0.0766701, 0.0768119", \
-          "0.0750322, 0.0756051, 0.0761884, 0.0768744, 0.0770313", \
-          "0.0794488, 0.0800006, 0.0805545, 0.0813197, 0.0815316", \
-          "0.113622, 0.114174, 0.114642, 0.115374, 0.11573", \
-          "0.162978, 0.163476, 0.163878, 0.164502, 0.164847");
+          "0.0684735, 0.0693516, 0.0697045, 0.0700176, 0.0701266", \
+          "0.0685095, 0.0693491, 0.0696879, 0.0699714, 0.0700917", \
+          "0.0752218, 0.0760261, 0.0763136, 0.0765812, 0.0767202", \
+          "0.10135, 0.101975, 0.1023, 0.102554, 0.102682", \
+          "0.126689, 0.127243, 0.127559, 0.127823, 0.127921");
         }
       }
     }

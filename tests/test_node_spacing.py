@@ -16,6 +16,7 @@ LATCH = "ogslice_dice_latch_1"
 SCHEMATIC = ROOT / "cells" / f"{LATCH}.spice"
 CDL = ROOT / "cdl" / f"{LATCH}.cdl"
 CASE = ROOT / "tests" / "cases" / "spacing_pair.cdl"
+LANDED = ROOT / "tests" / "cases" / "landed_latch"
 SR_LATCH = "ogslice_dice_srlatch_1"
 
 
@@ -29,14 +30,40 @@ def test_latch_driving_sets_and_pairs():
     assert following == {"X0": "X1", "X1": "X2", "X2": "X3", "X3": "X0"}
     ring, diffused = set(following), node_spacing.diffusion_nets(devices)
     sets = {node: node_spacing.driving_set(node, devices, ring, diffused) for node in following}
-    assert sets == {"X0": {"X0", "W0P", "W0N", "GATE_BA", "DB0"}, "X1": {"X1", "W1P", "W1N", "GATE_BA"},
-                    "X2": {"X2", "W2P", "W2N", "GATE_BB", "DB2"}, "X3": {"X3", "W3P", "W3N", "GATE_BB"}}
+    assert sets == {"X0": {"X0", "W0P", "W0N", "W0P2", "W0N2", "GATE_BA", "DB0"},
+                    "X1": {"X1", "W1P", "W1N", "W1P2", "W1N2", "GATE_BA"},
+                    "X2": {"X2", "W2P", "W2N", "W2P2", "W2N2", "GATE_BB", "DB2"},
+                    "X3": {"X3", "W3P", "W3N", "W3P2", "W3N2", "GATE_BB"}}
     pairs = sensitive_pairs(devices)
-    assert len(pairs) == 40
+    assert len(pairs) == 84
     # the pairs of the later review, which no hand list held, and the split clock phase of case R4
-    for pair in (("W2P", "X0"), ("W0N", "W2N"), ("W1N", "W3N"), ("X0", "X2"), ("X1", "X3"), ("GATE_BA", "GATE_BB")):
+    for pair in (("W2P", "X0"), ("W0N", "W2N"), ("W1N", "W3N"), ("X0", "X2"), ("X1", "X3"), ("GATE_BA", "GATE_BB"),
+                 ("W0N2", "W2N"), ("W1P2", "W3P2")):
         assert pair in pairs
     assert ("X0", "X1") not in pairs and ("D", "X1") not in pairs
+
+
+def test_write_kinds_follow_the_direction_that_writes():
+    devices = read_devices(SCHEMATIC, LATCH)
+    ring, diffused = set(storage_ring(devices)), node_spacing.diffusion_nets(devices)
+    kinds = node_spacing.write_kinds("X0", devices, ring, diffused)
+    # the node by its level, series nodes by their stack, gate nets by the stacks they open
+    assert kinds == {"X0": {True: {"n+"}, False: {"p+"}}, "W0N": {True: {"n+"}}, "W0N2": {True: {"n+"}},
+                     "W0P": {False: {"p+"}}, "W0P2": {False: {"p+"}}, "DB0": {True: {"p+"}, False: {"n+"}},
+                     "GATE_BA": {False: {"n+"}}}
+
+
+def test_probes_measure_the_clock_phase_by_its_n_plus():
+    devices = read_devices(LANDED / f"{LATCH}.spice", LATCH)
+    probes = node_spacing.adjacent_probes(devices)
+    # pulling GATE_BB down opens X2's pmos write half while X3 is struck down: both n+
+    assert ("GATE_BB", "X3", "n+", "n+") in probes and ("GATE_BA", "X1", "n+", "n+") in probes
+    # pulling GATE_BB up closes the pmos it drives, so its p+ writes nothing
+    assert ("GATE_BB", "X3", "p+", "n+") not in probes
+    assert len(probes) == 68 and len(node_spacing.sensitive_probes(devices)) == 37
+    same = node_spacing.sensitive_probes(devices)
+    assert ("X0", "X2", "n+", "n+") in same and ("X0", "X2", "p+", "p+") in same
+    assert ("X0", "X2", "n+", "p+") not in same and ("X0", "X2", "p+", "n+") not in same
 
 
 def test_test_structure_pairs():
@@ -52,11 +79,11 @@ def test_latch_adjacent_pairs():
     for node, following in storage_ring(devices).items():
         assert (node, following) in pairs and (following, node) in pairs
     # X1 is high against its neighbours X0 and X2, so the low side is every net of their driving sets
-    assert {low for low, high in pairs if high == "X1"} == {"X0", "W0P", "W0N", "GATE_BA", "DB0",
-                                                            "X2", "W2P", "W2N", "GATE_BB", "DB2"}
+    assert {low for low, high in pairs if high == "X1"} == {"X0", "W0P", "W0N", "W0P2", "W0N2", "GATE_BA", "DB0",
+                                                            "X2", "W2P", "W2N", "W2P2", "W2N2", "GATE_BB", "DB2"}
     assert ("W0P", "X1") in pairs and ("GATE_BA", "GATE_BB") in pairs and ("GATE_BB", "GATE_BA") in pairs
     assert ("X0", "X2") not in pairs and ("X1", "X3") not in pairs and ("GATE_BA", "GATE_BA") not in pairs
-    assert len(pairs) == 154
+    assert len(pairs) == 330
 
 
 @pytest.mark.parametrize("change, message", [
@@ -220,7 +247,8 @@ def test_case_passes_the_rule(spacing_case, capsys):
     out, err = capsys.readouterr()
     assert out == "spacing_pair = 2.019\nspacing_pair_adjacent = 2.327\n"
     assert "2 sensitive pairs, least X0 X2 (p+) at 2.019 um" in err
-    assert "8 adjacent pairs, least X0 (p+) X1 (n+) at 2.327 um, guard bars between: inner_p_0, inner_n_0" in err
+    assert "8 adjacent pairs, least X0 (n+) X1 (p+) at 2.327 um, guard bars between: inner_p_0, inner_n_0" in err
+    assert "X0 (p+) X1 (n+) at 2.327 um, guard bars between: inner_p_0, inner_n_0" in err
     assert "X0 (p+) X3 (n+) at 3.480 um, guard bars between: vdd, inner_n_1, inner_p_1" in err
 
 
@@ -228,15 +256,31 @@ def test_latch_figure_and_worst_pair(latch_report, capsys):
     gds, _ = latch_report
     arguments = ["--gds", str(gds), "--cell", LATCH, "--schematic", str(SCHEMATIC), "--netlist", str(CDL),
                  "--run-dir", str(gds.parent / "main")]
-    assert node_spacing.main(arguments) == 0
+    assert node_spacing.main(arguments + ["--rule"]) == 0
     out, err = capsys.readouterr()
-    assert out == f"{LATCH} = 2.449\n{LATCH}_adjacent = 1.987\n"
-    assert "X1 X3 (p+) at 3.270 um" in err and "GATE_BA X2 (n+) at 4.735 um" in err
-    assert "40 sensitive pairs, least X0 X2 (p+) at 2.449 um" in err
-    assert "154 adjacent pairs, least GATE_BB (p+) X3 (n+) at 1.987 um" in err
-    # the adjacent pair under the rule is a listed miss of the pending list
-    assert node_spacing.main(arguments + ["--rule"]) == 1
-    assert "under the 2.0 um rule: GATE_BB (p+) X3 (n+) at 1.987 um" in capsys.readouterr().err
+    assert out == f"{LATCH} = 2.180\n{LATCH}_adjacent = 2.306\n"
+    assert "X1 X3 (n+) at 5.924 um" in err and "GATE_BA X2 (n+) at 8.470 um" in err
+    assert "84 sensitive pairs, least X1 X3 (p+) at 2.180 um" in err
+    assert "330 adjacent pairs, least DB2 W3P (p+) at 2.306 um" in err
+    assert "GATE_BB X3 (n+) at 2.665 um" in err and "GATE_BA X1 (n+) at 3.090 um" in err
+
+
+@pytest.fixture(scope="module")
+def landed_case(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("landed_latch")
+    gds = folder / f"{LATCH}.gds"
+    subprocess.run([sys.executable, str(LANDED / "build.py"), str(gds)], check=True)
+    return gds
+
+
+def test_landed_latch_shows_the_clock_phase_pairs(landed_case, capsys):
+    arguments = ["--gds", str(landed_case), "--cell", LATCH, "--schematic", str(LANDED / f"{LATCH}.spice"),
+                 "--netlist", str(LANDED / f"{LATCH}.cdl"), "--run-dir", str(landed_case.parent / "main"), "--rule"]
+    assert node_spacing.main(arguments) == 1
+    out, err = capsys.readouterr()
+    assert "GATE_BB X3 (n+) at 1.655 um" in err and "GATE_BA X1 (n+) at 1.960 um" in err
+    assert out == f"{LATCH} = 2.449\n{LATCH}_adjacent = 1.341\n"
+    assert "under the 2.0 um rule: DB2 X3 (p+) at 1.341 um" in err
 
 
 def test_net_that_the_layout_lacks_fails(latch_report):

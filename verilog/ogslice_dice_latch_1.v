@@ -21,12 +21,12 @@ module ogslice_dice_latch_1 (D, GATE_A, GATE_B, Q, VDD, VSS);
   // setup and hold in ns at a slew of 0.0186 ns, the greater of the rise and fall limits
   // pulse widths in ns, the greatest of each table over its slews
   specify
-    (D => Q) = (0.689, 0.714);
-    (posedge GATE_A => (Q +: D)) = (0.716, 0.713);
-    (posedge GATE_B => (Q +: D)) = (0.716, 0.713);
-    $setuphold(negedge GATE_A, D, 0.544, -0.269);
-    $setuphold(negedge GATE_B, D, 0.544, -0.269);
-    $width(posedge GATE_A, 2.416);
-    $width(posedge GATE_B, 2.416);
+    (D => Q) = (0.542, 0.561);
+    (posedge GATE_A => (Q +: D)) = (0.573, 0.534);
+    (posedge GATE_B => (Q +: D)) = (0.573, 0.534);
+    $setuphold(negedge GATE_A, D, 0.319, -0.147);
+    $setuphold(negedge GATE_B, D, 0.319, -0.147);
+    $width(posedge GATE_A, 1.627);
+    $width(posedge GATE_B, 1.627);
   endspecify
 endmodule

@@ -140,18 +140,34 @@ def driving_set(node, devices, ring, diffused):
     """The node and every net with diffusion that can pull it when struck: the series nodes of the stacks
     that drive it, and the nets with diffusion on the gates of those stacks. The ring's own pull-ups and
     pull-downs, gated by other storage nodes, are the storage itself and are left out."""
-    found, seen = {node}, set()
+    return set(write_kinds(node, devices, ring, diffused))
+
+
+def write_kinds(node, devices, ring, diffused):
+    """{net of the node's driving set: {stored value: kinds of diffusion whose strike writes the node}}.
+
+    A strike on n+ pulls its net down and one on p+ pulls it up. The node itself writes when pulled away
+    from its level. A series node of a pull-down stack writes a high node through its n+, one of a pull-up
+    stack a low node through its p+. A net on the gates of a stack writes when it opens that stack: pulled
+    up through its p+ for an nmos stack, which writes a high node, and pulled down through its n+ for a
+    pmos stack, which writes a low node."""
+    found = {node: {True: {"n+"}, False: {"p+"}}}
+    seen = set()
+
+    def add(net, value, kind):
+        found.setdefault(net, {}).setdefault(value, set()).add(kind)
 
     def follow(device, start):
         if device in seen:
             return
         seen.add(device)
+        pulls_down = device.kind == "nmos"
         if device.gate in diffused and device.gate not in ring:
-            found.add(device.gate)
+            add(device.gate, pulls_down, "p+" if pulls_down else "n+")
         other = device.across(start)
         if supply(other) or other in ring:
             return
-        found.add(other)
+        add(other, pulls_down, KINDS[device.kind])
         for next_device in devices:
             if other in next_device.diffusion:
                 follow(next_device, other)
@@ -164,10 +180,16 @@ def driving_set(node, devices, ring, diffused):
 
 def driving_sets(devices):
     """({node: next node} of the storage ring, {node: driving set})."""
+    following, kinds = driving_kinds(devices)
+    return following, {node: set(nets) for node, nets in kinds.items()}
+
+
+def driving_kinds(devices):
+    """({node: next node} of the storage ring, {node: write_kinds of its driving set})."""
     following = storage_ring(devices)
     ring = set(following)
     diffused = diffusion_nets(devices)
-    return following, {node: driving_set(node, devices, ring, diffused) for node in following}
+    return following, {node: write_kinds(node, devices, ring, diffused) for node in following}
 
 
 def sensitive_pairs(devices):
@@ -183,14 +205,52 @@ def sensitive_pairs(devices):
 
 def adjacent_pairs(devices):
     """(low net, high net) for each pair of neighbouring storage nodes and each stored value: every net of
-    the low node's driving set with every net of the high node's, in name order. A strike pulls the low node
-    up through its p+ and the high node down through its n+, so the pair is measured p+ against n+."""
+    the low node's driving set with every net of the high node's, the low side first. adjacent_probes
+    names the diffusions measured."""
     following, sets = driving_sets(devices)
     pairs = set()
     for node, other in neighbour_pairs(following):
         for low, high in ((node, other), (other, node)):
             pairs.update((a, b) for a, b in itertools.product(sets[low], sets[high]) if a != b)
     return sorted(pairs)
+
+
+def probe(first, second, first_kind, second_kind):
+    """(first, second, first kind, second kind) with the nets in name order."""
+    if second < first:
+        return second, first, second_kind, first_kind
+    return first, second, first_kind, second_kind
+
+
+def sensitive_probes(devices):
+    """The diffusions to measure for the same-value pairs: at each stored value, each net by the kinds whose
+    strike writes its node."""
+    following, kinds = driving_kinds(devices)
+    probes = set()
+    for first, second in same_value_pairs(following):
+        for a, b in itertools.product(kinds[first], kinds[second]):
+            if a == b:
+                continue
+            for value in (True, False):
+                for a_kind, b_kind in itertools.product(kinds[first][a].get(value, ()),
+                                                        kinds[second][b].get(value, ())):
+                    probes.add(probe(a, b, a_kind, b_kind))
+    return sorted(probes)
+
+
+def adjacent_probes(devices):
+    """The diffusions to measure for the adjacent pairs: with one node low and its neighbour high, each net
+    by the kinds whose strike writes its node."""
+    following, kinds = driving_kinds(devices)
+    probes = set()
+    for node, other in neighbour_pairs(following):
+        for low, high in ((node, other), (other, node)):
+            for a, b in itertools.product(kinds[low], kinds[high]):
+                if a == b:
+                    continue
+                for a_kind, b_kind in itertools.product(kinds[low][a].get(False, ()), kinds[high][b].get(True, ())):
+                    probes.add(probe(a, b, a_kind, b_kind))
+    return sorted(probes)
 
 
 def layout_diffusion(report, cell, names):
@@ -284,15 +344,20 @@ def bars_between(first, second, dbu):
 def measure(pairs, diffusion, dbu, kinds=SAME_KIND):
     """A Measure in um for each pair and each (first kind, second kind) of `kinds` whose diffusions its
     nets have."""
+    return measure_probes([(first, second, first_kind, second_kind) for first, second in pairs
+                           for first_kind, second_kind in kinds], diffusion, dbu)
+
+
+def measure_probes(probes, diffusion, dbu):
+    """A Measure in um for each (first, second, first kind, second kind) whose diffusions both nets have."""
     measures = []
-    for first, second in pairs:
-        for first_kind, second_kind in kinds:
-            near, far = diffusion[first][first_kind], diffusion[second][second_kind]
-            if near.is_empty() or far.is_empty():
-                continue
-            gap, near_shape, far_shape = closest(near, far)
-            between = bars_between(near_shape, far_shape, dbu) if first_kind != second_kind else ()
-            measures.append(Measure(first, second, first_kind, gap * dbu, second_kind, between))
+    for first, second, first_kind, second_kind in probes:
+        near, far = diffusion[first][first_kind], diffusion[second][second_kind]
+        if near.is_empty() or far.is_empty():
+            continue
+        gap, near_shape, far_shape = closest(near, far)
+        between = bars_between(near_shape, far_shape, dbu) if first_kind != second_kind else ()
+        measures.append(Measure(first, second, first_kind, gap * dbu, second_kind, between))
     return measures
 
 
@@ -329,8 +394,8 @@ def run(gds, cell, schematic, netlist, run_dir):
     diffusion, dbu = layout_diffusion(report, cell, names)
     kinds = {net: {kind for kind, region in regions.items() if not region.is_empty()}
              for net, regions in diffusion.items()}
-    return Spacing(pairs, measure(pairs, diffusion, dbu), adjacent, measure(adjacent, diffusion, dbu, CROSS_KIND),
-                   kinds)
+    return Spacing(pairs, measure_probes(sensitive_probes(devices), diffusion, dbu), adjacent,
+                   measure_probes(adjacent_probes(devices), diffusion, dbu), kinds)
 
 
 def main(argv=None):
@@ -361,22 +426,21 @@ def main(argv=None):
 
     # same-value pairs
     measured = {(item.first, item.second) for item in spacing.measures}
-    for item in sorted(spacing.measures, key=lambda item: (item.first, item.second, item.kind)):
+    for item in sorted(spacing.measures, key=lambda item: (item.first, item.second, item.kind,
+                                                           item.second_kind or item.kind)):
         log(item.describe())
     for first, second in spacing.pairs:
         if (first, second) not in measured:
-            log(f"{first} {second} have no diffusion of one kind in common, not measured")
+            log(f"{first} {second} have none of the diffusions that write their nodes, not measured")
     log(f"{len(spacing.pairs)} sensitive pairs, least {worst.describe()}")
 
     # adjacent pairs
-    measured = {(item.first, item.second) for item in spacing.adjacent_measures}
+    measured = {tuple(sorted((item.first, item.second))) for item in spacing.adjacent_measures}
     for item in spacing.adjacent_measures:
         log(item.describe())
     for low, high in spacing.adjacent:
-        if (low, high) not in measured:
-            lacking = [f"{net} has no {kind}" for net, kind in ((low, "p+"), (high, "n+"))
-                       if kind not in spacing.kinds[net]]
-            log(f"{low} {high}: {' and '.join(lacking)} diffusion, not measured")
+        if tuple(sorted((low, high))) not in measured:
+            log(f"{low} {high} have none of the diffusions that write their nodes, not measured")
     log(f"{len(spacing.adjacent)} adjacent pairs, least {worst_adjacent.describe()}")
 
     print(f"{cell} = {worst.distance:.3f}")
