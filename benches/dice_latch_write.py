@@ -9,10 +9,10 @@ CELL = "ogslice_dice_latch_1"
 PORTS = ("D", "GATE_A", "GATE_B", "Q", "VDD", "VSS")
 
 # The shortest pulse on both gate pins, 50 % to 50 %, that the latch must accept at every corner and skew. On the
-# netlist extracted from the 34-site layout, the least pulse that passed all three skews, in 25 ps steps, was
-# 400 ps at ss 1.08 V at -40 C and 375 ps at 27, 125 and 150 C, and 250 ps or less at tt. 425 ps keeps one step
-# above the worst of them.
-GATE_PULSE_PS = 425
+# netlist extracted from the 35-site layout, the least pulse that passed all three skews, in 25 ps steps, was
+# 425 ps at ss 1.08 V at -40 and 27 C and 400 ps at 125 and 150 C, and 275 ps or less at tt. 450 ps keeps one
+# step above the worst of them.
+GATE_PULSE_PS = 450
 # GATE_B against GATE_A: together, 50 ps early and 50 ps late, the skew that the two clock trees may have
 SKEWS_PS = (0, -50, 50)
 RESTORE_PULSE_PS = 1000

@@ -524,3 +524,93 @@ review. The ids T1 to T8 are this table's own.
        a 5 ps longest step, its transients counted again.
      - ``make lib`` at tt and ss.
      - Covered.
+
+Review of the write drivers and the node spacing by strike direction
+--------------------------------------------------------------------
+
+The DICE latch with doubled gate pins held every strike tried but wrote slowly, and a strike probe on it flipped
+it through pairs that the node spacing check did not measure. The write drivers were doubled, the check was
+changed to measure each net by the diffusion whose strike writes its node, and the latch was redrawn. The redraw
+and the changed check had the same review. The ids W1 to W8 are this table's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state now
+   * - W1
+     - The write is ratioed, and each write driver, two series 0.30 um nmos, pulled its node down against a ring
+       pmos of 0.44 um. The least write pulse on the extracted 23-site latch was 525 to 575 ps at ss, against the
+       121 ps of sg13g2_dlhq_1's minimum GATE pulse at ss 125 C.
+     - major
+     - A second clocked inverter in parallel on each storage node, with its own series nodes. The ring keeps its
+       strength, so the pair charges do not fall.
+     - The locked row ``dice_latch_write_fast`` (400 ps at ss -40, 27, 125 and 150 C with the 50 ps skew) in
+       signoff's spec check, ``make sizing``, and ``make study`` for the pair charges.
+     - Open in part. The least pulse on the extracted netlist with all three skews is 425 ps at ss -40 and 27 C
+       and 400 ps at 125 and 150 C, and the pending list holds the row with these figures.
+   * - W2
+     - With both nmos halves of each node doubled, one gate pin high with D opposite pulled the opposed node to
+       0.33 V at ss 150 C and 0.37 V at tt 125 C, past VDD/2, on a 34-site layout that wrote 400 ps pulses at
+       every ss temperature. A strike on a neighbour at that moment meets a ring already half written.
+     - major
+     - The second driver's nmos stack holds a third device on the other gate pin, so one pin opens only the first
+       driver. The opposed node then stays at 0.83 V or more. The hold bench is not eased.
+     - signoff's ``dice_latch_hold`` row at tt and ss, 125 and 150 C, and the fault ``latch_single_gate_write.patch``.
+     - Covered. It costs one 25 ps step of write pulse at ss -40 and 27 C (W1).
+   * - W3
+     - The node spacing check measured every net of the low node's driving set by its p+ and every net of the high
+       node's by its n+. A clock phase pulled down opens the pmos halves of its drivers, so GATE_BB's n+ against
+       X3's n+ (1.655 um) and GATE_BA's n+ against X1's n+ (1.960 um) went unmeasured on the 23-site latch, and a
+       strike probe flipped that latch through the first at 160 fC per net at tt 27 C and 99.5 fC at ss 125 C.
+     - major
+     - Each net is measured by the diffusion whose strike pushes it in the direction that writes its node, at
+       each stored value (Single-event study, section Distances).
+     - ``tests/test_node_spacing.py::test_landed_latch_shows_the_clock_phase_pairs`` on the 23-site latch kept in
+       ``tests/cases/landed_latch/``, ``test_write_kinds_follow_the_direction_that_writes`` and
+       ``test_probes_measure_the_clock_phase_by_its_n_plus``.
+     - Covered.
+   * - W4
+     - By the same rule, the data complements of the 23-site latch lay under 2.0 um from the neighbouring nodes'
+       drivers across the VDD rail, DB2's p+ 1.341 um from X3's and DB0's p+ 1.564 um from W1P's, which no
+       review had named.
+     - major
+     - The latch is redrawn with empty slots between its blocks so that every derived pair keeps 2.0 um.
+     - signoff's ``node_spacing_latch`` and ``node_spacing_latch_adjacent`` rows, and the fault
+       ``node_pair_closer.patch``.
+     - Covered. The least pairs are 2.019 um (X1 and X3 in p+) and 2.073 um (W3P and DB2 in p+).
+   * - W5
+     - The second drivers and the empty slots make the latch 35 sites, 4.1 times sg13g2_dlhq_1, where the plan
+       aims at 1.5 times.
+     - major
+     - None in this redraw. Of the arrangements tried on the generator's placement, only the one drawn and one a
+       site wider kept the rule, and the search scripts are not in the project (reference page, section Width).
+     - The pending row ``plan:area:dice_latch``.
+     - Open.
+   * - W6
+     - The first form also measured kinds whose strike cannot write, such as both nets of every same-value pair
+       in n+ and in p+ whatever they drove, and GATE_BB's p+, which only closes the pmos it drives.
+     - minor
+     - Those kinds are no longer measured. GATE_BB's p+ still lies 2.628 um from X3's n+ in the redrawn latch.
+     - ``tests/test_node_spacing.py::test_probes_measure_the_clock_phase_by_its_n_plus``.
+     - Covered.
+   * - W7
+     - The second drivers put more gates on D, which loads its driver many times as much as sg13g2_dlhq_1's D.
+     - minor
+     - An input stage whose two outputs take D's place on the drivers would leave D one inverter's gates. It is
+       weighed in ``make sizing`` and not drawn, because its nets would enter every storage node's driving set
+       and have to stand 2.0 um from every other set.
+     - ``make sizing`` and the Liberty's capacitance of D (reference page, section Comparison with the kit).
+     - Open by choice, stated on the reference page.
+   * - W8
+     - Q's max_capacitance must reach 0.15 pF at ss for the library to be usable with long routes.
+     - minor
+     - The output inverter keeps one finger, which gives Q's max_capacitance 0.157 pF at ss. Two fingers are
+       weighed in ``make sizing``.
+     - ``tests/test_sta_limits.py`` and the Liberty from ``make lib``.
+     - Covered.

@@ -63,8 +63,8 @@ column. Every other cell is placed by the placer.
 Results
 -------
 
-The figures are the ``block:`` lines that ``make block`` printed with ``BLOCK_THREADS=2`` in the CI run on a
-clean clone of the commit that added the block, held to 2 cores. The same command outside CI printed the same.
+The figures are the ``block:`` lines that ``make block`` printed with ``BLOCK_THREADS=2`` on the commit that
+doubled the DICE latch's write drivers, outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -78,16 +78,16 @@ clean clone of the commit that added the block, held to 2 cores. The same comman
    * - cells, tap and end slices
      - 100, of which 60 tap and end slices
    * - instances with fill
-     - 373
+     - 258
    * - utilisation of the core without fill
-     - 55.4 %
+     - 74.6 %
    * - routed signal wire length
-     - 3130.4 um
+     - 3351.8 um
    * - router violations after the last iteration
      - 0
 
-Tap and end columns at most 20 um apart leave 37 free sites between them, which hold one DICE latch (23 sites)
-and not two, so the utilisation stays near 55 % whatever the core's shape. signoff's ``routed`` check finds
+Tap and end columns at most 20 um apart leave 37 free sites between them, which hold one DICE latch (35 sites)
+and not two, so each latch nearly fills its space between two columns. signoff's ``routed`` check finds
 that the block uses every row cell as now drawn and that its GDS passes the kit's KLayout DRC and an LVS match of
-every device. It states that the block's timing, antennas and density are not checked. In that CI run the
-check took 80 s, and ``make block`` took about 20 s with 2 threads outside CI.
+every device. It states that the block's timing, antennas and density are not checked. In the signoff run on
+that commit the check took 259 s with four jobs, and ``make block`` took about 20 s with 2 threads.

@@ -234,12 +234,16 @@ Distances
 The check runs the kit's KLayout LVS on the cell's GDS against its CDL view, the form of the schematic that the
 kit's deck reads, and fails unless the netlists match. It reads the LVS database with ``klayout.db``, names each
 layout net by the schematic net that the cross-reference pairs with it, and takes the source and drain shapes of
-every MOS terminal on the net, n+ for sg13_lv_nmos and p+ for sg13_lv_pmos. For each sensitive pair and each
-kind that both nets have, it measures the least edge-to-edge distance. A sensitive pair whose nets share no kind
-of diffusion, such as (W0N, W2P), is listed as not measured, because the rule for these pairs is stated for n+
-against n+ and p+ against p+, with the guard bars between the two. For each adjacent pair it measures the p+ of
-the low node's net against the n+ of the high node's net and names the guard bars that lie between them. An
-adjacent pair that lacks one of the two is listed as not measured. The figures are the least distance over the
+every MOS terminal on the net, n+ for sg13_lv_nmos and p+ for sg13_lv_pmos. A strike on n+ pulls its net down
+and one on p+ pulls it up, so each net of a driving set is measured by the diffusion whose strike pushes it in the
+direction that writes its node, at each stored value. The node itself writes through its n+ while it is high and
+its p+ while it is low. A series node writes through its own diffusion, a pull-down stack's while its node is
+high and a pull-up stack's while it is low. A net on the gates of a stack writes when it opens the stack, through
+its p+ for an nmos stack, which writes a high node, and through its n+ for a pmos stack, which writes a low node.
+A net's own level does not decide its kind. For a same-value pair both nodes take the same stored value, and for
+an adjacent pair the low node's set is taken low and the high node's high. For each pair and each pair of kinds
+so found that both nets have, the check measures the least edge-to-edge distance and, for two kinds, names the
+guard bars that lie between them. A pair with no such kinds, such as (W0N, W2P), is listed as not measured. The figures are the least distance over the
 sensitive pairs, printed as ``CELL = um``, and over the adjacent pairs, printed as ``CELL_adjacent = um``, and the
 log names the pair of each.
 
@@ -258,9 +262,9 @@ Results
      - least distance
      - pair
    * - ``ogslice_dice_latch_1``
-     - 40, 36 of them measured
-     - 2.449 um in p+
-     - X0, X2
+     - 112, 81 measures
+     - 2.019 um in p+
+     - X1, X3
    * - ``ogslice_dice_srlatch_1``
      - 101, 65 of them measured
      - 2.172 um in p+
@@ -277,24 +281,32 @@ Results
      - least distance
      - pair
    * - ``ogslice_dice_latch_1``
-     - 1.987 um
-     - GATE_BB (p+), X3 (n+)
+     - 2.073 um
+     - W3P (p+), DB2 (p+)
    * - ``ogslice_dice_srlatch_1``
      - 1.893 um
      - X0 (p+), X1 (n+)
    * - test structure ``tests/cases/spacing_pair.py``
      - 2.327 um
-     - X0 (p+), X1 (n+)
+     - X0 (n+), X1 (p+)
+   * - the 23-site DICE latch, ``tests/cases/landed_latch/``
+     - 1.341 um
+     - DB2 (p+), X3 (p+)
 
 The two latches' figures are those of the signoff benches ``node_spacing`` and ``node_spacing_srlatch`` in
-``signoff run signoff/ogslice.toml`` on the commit that redrew the DICE latch with doubled gate pins, and the test
-structure's those of ``make spacing-case``. The DICE latch has 154 adjacent pairs, and its least lies across the
-inner p+ and inner n+ guard bars of row 0.
+``signoff run signoff/ogslice.toml`` on the commit that doubled the DICE latch's write drivers, the test
+structure's those of ``make spacing-case``, and the 23-site latch's those of ``tests/test_node_spacing.py``,
+which builds that layout from its case. The DICE latch has 442 adjacent pairs, and its least lies across the VDD
+rail. On the 23-site latch the check also reports GATE_BB against X3 in n+ at 1.655 um and GATE_BA against X1 in
+n+ at 1.960 um, the pairs that a strike probe flipped at 160 fC per net at tt 27 C and 99.5 fC at ss 125 C (ogslice
+architecture, section Node spacing) and that the first form of the check, which measured the low node's set by
+its p+ and the high node's by its n+, did not measure.
 
 The rows ``node_spacing_latch``, ``node_spacing_latch_adjacent``, ``node_spacing_srlatch`` and
-``node_spacing_srlatch_adjacent`` of the signoff configuration hold each figure to 2.0 um. Both latches keep the
-rule for their sensitive pairs. Both fall under it for an adjacent pair, and the pending list holds the two
-adjacent rows as listed misses. The SR latch was drawn before the check measured adjacent pairs. The first drawing
+``node_spacing_srlatch_adjacent`` of the signoff configuration hold each figure to 2.0 um. The DICE latch keeps
+the rule for both kinds of pair. The SR latch keeps it for its sensitive pairs and falls under it for an adjacent
+pair, which the pending list holds as a listed miss. The SR latch was drawn before the check measured adjacent
+pairs. The first drawing
 of the DICE latch, one device per column without shared diffusion, gave 1.300 um for its sensitive pairs, for DB0
 and DB2 across the VDD rail.
 
@@ -302,9 +314,8 @@ The test structure is the four storage nodes of a DICE cell without drivers, dra
 X0 and X2 two empty slots apart, as are X1 and X3, which puts the pair just past the rule.
 ``tests/test_node_spacing.py`` compares its (X0, X2) distance with the distance computed from the generator's
 gate positions, its diffusion ends and the template's PMOS band, within 1 nm. The fault
-``tests/faults/node_pair_closer.patch`` draws the latch two sites wider with two empty slots at the start of row 0,
-which brings X0 and X2 to 1.671 um in p+, and in signoff's faults check the row ``node_spacing_latch`` failed on
-it.
+``tests/faults/node_pair_closer.patch`` draws the latch without the two empty slots of row 0, which brings X1 and
+X3 to 1.488 um in p+, and in signoff's faults check the row ``node_spacing_latch`` failed on it.
 
 Critical charge
 ---------------
@@ -464,5 +475,6 @@ Not covered
   not run.
 * The SR latch is struck only while its pins are idle, not during a set or a reset, and its pins' drivers are
   inverters, not the time filters of the demonstrator.
-* The node spacing check measures sensitive pairs only in same-kind diffusion and adjacent pairs only from the
-  low node's p+ to the high node's n+, and only in cells that it can read flat.
+* The node spacing check measures each net only in the diffusion whose strike writes its node, takes a net on
+  the gates of a stack as able to write whatever the other gates of the stack hold, and reads only cells that it
+  can read flat.

@@ -53,30 +53,30 @@ library (ogslice_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (ogslice_dice_latch_1) {
-    area : 123.379;
-    cell_leakage_power : 1856.44;
+    area : 127.008;
+    cell_leakage_power : 1831;
     leakage_power () {
-      value : 1148.79;
+      value : 1132.06;
       when : "!D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 1534.15;
+      value : 1471.63;
       when : "!D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 1868.43;
+      value : 1805.88;
       when : "D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 1366.09;
+      value : 1346.65;
       when : "D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 2501.93;
+      value : 2506.26;
       when : "!D&GATE_A&GATE_B&!Q";
     }
     leakage_power () {
-      value : 2719.23;
+      value : 2723.49;
       when : "D&GATE_A&GATE_B&Q";
     }
     latch (IQ, IQN) {
@@ -85,9 +85,9 @@ library (ogslice_ss_1p08V_125C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.0162157;
-      rise_capacitance : 0.0163157;
-      fall_capacitance : 0.0161156;
+      capacitance : 0.0161227;
+      rise_capacitance : 0.0161683;
+      fall_capacitance : 0.0160771;
       timing () {
         related_pin : "GATE_A";
         timing_type : setup_falling;
@@ -95,17 +95,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.54375, 0.54375, 1.3605", \
-          "0.54375, 0.679688, 1.29221", \
-          "2.17725, 2.31315, 2.8058");
+          "0.43125, 0.57111, 1.26535", \
+          "0.57111, 0.713888, 1.32654", \
+          "2.20461, 2.3679, 2.85338");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.4125, 0.55236, 1.20576", \
-          "0.59898, 0.719588, 1.38527", \
-          "2.31415, 2.42951, 3.02224");
+          "0.43125, 0.57111, 1.22451", \
+          "0.61773, 0.772746, 1.41927", \
+          "2.3329, 2.42268, 3.0813");
         }
       }
       timing () {
@@ -115,17 +115,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.54375, 0.54375, 1.3605", \
-          "0.54375, 0.679688, 1.29221", \
-          "2.17725, 2.31315, 2.8058");
+          "0.43125, 0.57111, 1.26535", \
+          "0.57111, 0.713888, 1.32654", \
+          "2.20461, 2.3679, 2.85338");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.4125, 0.55236, 1.20576", \
-          "0.59898, 0.719588, 1.38527", \
-          "2.31415, 2.42951, 3.02224");
+          "0.43125, 0.57111, 1.22451", \
+          "0.61773, 0.772746, 1.41927", \
+          "2.3329, 2.42268, 3.0813");
         }
       }
       timing () {
@@ -135,17 +135,17 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.25, -0.38986, -1.0841", \
-          "-0.31993, -0.471445, -1.10447", \
-          "-0.728305, -0.844901, -1.49545");
+          "-0.278125, -0.417985, -1.11222", \
+          "-0.35971, -0.505398, -1.15593", \
+          "-0.84976, -0.943024, -1.61108");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.278125, -0.417985, -1.03055", \
-          "-0.348055, -0.47626, -1.12094", \
-          "-0.674755, -0.820532, -1.6349");
+          "-0.30625, -0.44611, -1.09951", \
+          "-0.37618, -0.527695, -1.18114", \
+          "-0.743718, -0.921569, -1.79719");
         }
       }
       timing () {
@@ -155,120 +155,120 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.25, -0.38986, -1.0841", \
-          "-0.31993, -0.471445, -1.10447", \
-          "-0.728305, -0.844901, -1.49545");
+          "-0.278125, -0.417985, -1.11222", \
+          "-0.35971, -0.505398, -1.15593", \
+          "-0.84976, -0.943024, -1.61108");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.278125, -0.417985, -1.03055", \
-          "-0.348055, -0.47626, -1.12094", \
-          "-0.674755, -0.820532, -1.6349");
+          "-0.30625, -0.44611, -1.09951", \
+          "-0.37618, -0.527695, -1.18114", \
+          "-0.743718, -0.921569, -1.79719");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00847674, 0.0080403, 0.00765609, 0.0079283, 0.00882508");
+          values ("0.00767705, 0.00721162, 0.00680102, 0.00705119, 0.00794308");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0110663, 0.0105513, 0.0101997, 0.010504, 0.0113693");
+          values ("0.011483, 0.0109803, 0.0106165, 0.0108967, 0.0117539");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.008677, 0.00817887, 0.00779369, 0.00806455, 0.00896932");
+          values ("0.00874375, 0.00821166, 0.00779498, 0.00806244, 0.00896407");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0108794, 0.0104246, 0.0100789, 0.0103735, 0.0112335");
+          values ("0.0101055, 0.00963018, 0.009266, 0.00953544, 0.0103873");
         }
       }
     }
     pin (GATE_A) {
       direction : input;
       clock : true;
-      capacitance : 0.0123991;
-      rise_capacitance : 0.0124292;
-      fall_capacitance : 0.012369;
+      capacitance : 0.016284;
+      rise_capacitance : 0.0162945;
+      fall_capacitance : 0.0162735;
       timing () {
         related_pin : "GATE_A";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.3375, 0.586129, 2.01179");
+          values ("0.375, 0.617067, 2.08343");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00744295, 0.00708226, 0.00687231, 0.00693814, 0.00725946");
+          values ("0.00771664, 0.00738563, 0.00719375, 0.00727484, 0.0076028");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0021884, 0.0019908, 0.00178034, 0.00180802, 0.0021688");
+          values ("0.00195726, 0.00171834, 0.00148883, 0.00150105, 0.00185396");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00668257, 0.00633117, 0.00612265, 0.00619261, 0.00651802");
+          values ("0.00765777, 0.00732253, 0.00712717, 0.00720879, 0.00753913");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00297529, 0.00277295, 0.00256875, 0.00261246, 0.00298517");
+          values ("0.00205456, 0.00182086, 0.00160385, 0.00163816, 0.00200834");
         }
       }
     }
     pin (GATE_B) {
       direction : input;
       clock : true;
-      capacitance : 0.0119594;
-      rise_capacitance : 0.0119491;
-      fall_capacitance : 0.0119698;
+      capacitance : 0.0173086;
+      rise_capacitance : 0.0172204;
+      fall_capacitance : 0.0173969;
       timing () {
         related_pin : "GATE_B";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.3375, 0.586129, 2.01179");
+          values ("0.375, 0.617067, 2.08343");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00744295, 0.00708226, 0.00687231, 0.00693814, 0.00725946");
+          values ("0.00771664, 0.00738563, 0.00719375, 0.00727484, 0.0076028");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0021884, 0.0019908, 0.00178034, 0.00180802, 0.0021688");
+          values ("0.00195726, 0.00171834, 0.00148883, 0.00150105, 0.00185396");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00668257, 0.00633117, 0.00612265, 0.00619261, 0.00651802");
+          values ("0.00765777, 0.00732253, 0.00712717, 0.00720879, 0.00753913");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00297529, 0.00277295, 0.00256875, 0.00261246, 0.00298517");
+          values ("0.00205456, 0.00182086, 0.00160385, 0.00163816, 0.00200834");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.15675;
+      max_capacitance : 0.15679;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -277,41 +277,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.634515, 0.895759, 1.35673, 2.62742, 3.94595", \
-          "0.667921, 0.929152, 1.3902, 2.6609, 3.97943", \
-          "0.777065, 1.03827, 1.49915, 2.76986, 4.08841", \
-          "1.13171, 1.39395, 1.85435, 3.12444, 4.44296", \
-          "1.46501, 1.72878, 2.1893, 3.45863, 4.77698");
+          "0.661132, 0.916217, 1.36998, 2.63354, 3.94967", \
+          "0.694365, 0.94945, 1.40323, 2.66677, 3.98292", \
+          "0.803557, 1.05858, 1.51234, 2.77601, 4.09217", \
+          "1.16434, 1.41971, 1.87338, 3.13695, 4.45316", \
+          "1.5022, 1.75869, 2.21271, 3.47601, 4.79222");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.103221, 0.435375, 1.07681, 2.86589, 4.72984", \
-          "0.103416, 0.435329, 1.07681, 2.86588, 4.72983", \
-          "0.103443, 0.435401, 1.07681, 2.86591, 4.72983", \
-          "0.103435, 0.435352, 1.07679, 2.86589, 4.72982", \
-          "0.103433, 0.435748, 1.07727, 2.86589, 4.72982");
+          "0.101552, 0.43455, 1.07611, 2.86524, 4.72918", \
+          "0.101586, 0.43455, 1.07612, 2.86524, 4.72918", \
+          "0.101604, 0.434546, 1.07612, 2.86524, 4.72919", \
+          "0.101629, 0.434543, 1.07608, 2.86524, 4.72918", \
+          "0.101954, 0.434563, 1.07632, 2.86524, 4.72918");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.685333, 0.927074, 1.32341, 2.40903, 3.53547", \
-          "0.718691, 0.960402, 1.35672, 2.44232, 3.56877", \
-          "0.825661, 1.06727, 1.46347, 2.54907, 3.67563", \
-          "1.16281, 1.40472, 1.80034, 2.88572, 4.01246", \
-          "1.45058, 1.69324, 2.08908, 3.17421, 4.30091");
+          "0.72091, 0.953128, 1.34296, 2.42395, 3.54907", \
+          "0.754115, 0.986277, 1.37615, 2.45718, 3.58226", \
+          "0.861119, 1.09316, 1.48297, 2.56395, 3.68911", \
+          "1.20527, 1.43731, 1.82689, 2.90788, 4.03329", \
+          "1.50513, 1.73805, 2.1279, 3.20897, 4.33431");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.10608, 0.373352, 0.896347, 2.36842, 3.90274", \
-          "0.106075, 0.373342, 0.896343, 2.36842, 3.90275", \
-          "0.106054, 0.373333, 0.896345, 2.36842, 3.90274", \
-          "0.105772, 0.373229, 0.896311, 2.36841, 3.90274", \
-          "0.105218, 0.37384, 0.897352, 2.36853, 3.90274");
+          "0.10383, 0.372061, 0.895113, 2.36734, 3.90166", \
+          "0.103902, 0.372066, 0.895162, 2.36732, 3.90166", \
+          "0.103638, 0.37204, 0.895161, 2.36734, 3.90166", \
+          "0.103902, 0.371965, 0.895114, 2.36733, 3.90166", \
+          "0.104233, 0.372359, 0.895744, 2.36738, 3.90166");
         }
       }
       internal_power () {
@@ -320,21 +320,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0544042, 0.0547695, 0.055172, 0.055626, 0.0557919", \
-          "0.0543802, 0.0547393, 0.0551451, 0.0556014, 0.0557671", \
-          "0.0565166, 0.0568655, 0.0572524, 0.0577104, 0.0578756", \
-          "0.0650856, 0.0654842, 0.0658345, 0.0662476, 0.0664171", \
-          "0.0752415, 0.0757058, 0.0760227, 0.0763773, 0.076536");
+          "0.0563534, 0.0564511, 0.0564592, 0.0565264, 0.0565723", \
+          "0.0563421, 0.0564342, 0.0564432, 0.0565197, 0.0565593", \
+          "0.0583935, 0.058469, 0.0584749, 0.0585463, 0.0585881", \
+          "0.0676631, 0.067745, 0.0677338, 0.0677918, 0.0678383", \
+          "0.0785372, 0.0786689, 0.0786477, 0.0786758, 0.0787197");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0542608, 0.0548401, 0.0553002, 0.0557088, 0.0558591", \
-          "0.0541817, 0.0547485, 0.0552004, 0.055601, 0.0557493", \
-          "0.0567008, 0.0572396, 0.0576811, 0.0580697, 0.0582184", \
-          "0.0656527, 0.0662213, 0.066588, 0.0669318, 0.0670694", \
-          "0.0738923, 0.0744701, 0.074783, 0.0750709, 0.0751908");
+          "0.0560878, 0.0561858, 0.056237, 0.0563582, 0.0564263", \
+          "0.055959, 0.0560431, 0.0560851, 0.0562006, 0.0562642", \
+          "0.0584014, 0.0584528, 0.0584821, 0.0585839, 0.0586494", \
+          "0.0671286, 0.0671725, 0.0671549, 0.0672092, 0.0672596", \
+          "0.0753804, 0.0754338, 0.0753844, 0.0754333, 0.0754572");
         }
       }
       timing () {
@@ -345,41 +345,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.697782, 0.958332, 1.41756, 2.68806, 4.00734", \
-          "0.729844, 0.990485, 1.44935, 2.71954, 4.0388", \
-          "0.844969, 1.10555, 1.56421, 2.83348, 4.15252", \
-          "1.29742, 1.55863, 2.01742, 3.28535, 4.60336", \
-          "1.76237, 2.0246, 2.48346, 3.75079, 5.0683");
+          "0.728239, 0.983428, 1.43599, 2.69918, 4.01573", \
+          "0.758866, 1.01404, 1.46652, 2.72942, 4.04601", \
+          "0.8732, 1.12835, 1.58071, 2.84292, 4.1593", \
+          "1.33395, 1.58928, 2.04189, 3.3034, 4.61895", \
+          "1.81827, 2.07446, 2.52737, 3.78851, 5.10365");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.102951, 0.435329, 1.07681, 2.8659, 4.72983", \
-          "0.102967, 0.435436, 1.07676, 2.86589, 4.72984", \
-          "0.102964, 0.435437, 1.07681, 2.86589, 4.72984", \
-          "0.103076, 0.435398, 1.0768, 2.8659, 4.72984", \
-          "0.102863, 0.435131, 1.07667, 2.86589, 4.72983");
+          "0.101163, 0.434542, 1.07608, 2.86523, 4.72918", \
+          "0.101177, 0.434532, 1.07611, 2.86525, 4.72919", \
+          "0.101173, 0.434539, 1.07612, 2.86522, 4.72919", \
+          "0.101434, 0.434531, 1.07612, 2.86523, 4.72917", \
+          "0.101433, 0.434242, 1.07603, 2.8652, 4.72917");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.673571, 0.917026, 1.31236, 2.39659, 3.52262", \
-          "0.703467, 0.946761, 1.34183, 2.42614, 3.55225", \
-          "0.817746, 1.0608, 1.4553, 2.53954, 3.66581", \
-          "1.29769, 1.53957, 1.93408, 3.01773, 4.14416", \
-          "1.79309, 2.03399, 2.42871, 3.51247, 4.63877");
+          "0.72758, 0.959438, 1.34923, 2.42999, 3.55492", \
+          "0.757722, 0.989436, 1.37903, 2.45975, 3.58482", \
+          "0.872153, 1.1038, 1.49286, 2.57341, 3.69869", \
+          "1.35249, 1.58351, 1.97244, 3.05231, 4.17743", \
+          "1.86242, 2.0932, 2.48186, 3.56163, 4.68645");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.105141, 0.37285, 0.896227, 2.36835, 3.90269", \
-          "0.105122, 0.372917, 0.896228, 2.36835, 3.9027", \
-          "0.105142, 0.372906, 0.896191, 2.36836, 3.9027", \
-          "0.105721, 0.373194, 0.89625, 2.36835, 3.90268", \
-          "0.106196, 0.373496, 0.896285, 2.36836, 3.9027");
+          "0.104282, 0.372016, 0.895041, 2.36727, 3.90162", \
+          "0.104207, 0.37202, 0.895062, 2.36726, 3.90162", \
+          "0.104299, 0.372033, 0.895092, 2.36726, 3.90163", \
+          "0.104076, 0.372001, 0.895103, 2.3673, 3.90165", \
+          "0.104113, 0.372262, 0.89518, 2.36732, 3.90165");
         }
       }
       timing () {
@@ -390,41 +390,41 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.697782, 0.958332, 1.41756, 2.68806, 4.00734", \
-          "0.729844, 0.990485, 1.44935, 2.71954, 4.0388", \
-          "0.844969, 1.10555, 1.56421, 2.83348, 4.15252", \
-          "1.29742, 1.55863, 2.01742, 3.28535, 4.60336", \
-          "1.76237, 2.0246, 2.48346, 3.75079, 5.0683");
+          "0.728239, 0.983428, 1.43599, 2.69918, 4.01573", \
+          "0.758866, 1.01404, 1.46652, 2.72942, 4.04601", \
+          "0.8732, 1.12835, 1.58071, 2.84292, 4.1593", \
+          "1.33395, 1.58928, 2.04189, 3.3034, 4.61895", \
+          "1.81827, 2.07446, 2.52737, 3.78851, 5.10365");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.102951, 0.435329, 1.07681, 2.8659, 4.72983", \
-          "0.102967, 0.435436, 1.07676, 2.86589, 4.72984", \
-          "0.102964, 0.435437, 1.07681, 2.86589, 4.72984", \
-          "0.103076, 0.435398, 1.0768, 2.8659, 4.72984", \
-          "0.102863, 0.435131, 1.07667, 2.86589, 4.72983");
+          "0.101163, 0.434542, 1.07608, 2.86523, 4.72918", \
+          "0.101177, 0.434532, 1.07611, 2.86525, 4.72919", \
+          "0.101173, 0.434539, 1.07612, 2.86522, 4.72919", \
+          "0.101434, 0.434531, 1.07612, 2.86523, 4.72917", \
+          "0.101433, 0.434242, 1.07603, 2.8652, 4.72917");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.673571, 0.917026, 1.31236, 2.39659, 3.52262", \
-          "0.703467, 0.946761, 1.34183, 2.42614, 3.55225", \
-          "0.817746, 1.0608, 1.4553, 2.53954, 3.66581", \
-          "1.29769, 1.53957, 1.93408, 3.01773, 4.14416", \
-          "1.79309, 2.03399, 2.42871, 3.51247, 4.63877");
+          "0.72758, 0.959438, 1.34923, 2.42999, 3.55492", \
+          "0.757722, 0.989436, 1.37903, 2.45975, 3.58482", \
+          "0.872153, 1.1038, 1.49286, 2.57341, 3.69869", \
+          "1.35249, 1.58351, 1.97244, 3.05231, 4.17743", \
+          "1.86242, 2.0932, 2.48186, 3.56163, 4.68645");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.105141, 0.37285, 0.896227, 2.36835, 3.90269", \
-          "0.105122, 0.372917, 0.896228, 2.36835, 3.9027", \
-          "0.105142, 0.372906, 0.896191, 2.36836, 3.9027", \
-          "0.105721, 0.373194, 0.89625, 2.36835, 3.90268", \
-          "0.106196, 0.373496, 0.896285, 2.36836, 3.9027");
+          "0.104282, 0.372016, 0.895041, 2.36727, 3.90162", \
+          "0.104207, 0.37202, 0.895062, 2.36726, 3.90162", \
+          "0.104299, 0.372033, 0.895092, 2.36726, 3.90163", \
+          "0.104076, 0.372001, 0.895103, 2.3673, 3.90165", \
+          "0.104113, 0.372262, 0.89518, 2.36732, 3.90165");
         }
       }
       internal_power () {
@@ -433,21 +433,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0583653, 0.0586485, 0.0588758, 0.0592433, 0.0594216", \
-          "0.0586426, 0.0589347, 0.0591355, 0.0594853, 0.0596644", \
-          "0.0612529, 0.0615297, 0.0617038, 0.061995, 0.0621633", \
-          "0.0749353, 0.0752337, 0.0754161, 0.0756257, 0.0757352", \
-          "0.0885521, 0.088912, 0.0890923, 0.0892537, 0.0893297");
+          "0.0602968, 0.0603527, 0.0602315, 0.0602143, 0.0602532", \
+          "0.0600294, 0.0600781, 0.0599442, 0.059917, 0.059956", \
+          "0.0615677, 0.0616076, 0.0614636, 0.06139, 0.0614149", \
+          "0.0726876, 0.0727272, 0.072583, 0.0724546, 0.072437", \
+          "0.0852486, 0.085341, 0.0852125, 0.085051, 0.0850044");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0573721, 0.0580226, 0.0583603, 0.0586563, 0.0587617", \
-          "0.0568129, 0.0574462, 0.0577677, 0.0580583, 0.0581633", \
-          "0.0590326, 0.0596356, 0.0599164, 0.0601977, 0.0603221", \
-          "0.0727822, 0.0732891, 0.0735689, 0.073803, 0.0739261", \
-          "0.0871183, 0.0875402, 0.0878312, 0.088068, 0.0881806");
+          "0.0570558, 0.057051, 0.0570653, 0.0571666, 0.0572077", \
+          "0.0563803, 0.0563719, 0.0563716, 0.0564626, 0.0565209", \
+          "0.0578532, 0.0578307, 0.0577938, 0.0578642, 0.0579298", \
+          "0.0698306, 0.0697473, 0.0696803, 0.0696818, 0.0697387", \
+          "0.0830716, 0.0829677, 0.0828746, 0.0828668, 0.0828883");
         }
       }
       internal_power () {
@@ -456,21 +456,21 @@ library (ogslice_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0583653, 0.0586485, 0.0588758, 0.0592433, 0.0594216", \
-          "0.0586426, 0.0589347, 0.0591355, 0.0594853, 0.0596644", \
-          "0.0612529, 0.0615297, 0.0617038, 0.061995, 0.0621633", \
-          "0.0749353, 0.0752337, 0.0754161, 0.0756257, 0.0757352", \
-          "0.0885521, 0.088912, 0.0890923, 0.0892537, 0.0893297");
+          "0.0602968, 0.0603527, 0.0602315, 0.0602143, 0.0602532", \
+          "0.0600294, 0.0600781, 0.0599442, 0.059917, 0.059956", \
+          "0.0615677, 0.0616076, 0.0614636, 0.06139, 0.0614149", \
+          "0.0726876, 0.0727272, 0.072583, 0.0724546, 0.072437", \
+          "0.0852486, 0.085341, 0.0852125, 0.085051, 0.0850044");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0573721, 0.0580226, 0.0583603, 0.0586563, 0.0587617", \
-          "0.0568129, 0.0574462, 0.0577677, 0.0580583, 0.0581633", \
-          "0.0590326, 0.0596356, 0.0599164, 0.0601977, 0.0603221", \
-          "0.0727822, 0.0732891, 0.0735689, 0.073803, 0.0739261", \
-          "0.0871183, 0.0875402, 0.0878312, 0.088068, 0.0881806");
+          "0.0570558, 0.057051, 0.0570653, 0.0571666, 0.0572077", \
+          "0.0563803, 0.0563719, 0.0563716, 0.0564626, 0.0565209", \
+          "0.0578532, 0.0578307, 0.0577938, 0.0578642, 0.0579298", \
+          "0.0698306, 0.0697473, 0.0696803, 0.0696818, 0.0697387", \
+          "0.0830716, 0.0829677, 0.0828746, 0.0828668, 0.0828883");
         }
       }
     }

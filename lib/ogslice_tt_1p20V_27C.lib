@@ -53,30 +53,30 @@ library (ogslice_tt_1p20V_27C) {
     index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
   }
   cell (ogslice_dice_latch_1) {
-    area : 123.379;
-    cell_leakage_power : 394.769;
+    area : 127.008;
+    cell_leakage_power : 392.901;
     leakage_power () {
-      value : 252.204;
+      value : 243.609;
       when : "!D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 361.83;
+      value : 340.111;
       when : "!D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 418.356;
+      value : 396.629;
       when : "D&!GATE_A&!GATE_B&!Q";
     }
     leakage_power () {
-      value : 278.788;
+      value : 270.481;
       when : "D&!GATE_A&!GATE_B&Q";
     }
     leakage_power () {
-      value : 515.315;
+      value : 539.883;
       when : "!D&GATE_A&GATE_B&!Q";
     }
     leakage_power () {
-      value : 542.123;
+      value : 566.691;
       when : "D&GATE_A&GATE_B&Q";
     }
     latch (IQ, IQN) {
@@ -85,9 +85,9 @@ library (ogslice_tt_1p20V_27C) {
     }
     pin (D) {
       direction : input;
-      capacitance : 0.016901;
-      rise_capacitance : 0.0170378;
-      fall_capacitance : 0.0167642;
+      capacitance : 0.01678;
+      rise_capacitance : 0.0168689;
+      fall_capacitance : 0.016691;
       timing () {
         related_pin : "GATE_A";
         timing_type : setup_falling;
@@ -95,17 +95,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.31875, 0.4353, 0.884513", \
-          "0.400335, 0.534368, 0.974886", \
-          "2.11551, 2.22637, 2.39293");
+          "0.328125, 0.3864, 0.917288", \
+          "0.421365, 0.543743, 0.995961", \
+          "2.21821, 2.25899, 2.42003");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.25, 0.38986, 0.839072", \
-          "0.45979, 0.587995, 1.04023", \
-          "2.17496, 2.32074, 2.67301");
+          "0.275, 0.41486, 0.864073", \
+          "0.48479, 0.589685, 1.05358", \
+          "2.19997, 2.33409, 2.71623");
         }
       }
       timing () {
@@ -115,17 +115,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.31875, 0.4353, 0.884513", \
-          "0.400335, 0.534368, 0.974886", \
-          "2.11551, 2.22637, 2.39293");
+          "0.328125, 0.3864, 0.917288", \
+          "0.421365, 0.543743, 0.995961", \
+          "2.21821, 2.25899, 2.42003");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "0.25, 0.38986, 0.839072", \
-          "0.45979, 0.587995, 1.04023", \
-          "2.17496, 2.32074, 2.67301");
+          "0.275, 0.41486, 0.864073", \
+          "0.48479, 0.589685, 1.05358", \
+          "2.19997, 2.33409, 2.71623");
         }
       }
       timing () {
@@ -135,17 +135,17 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.146875, -0.263425, -0.753475", \
-          "-0.22846, -0.362493, -0.782592", \
-          "-0.55516, -0.642597, -1.12098");
+          "-0.165625, -0.282175, -0.772225", \
+          "-0.24721, -0.381242, -0.842175", \
+          "-0.655585, -0.743017, -1.22153");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.175, -0.29155, -0.740762", \
-          "-0.24493, -0.36148, -0.836983", \
-          "-0.530793, -0.650324, -1.41794");
+          "-0.184375, -0.300925, -0.790975", \
+          "-0.277615, -0.40582, -0.88426", \
+          "-0.604315, -0.750093, -1.57315");
         }
       }
       timing () {
@@ -155,120 +155,120 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.146875, -0.263425, -0.753475", \
-          "-0.22846, -0.362493, -0.782592", \
-          "-0.55516, -0.642597, -1.12098");
+          "-0.165625, -0.282175, -0.772225", \
+          "-0.24721, -0.381242, -0.842175", \
+          "-0.655585, -0.743017, -1.22153");
         }
         fall_constraint (constraint_3x3) {
           index_1 ("0.0186, 0.3294, 2.5074");
           index_2 ("0.0186, 0.3294, 2.5074");
           values ( \
-          "-0.175, -0.29155, -0.740762", \
-          "-0.24493, -0.36148, -0.836983", \
-          "-0.530793, -0.650324, -1.41794");
+          "-0.184375, -0.300925, -0.790975", \
+          "-0.277615, -0.40582, -0.88426", \
+          "-0.604315, -0.750093, -1.57315");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0104304, 0.00978841, 0.00956001, 0.0110891, 0.0140365");
+          values ("0.00939004, 0.00870662, 0.00845245, 0.00997651, 0.0129304");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0135102, 0.0127803, 0.0126632, 0.0142752, 0.0172446");
+          values ("0.0140061, 0.0132793, 0.0131441, 0.0147445, 0.0177101");
         }
       }
       internal_power () {
         when : "!GATE_A&!GATE_B&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0105927, 0.0098951, 0.00966035, 0.0111953, 0.014151");
+          values ("0.0106381, 0.00989254, 0.00965044, 0.0111853, 0.0141551");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.0133559, 0.0126854, 0.0125549, 0.0141676, 0.0171267");
+          values ("0.0123168, 0.0116156, 0.0114644, 0.0130682, 0.0160273");
         }
       }
     }
     pin (GATE_A) {
       direction : input;
       clock : true;
-      capacitance : 0.0126085;
-      rise_capacitance : 0.0126392;
-      fall_capacitance : 0.0125778;
+      capacitance : 0.0166212;
+      rise_capacitance : 0.016635;
+      fall_capacitance : 0.0166074;
       timing () {
         related_pin : "GATE_A";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.20625, 0.463368, 1.62682");
+          values ("0.2375, 0.488368, 1.61554");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00913112, 0.00865562, 0.00851285, 0.00908476, 0.0101874");
+          values ("0.00950084, 0.00906358, 0.00894076, 0.00952982, 0.0106394");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00262708, 0.00230505, 0.00212442, 0.00274982, 0.00402335");
+          values ("0.00230511, 0.00193456, 0.00173285, 0.00234146, 0.00360611");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00818233, 0.00771303, 0.00757177, 0.00815422, 0.00926013");
+          values ("0.00941027, 0.00896766, 0.00883954, 0.00943655, 0.0105463");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.003596, 0.00326974, 0.00309057, 0.00373445, 0.00501892");
+          values ("0.0024235, 0.00205793, 0.00186575, 0.00249995, 0.00377927");
         }
       }
     }
     pin (GATE_B) {
       direction : input;
       clock : true;
-      capacitance : 0.0121112;
-      rise_capacitance : 0.0120959;
-      fall_capacitance : 0.0121264;
+      capacitance : 0.0176514;
+      rise_capacitance : 0.0175428;
+      fall_capacitance : 0.01776;
       timing () {
         related_pin : "GATE_B";
         timing_type : min_pulse_width;
         rise_constraint (pulse_3) {
           index_1 ("0.0186, 0.3294, 2.5074");
-          values ("0.20625, 0.463368, 1.62682");
+          values ("0.2375, 0.488368, 1.61554");
         }
       }
       internal_power () {
         when : "!D&!Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00913112, 0.00865562, 0.00851285, 0.00908476, 0.0101874");
+          values ("0.00950084, 0.00906358, 0.00894076, 0.00952982, 0.0106394");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00262708, 0.00230505, 0.00212442, 0.00274982, 0.00402335");
+          values ("0.00230511, 0.00193456, 0.00173285, 0.00234146, 0.00360611");
         }
       }
       internal_power () {
         when : "D&Q";
         rise_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.00818233, 0.00771303, 0.00757177, 0.00815422, 0.00926013");
+          values ("0.00941027, 0.00896766, 0.00883954, 0.00943655, 0.0105463");
         }
         fall_power (passive_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
-          values ("0.003596, 0.00326974, 0.00309057, 0.00373445, 0.00501892");
+          values ("0.0024235, 0.00205793, 0.00186575, 0.00249995, 0.00377927");
         }
       }
     }
     pin (Q) {
       direction : output;
       function : "IQ";
-      max_capacitance : 0.15675;
+      max_capacitance : 0.15679;
       timing () {
         related_pin : "D";
         timing_sense : positive_unate;
@@ -277,41 +277,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.377609, 0.54247, 0.833851, 1.63682, 2.47", \
-          "0.410511, 0.575376, 0.866719, 1.66968, 2.50286", \
-          "0.509128, 0.674088, 0.965191, 1.76814, 2.60139", \
-          "0.770827, 0.937009, 1.22803, 2.03034, 2.86352", \
-          "1.00085, 1.16754, 1.45819, 2.2604, 3.0935");
+          "0.394168, 0.555197, 0.841962, 1.64042, 2.47217", \
+          "0.426906, 0.587895, 0.874672, 1.6732, 2.5049", \
+          "0.52637, 0.687376, 0.974067, 1.77263, 2.60436", \
+          "0.794699, 0.95636, 1.24321, 2.04166, 2.87344", \
+          "1.02871, 1.19093, 1.4778, 2.27614, 3.10791");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0645737, 0.277655, 0.687907, 1.83252, 3.02499", \
-          "0.0644943, 0.277495, 0.687843, 1.8325, 3.02499", \
-          "0.0644954, 0.277704, 0.687933, 1.83248, 3.02499", \
-          "0.0648316, 0.277843, 0.688137, 1.83252, 3.02498", \
-          "0.0646671, 0.277655, 0.688275, 1.83296, 3.02522");
+          "0.0634945, 0.277221, 0.687508, 1.83214, 3.02462", \
+          "0.0635108, 0.277209, 0.687548, 1.83214, 3.02461", \
+          "0.0634831, 0.277256, 0.687496, 1.83214, 3.02462", \
+          "0.063799, 0.277256, 0.687576, 1.83219, 3.02462", \
+          "0.0639207, 0.277077, 0.687447, 1.8323, 3.02471");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.41573, 0.561015, 0.793734, 1.43049, 2.09142", \
-          "0.448071, 0.593294, 0.826021, 1.46276, 2.12369", \
-          "0.545558, 0.690735, 0.923411, 1.56013, 2.22106", \
-          "0.786167, 0.931854, 1.16444, 1.80099, 2.4619", \
-          "0.976307, 1.12158, 1.35358, 1.99066, 2.65184");
+          "0.437766, 0.576919, 0.805816, 1.43999, 2.10015", \
+          "0.469935, 0.60903, 0.837995, 1.47216, 2.13229", \
+          "0.567717, 0.706714, 0.935621, 1.56981, 2.22996", \
+          "0.816756, 0.956252, 1.18537, 1.81956, 2.47973", \
+          "1.01604, 1.15566, 1.38451, 2.01911, 2.67947");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0644891, 0.222305, 0.52955, 1.39803, 2.30352", \
-          "0.0644868, 0.222132, 0.529544, 1.39804, 2.30352", \
-          "0.0644405, 0.22222, 0.529512, 1.39803, 2.30351", \
-          "0.0642629, 0.22245, 0.529922, 1.39804, 2.30351", \
-          "0.06341, 0.222335, 0.530164, 1.39901, 2.30424");
+          "0.0634394, 0.221489, 0.528778, 1.39737, 2.30288", \
+          "0.0631653, 0.221531, 0.528772, 1.39737, 2.30288", \
+          "0.0632004, 0.221548, 0.528735, 1.39737, 2.30286", \
+          "0.0635059, 0.221666, 0.528981, 1.39739, 2.30288", \
+          "0.0632435, 0.221599, 0.529116, 1.39796, 2.30329");
         }
       }
       internal_power () {
@@ -320,21 +320,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0664699, 0.0669146, 0.067414, 0.0679626, 0.0681712", \
-          "0.0672092, 0.0676427, 0.0681324, 0.0686855, 0.0688881", \
-          "0.0725637, 0.072996, 0.0734636, 0.0740099, 0.0742189", \
-          "0.090009, 0.090553, 0.0909685, 0.0914299, 0.0916285", \
-          "0.110447, 0.111044, 0.111414, 0.111805, 0.111988");
+          "0.0692497, 0.0693602, 0.0693624, 0.0694462, 0.0694914", \
+          "0.0699277, 0.0700186, 0.070023, 0.0700981, 0.0701503", \
+          "0.0752958, 0.0753741, 0.0753733, 0.0754438, 0.0754961", \
+          "0.0941004, 0.0942155, 0.0942039, 0.0942592, 0.0943188", \
+          "0.115455, 0.115642, 0.115617, 0.115627, 0.115668");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0678062, 0.0685637, 0.0691099, 0.0695501, 0.0697161", \
-          "0.0685725, 0.0693234, 0.0698542, 0.0702875, 0.0704475", \
-          "0.074279, 0.0750179, 0.0755328, 0.0759501, 0.0761123", \
-          "0.0892173, 0.0899736, 0.09038, 0.0907538, 0.0908744", \
-          "0.103749, 0.104507, 0.104843, 0.105144, 0.105279");
+          "0.0702493, 0.0703674, 0.0704077, 0.0705171, 0.0705825", \
+          "0.070928, 0.0710197, 0.0710607, 0.0711619, 0.0712165", \
+          "0.0764688, 0.0765208, 0.0765473, 0.0766466, 0.0766971", \
+          "0.0912596, 0.0913375, 0.0913245, 0.0913824, 0.0914093", \
+          "0.106281, 0.106376, 0.106333, 0.106351, 0.106382");
         }
       }
       timing () {
@@ -345,41 +345,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.408438, 0.572943, 0.862848, 1.66544, 2.49904", \
-          "0.441692, 0.606133, 0.895985, 1.69819, 2.5318", \
-          "0.556285, 0.72071, 1.01058, 1.81226, 2.64555", \
-          "0.922155, 1.08742, 1.37733, 2.17829, 3.01089", \
-          "1.26964, 1.43566, 1.72548, 2.5259, 3.35835");
+          "0.42739, 0.588442, 0.874276, 1.67225, 2.5042", \
+          "0.459852, 0.620939, 0.906697, 1.70447, 2.53636", \
+          "0.574357, 0.735319, 1.02113, 1.81853, 2.65023", \
+          "0.954851, 1.11642, 1.40246, 2.19955, 3.03073", \
+          "1.31821, 1.48038, 1.7666, 2.5634, 3.39442");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0645576, 0.277748, 0.687913, 1.83253, 3.02497", \
-          "0.0645734, 0.277749, 0.687905, 1.8325, 3.02499", \
-          "0.0645787, 0.277653, 0.687939, 1.83253, 3.02499", \
-          "0.0645318, 0.277594, 0.687926, 1.83252, 3.02497", \
-          "0.0641478, 0.277526, 0.687524, 1.83238, 3.02495");
+          "0.0633575, 0.277184, 0.687551, 1.83215, 3.02461", \
+          "0.0631043, 0.277195, 0.687543, 1.83215, 3.02461", \
+          "0.0633555, 0.277247, 0.687547, 1.83213, 3.0246", \
+          "0.0631359, 0.277086, 0.687544, 1.83213, 3.0246", \
+          "0.0633235, 0.277054, 0.687222, 1.83206, 3.02462");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.388481, 0.534489, 0.766458, 1.4026, 2.06329", \
-          "0.420705, 0.566545, 0.798396, 1.43445, 2.09521", \
-          "0.538054, 0.68374, 0.915281, 1.55115, 2.21197", \
-          "0.937776, 1.08252, 1.31441, 1.95021, 2.61097", \
-          "1.29866, 1.44293, 1.67485, 2.31087, 2.97151");
+          "0.423852, 0.562832, 0.791708, 1.42579, 2.0859", \
+          "0.455854, 0.594967, 0.823543, 1.45766, 2.1178", \
+          "0.572592, 0.711496, 0.939894, 1.5737, 2.23393", \
+          "0.979899, 1.11822, 1.34671, 1.98013, 2.64012", \
+          "1.35451, 1.49291, 1.72112, 2.35459, 3.01447");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0637806, 0.22176, 0.529431, 1.398, 2.3035", \
-          "0.0637453, 0.221721, 0.529413, 1.398, 2.3035", \
-          "0.063767, 0.221919, 0.529444, 1.398, 2.30349", \
-          "0.0647086, 0.222332, 0.529455, 1.39799, 2.30348", \
-          "0.0647086, 0.222521, 0.529687, 1.3981, 2.30356");
+          "0.0634757, 0.22145, 0.528727, 1.39735, 2.30284", \
+          "0.0632859, 0.221439, 0.528765, 1.39734, 2.30286", \
+          "0.0635124, 0.221405, 0.52876, 1.39734, 2.30284", \
+          "0.0634366, 0.221431, 0.528804, 1.39738, 2.30288", \
+          "0.0632723, 0.221596, 0.528949, 1.39744, 2.30291");
         }
       }
       timing () {
@@ -390,41 +390,41 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.408438, 0.572943, 0.862848, 1.66544, 2.49904", \
-          "0.441692, 0.606133, 0.895985, 1.69819, 2.5318", \
-          "0.556285, 0.72071, 1.01058, 1.81226, 2.64555", \
-          "0.922155, 1.08742, 1.37733, 2.17829, 3.01089", \
-          "1.26964, 1.43566, 1.72548, 2.5259, 3.35835");
+          "0.42739, 0.588442, 0.874276, 1.67225, 2.5042", \
+          "0.459852, 0.620939, 0.906697, 1.70447, 2.53636", \
+          "0.574357, 0.735319, 1.02113, 1.81853, 2.65023", \
+          "0.954851, 1.11642, 1.40246, 2.19955, 3.03073", \
+          "1.31821, 1.48038, 1.7666, 2.5634, 3.39442");
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0645576, 0.277748, 0.687913, 1.83253, 3.02497", \
-          "0.0645734, 0.277749, 0.687905, 1.8325, 3.02499", \
-          "0.0645787, 0.277653, 0.687939, 1.83253, 3.02499", \
-          "0.0645318, 0.277594, 0.687926, 1.83252, 3.02497", \
-          "0.0641478, 0.277526, 0.687524, 1.83238, 3.02495");
+          "0.0633575, 0.277184, 0.687551, 1.83215, 3.02461", \
+          "0.0631043, 0.277195, 0.687543, 1.83215, 3.02461", \
+          "0.0633555, 0.277247, 0.687547, 1.83213, 3.0246", \
+          "0.0631359, 0.277086, 0.687544, 1.83213, 3.0246", \
+          "0.0633235, 0.277054, 0.687222, 1.83206, 3.02462");
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.388481, 0.534489, 0.766458, 1.4026, 2.06329", \
-          "0.420705, 0.566545, 0.798396, 1.43445, 2.09521", \
-          "0.538054, 0.68374, 0.915281, 1.55115, 2.21197", \
-          "0.937776, 1.08252, 1.31441, 1.95021, 2.61097", \
-          "1.29866, 1.44293, 1.67485, 2.31087, 2.97151");
+          "0.423852, 0.562832, 0.791708, 1.42579, 2.0859", \
+          "0.455854, 0.594967, 0.823543, 1.45766, 2.1178", \
+          "0.572592, 0.711496, 0.939894, 1.5737, 2.23393", \
+          "0.979899, 1.11822, 1.34671, 1.98013, 2.64012", \
+          "1.35451, 1.49291, 1.72112, 2.35459, 3.01447");
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0637806, 0.22176, 0.529431, 1.398, 2.3035", \
-          "0.0637453, 0.221721, 0.529413, 1.398, 2.3035", \
-          "0.063767, 0.221919, 0.529444, 1.398, 2.30349", \
-          "0.0647086, 0.222332, 0.529455, 1.39799, 2.30348", \
-          "0.0647086, 0.222521, 0.529687, 1.3981, 2.30356");
+          "0.0634757, 0.22145, 0.528727, 1.39735, 2.30284", \
+          "0.0632859, 0.221439, 0.528765, 1.39734, 2.30286", \
+          "0.0635124, 0.221405, 0.52876, 1.39734, 2.30284", \
+          "0.0634366, 0.221431, 0.528804, 1.39738, 2.30288", \
+          "0.0632723, 0.221596, 0.528949, 1.39744, 2.30291");
         }
       }
       internal_power () {
@@ -433,21 +433,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0695887, 0.0699812, 0.0702501, 0.0706663, 0.0708683", \
-          "0.0705899, 0.070959, 0.0712258, 0.0715891, 0.0717916", \
-          "0.0778632, 0.0782391, 0.0784977, 0.0787901, 0.0789593", \
-          "0.103193, 0.103651, 0.103901, 0.104104, 0.104188", \
-          "0.12793, 0.128466, 0.128715, 0.128877, 0.128926");
+          "0.072571, 0.0726855, 0.0725226, 0.0724507, 0.0724838", \
+          "0.0727324, 0.0728425, 0.0726753, 0.0725678, 0.0725894", \
+          "0.0778652, 0.0779453, 0.0777695, 0.0776295, 0.0776366", \
+          "0.10064, 0.100771, 0.100612, 0.100421, 0.100357", \
+          "0.123737, 0.123913, 0.123799, 0.12358, 0.123495");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0684735, 0.0693516, 0.0697045, 0.0700176, 0.0701266", \
-          "0.0685095, 0.0693491, 0.0696879, 0.0699714, 0.0700917", \
-          "0.0752218, 0.0760261, 0.0763136, 0.0765812, 0.0767202", \
-          "0.10135, 0.101975, 0.1023, 0.102554, 0.102682", \
-          "0.126689, 0.127243, 0.127559, 0.127823, 0.127921");
+          "0.0687027, 0.0687588, 0.0687309, 0.0687916, 0.0688484", \
+          "0.0684019, 0.0684535, 0.0683917, 0.0684568, 0.0685138", \
+          "0.0735878, 0.0736128, 0.0735262, 0.0735423, 0.0736011", \
+          "0.0979694, 0.0978976, 0.0978001, 0.0977505, 0.0977821", \
+          "0.12124, 0.121167, 0.121024, 0.120965, 0.120975");
         }
       }
       internal_power () {
@@ -456,21 +456,21 @@ library (ogslice_tt_1p20V_27C) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0695887, 0.0699812, 0.0702501, 0.0706663, 0.0708683", \
-          "0.0705899, 0.070959, 0.0712258, 0.0715891, 0.0717916", \
-          "0.0778632, 0.0782391, 0.0784977, 0.0787901, 0.0789593", \
-          "0.103193, 0.103651, 0.103901, 0.104104, 0.104188", \
-          "0.12793, 0.128466, 0.128715, 0.128877, 0.128926");
+          "0.072571, 0.0726855, 0.0725226, 0.0724507, 0.0724838", \
+          "0.0727324, 0.0728425, 0.0726753, 0.0725678, 0.0725894", \
+          "0.0778652, 0.0779453, 0.0777695, 0.0776295, 0.0776366", \
+          "0.10064, 0.100771, 0.100612, 0.100421, 0.100357", \
+          "0.123737, 0.123913, 0.123799, 0.12358, 0.123495");
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
           values ( \
-          "0.0684735, 0.0693516, 0.0697045, 0.0700176, 0.0701266", \
-          "0.0685095, 0.0693491, 0.0696879, 0.0699714, 0.0700917", \
-          "0.0752218, 0.0760261, 0.0763136, 0.0765812, 0.0767202", \
-          "0.10135, 0.101975, 0.1023, 0.102554, 0.102682", \
-          "0.126689, 0.127243, 0.127559, 0.127823, 0.127921");
+          "0.0687027, 0.0687588, 0.0687309, 0.0687916, 0.0688484", \
+          "0.0684019, 0.0684535, 0.0683917, 0.0684568, 0.0685138", \
+          "0.0735878, 0.0736128, 0.0735262, 0.0735423, 0.0736011", \
+          "0.0979694, 0.0978976, 0.0978001, 0.0977505, 0.0977821", \
+          "0.12124, 0.121167, 0.121024, 0.120965, 0.120975");
         }
       }
     }

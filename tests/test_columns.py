@@ -156,8 +156,9 @@ def test_pins_lie_on_the_pin_grid():
     assert all(grid.on(pin.x) for pin in layout.pins if pin.low is None)
 
 
-# X2's drivers right after X1's, across one shared VSS strip: one diffusion then holds DB2 and GATE_BA
-CROWDED_ROW = ("NA1", "NA2", "W1A", "W1B", "S1", "S2", "W2B", "W2A", "D2", "OUT")
+# the pmos of the DB2 inverter shares VDD with the GATE_BA NAND's, so one diffusion holds both nets
+CROWDED_ROW = ("NA1", "NA2", "D2", "W1A", "W1B", "W1B2", "W1A2", "W1C2", "S1", "OUT", "S2", "W2C2", "W2A2", "W2B2",
+               "W2B", "W2A")
 
 
 def test_sensitive_pair_never_shares_a_diffusion():
@@ -171,13 +172,13 @@ def test_the_same_order_places_without_the_pairs():
     values = dict(latch_parameters())
     values["rows"] = (values["rows"][0], CROWDED_ROW)
     columns = make_columns(values["columns"])
-    rows = [[columns[name] for name in row] for row in values["rows"]]
+    rows = [[columns[name] if name else None for name in row] for row in values["rows"]]
     plan_rows(rows, values["sites"], edge_pins(slice_width(values["sites"]), values["pins"]))
 
 
 def test_latch_pairs_come_from_its_schematic():
     pairs = cell_pairs(LATCH)
-    assert len(pairs) == 40 and ("X0", "X2") in pairs
+    assert len(pairs) == 112 and ("X0", "X2") in pairs
 
 
 def test_too_narrow_a_cell_fails():

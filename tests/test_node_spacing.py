@@ -30,12 +30,12 @@ def test_latch_driving_sets_and_pairs():
     assert following == {"X0": "X1", "X1": "X2", "X2": "X3", "X3": "X0"}
     ring, diffused = set(following), node_spacing.diffusion_nets(devices)
     sets = {node: node_spacing.driving_set(node, devices, ring, diffused) for node in following}
-    assert sets == {"X0": {"X0", "W0P", "W0N", "W0P2", "W0N2", "GATE_BA", "DB0"},
-                    "X1": {"X1", "W1P", "W1N", "W1P2", "W1N2", "GATE_BA"},
-                    "X2": {"X2", "W2P", "W2N", "W2P2", "W2N2", "GATE_BB", "DB2"},
-                    "X3": {"X3", "W3P", "W3N", "W3P2", "W3N2", "GATE_BB"}}
+    assert sets == {"X0": {"X0", "W0P", "W0N", "W0P2", "W0N2", "W0N3", "GATE_BA", "DB0"},
+                    "X1": {"X1", "W1P", "W1N", "W1P2", "W1N2", "W1N3", "GATE_BA"},
+                    "X2": {"X2", "W2P", "W2N", "W2P2", "W2N2", "W2N3", "GATE_BB", "DB2"},
+                    "X3": {"X3", "W3P", "W3N", "W3P2", "W3N2", "W3N3", "GATE_BB"}}
     pairs = sensitive_pairs(devices)
-    assert len(pairs) == 84
+    assert len(pairs) == 112
     # the pairs of the later review, which no hand list held, and the split clock phase of case R4
     for pair in (("W2P", "X0"), ("W0N", "W2N"), ("W1N", "W3N"), ("X0", "X2"), ("X1", "X3"), ("GATE_BA", "GATE_BB"),
                  ("W0N2", "W2N"), ("W1P2", "W3P2")):
@@ -49,6 +49,7 @@ def test_write_kinds_follow_the_direction_that_writes():
     kinds = node_spacing.write_kinds("X0", devices, ring, diffused)
     # the node by its level, series nodes by their stack, gate nets by the stacks they open
     assert kinds == {"X0": {True: {"n+"}, False: {"p+"}}, "W0N": {True: {"n+"}}, "W0N2": {True: {"n+"}},
+                     "W0N3": {True: {"n+"}},
                      "W0P": {False: {"p+"}}, "W0P2": {False: {"p+"}}, "DB0": {True: {"p+"}, False: {"n+"}},
                      "GATE_BA": {False: {"n+"}}}
 
@@ -79,11 +80,12 @@ def test_latch_adjacent_pairs():
     for node, following in storage_ring(devices).items():
         assert (node, following) in pairs and (following, node) in pairs
     # X1 is high against its neighbours X0 and X2, so the low side is every net of their driving sets
-    assert {low for low, high in pairs if high == "X1"} == {"X0", "W0P", "W0N", "W0P2", "W0N2", "GATE_BA", "DB0",
-                                                            "X2", "W2P", "W2N", "W2P2", "W2N2", "GATE_BB", "DB2"}
+    assert {low for low, high in pairs if high == "X1"} == {"X0", "W0P", "W0N", "W0P2", "W0N2", "W0N3", "GATE_BA",
+                                                            "DB0", "X2", "W2P", "W2N", "W2P2", "W2N2", "W2N3",
+                                                            "GATE_BB", "DB2"}
     assert ("W0P", "X1") in pairs and ("GATE_BA", "GATE_BB") in pairs and ("GATE_BB", "GATE_BA") in pairs
     assert ("X0", "X2") not in pairs and ("X1", "X3") not in pairs and ("GATE_BA", "GATE_BA") not in pairs
-    assert len(pairs) == 330
+    assert len(pairs) == 442
 
 
 @pytest.mark.parametrize("change, message", [
@@ -258,11 +260,11 @@ def test_latch_figure_and_worst_pair(latch_report, capsys):
                  "--run-dir", str(gds.parent / "main")]
     assert node_spacing.main(arguments + ["--rule"]) == 0
     out, err = capsys.readouterr()
-    assert out == f"{LATCH} = 2.180\n{LATCH}_adjacent = 2.306\n"
-    assert "X1 X3 (n+) at 5.924 um" in err and "GATE_BA X2 (n+) at 8.470 um" in err
-    assert "84 sensitive pairs, least X1 X3 (p+) at 2.180 um" in err
-    assert "330 adjacent pairs, least DB2 W3P (p+) at 2.306 um" in err
-    assert "GATE_BB X3 (n+) at 2.665 um" in err and "GATE_BA X1 (n+) at 3.090 um" in err
+    assert out == f"{LATCH} = 2.019\n{LATCH}_adjacent = 2.073\n"
+    assert "X1 X3 (n+) at 5.867 um" in err and "GATE_BA X2 (n+) at 8.470 um" in err
+    assert "112 sensitive pairs, least X1 X3 (p+) at 2.019 um" in err
+    assert "442 adjacent pairs, least DB2 W3P (p+) at 2.073 um" in err
+    assert "GATE_BB X3 (n+) at 2.580 um" in err and "GATE_BA X1 (n+) at 3.090 um" in err
 
 
 @pytest.fixture(scope="module")

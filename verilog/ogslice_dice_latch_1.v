@@ -21,12 +21,12 @@ module ogslice_dice_latch_1 (D, GATE_A, GATE_B, Q, VDD, VSS);
   // setup and hold in ns at a slew of 0.0186 ns, the greater of the rise and fall limits
   // pulse widths in ns, the greatest of each table over its slews
   specify
-    (D => Q) = (0.542, 0.561);
-    (posedge GATE_A => (Q +: D)) = (0.573, 0.534);
-    (posedge GATE_B => (Q +: D)) = (0.573, 0.534);
-    $setuphold(negedge GATE_A, D, 0.319, -0.147);
-    $setuphold(negedge GATE_B, D, 0.319, -0.147);
-    $width(posedge GATE_A, 1.627);
-    $width(posedge GATE_B, 1.627);
+    (D => Q) = (0.555, 0.577);
+    (posedge GATE_A => (Q +: D)) = (0.588, 0.563);
+    (posedge GATE_B => (Q +: D)) = (0.588, 0.563);
+    $setuphold(negedge GATE_A, D, 0.329, -0.166);
+    $setuphold(negedge GATE_B, D, 0.329, -0.166);
+    $width(posedge GATE_A, 1.616);
+    $width(posedge GATE_B, 1.616);
   endspecify
 endmodule

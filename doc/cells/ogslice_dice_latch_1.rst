@@ -59,7 +59,7 @@ Pins and reserved positions. Each gate pin also has its own Metal3 clock spine.
    * - GATE_B
      - input
      - Metal1 pin and Metal2 stub at the right edge, centred on y = 0.84, and the Metal3 clock spine at
-       x = W - 0.72 = 10.32
+       x = W - 0.72 = 16.08
    * - Q
      - output
      - Metal1 pin and Metal2 stub at the right edge, centred on y = 4.62
@@ -71,7 +71,7 @@ Pins and reserved positions. Each gate pin also has its own Metal3 clock spine.
      - Metal1 rails at y = 0 and y = 7.56
 
 D and Q lie outside the other gate pin's spine, so each reaches the cell's inner wiring on Metal1 under that spine,
-to a Via1 at x = 1.175 for D and x = 9.785 for Q. In the LEF each signal pin is its Metal1 pin and Metal2 stub,
+to a Via1 at x = 1.175 for D and x = 15.525 for Q. In the LEF each signal pin is its Metal1 pin and Metal2 stub,
 and the rest of its net, the clock spines among it, is an obstruction (Slice template document, section LEF
 view).
 
@@ -84,8 +84,9 @@ X1 and X3 carry its complement, so X0 with X2 and X1 with X3 are the same-value 
 the ring flip it, so the circuit keeps one rule: a single struck net, a gate pin's driver included, never opens
 write paths into more than one storage node.
 
-Each node has its own write driver, a clocked inverter. The drivers of X1 and X3 take D directly, and those of
-X0 and X2 each take their own complement of D, DB0 for X0 and DB2 for X2. The nmos clock devices of the X0 and X1
+Each node has two write drivers in parallel, two clocked inverters, each with its own series nodes (W0N and W0P
+for the first driver of X0, W0N2, W0N3 and W0P2 for the second). The drivers of X1 and X3 take D directly, and
+those of X0 and X2 each take their own complement of D, DB0 for X0 and DB2 for X2. The nmos clock devices of the X0 and X1
 drivers take GATE_A, and those of the X2 and X3 drivers take GATE_B. The pmos clock devices take two NAND gates
 of GATE_A and GATE_B, GATE_BA for the X0 and X1 drivers and GATE_BB for the X2 and X3 drivers. This is the NAND
 form of the plan.
@@ -96,12 +97,20 @@ alone opens the pmos halves of one neighbouring pair, again a single node in eit
 serves both nodes of a same-value pair, and the two NAND outputs form a sensitive pair, which the node spacing
 check keeps apart.
 
+The second driver's nmos stack holds a third device, on the other gate pin (GATE_B for X0 and X1, GATE_A for
+X2 and X3), so one gate pin alone opens only the first driver of its nodes. With both drivers opened by one pin,
+the node that D opposes was pulled to 0.33 V at ss 150 C while the other pin stayed low, past VDD/2, where the
+hold bench requires it to stay on its own side. With one driver it stays at 0.83 V or more (section Results).
+
 Q is taken from a C-element on X0 and X2, followed by an output inverter. While X0 and X2 agree, the C-element
 drives QB to their complement. While they disagree, as after a strike on one of them, QB keeps its charge, so Q
 holds its value.
 
-Every nmos is 0.30 um wide and every pmos 0.44 um wide, all with a length of 0.13 um and one finger, 42
-transistors in all.
+Every nmos is 0.30 um wide and every pmos 0.44 um wide, all with a length of 0.13 um and one finger, 62
+transistors in all. The write drivers are doubled because the write is ratioed. Each driver's two series nmos
+must pull its node down against the ring pmos of 0.44 um that holds it, and with one driver per node the least
+write pulse on the extracted 23-site latch was 525 to 575 ps at ss. Section Write drive sizing gives the trial
+that chose the doubling.
 
 The other form
 --------------
@@ -155,15 +164,44 @@ the sweep were scripts of that trial and are not in the project. The least pulse
 
 The pull-down-only form with three stacks is the only one under 450 ps, but it puts 33 of its 42 transistors in
 the nmos bands, 17 nmos gates in row 0, each with its own pad in the one pad row. With one spine, the column
-generator's placement of that form needs 28 sites (13.18 um for row 0), where the NAND form placed in 20. The NAND form was drawn as the smaller. Its least pulse on the extracted 23-site layout is in section
-Results, and no form reached both the 450 ps bound and the width.
+generator's placement of that form needs 28 sites (13.18 um for row 0), where the NAND form placed in 20. The NAND form was drawn as the smaller. With one write driver per node its least pulse on the extracted 23-site
+layout was 525 to 575 ps at ss, and no form reached both the 450 ps bound and the width. The second drivers of
+section Write drive sizing bring the NAND form to 400 to 425 ps at ss (section Results).
+
+Write drive sizing
+------------------
+
+``make sizing`` runs ``benches/dice_latch_sizing.py``, which rewrites the schematic for each sizing of the write
+drivers, the ring and the output inverter and measures it. The first table is on the schematic with 3 fF on each
+storage node, the second on the netlist that ``make extract`` writes from the drawn cell, with its own wiring and
+no added load. The bench states in each table the commit, the date and the runs that made it.
+
+.. include:: ../tables/dice_latch_sizing.rst
+
+.. include:: ../tables/dice_latch_sizing_extracted.rst
+
+The latch is drawn with two write drivers per node, the second with a third nmos on the other gate pin, and the
+ring and the output inverter as they were. On the extracted netlist of the 23-site latch, doubling the nmos halves alone wrote 400 ps pulses at ss
+125 and 150 C but left one write of six failed at ss -40 C, and doubling the pmos halves alone wrote none of
+them, while doubling both wrote every one at all three temperatures. Those runs scaled the devices' multiplier on
+that netlist without added wiring, by a script of the trial that is not in the project. A 34-site layout with
+both halves doubled wrote 400 ps pulses at every ss temperature, 375 ps at 27, 125 and 150 C, but failed the
+hold bench at tt 125 and 150 C and ss 125 and 150 C. With one gate pin high and D opposite, the two open nmos
+halves pulled the opposed node to 0.33 V at ss 150 C and 0.37 V at tt 125 C, against the ring pmos. Rewired from
+that layout's extracted netlist by scripts of the same kind, three forms kept one pin to one driver. Taking the
+second driver's clock device from an AND of the two NAND outputs wrote with 450 ps at ss -40 C and 425 ps at 125
+and 150 C, a third nmos on the other pin in the second stack with 425 ps and 400 ps, and the same with the first
+driver's clock devices doubled with 400 ps and 375 ps. The hold bench passed the second and third at tt and ss,
+125 and 150 C, and was not run on the first. The second form is drawn, because the
+third doubles a device whose series node would then join three devices and need a wire. The ring keeps its
+strength, because weakening it costs the pair charges that the critical-charge study holds.
 
 Layout
 ------
 
-The cell is 23 sites (11.04 um) wide and 7.56 um tall, 83.46 um2. That is 2.71 times the area of sg13g2_dlhq_1,
-the kit's positive latch of 8.16 x 3.78 um (30.84 um2). The plan aims at 13 sites and the doubled-gate issue at 20
-or fewer, so the pending list holds the width with what stood in the way, which section Width describes.
+The cell is 35 sites (16.80 um) wide and 7.56 um tall, 127.01 um2. That is 4.1 times the area of sg13g2_dlhq_1,
+the kit's positive latch of 8.16 x 3.78 um (30.84 um2). The plan aims at 1.5 times, so the pending list holds the
+width with what stood in the way, which section Width describes.
 
 The column generator (``ogslice/cells/columns.py``) draws it, as the single-GATE latch before it. Each column holds
 one nmos and one pmos on a shared gate x. Neighbouring columns whose facing source or drain is the same net share
@@ -176,18 +214,22 @@ column order of each row is the Euler path written in ``cells/ogslice_dice_latch
    * - row
      - columns from left to right
    * - 0
-     - DB0 inverter, X0 driver, X0 pull-up and pull-down, C-element, then after the break the X3 driver, X3
-       pull-up and pull-down and the GATE_BB NAND
+     - DB0 inverter, the two X0 drivers, X0 pull-up and pull-down, two empty slots, C-element, X3 pull-up and
+       pull-down, the two X3 drivers, one empty slot and the GATE_BB NAND
    * - 1
-     - GATE_BA NAND, X1 driver, X1 pull-up and pull-down, output inverter, then after the break the X2 pull-up
-       and pull-down, the X2 driver and the DB2 inverter
+     - GATE_BA NAND, two empty slots, the two X1 drivers, X1 pull-up and pull-down, output inverter, two empty
+       slots, X2 pull-up and pull-down, the two X2 drivers and the DB2 inverter
 
+The two drivers of a node stand side by side with the node's strip between them, so that each driver's series
+nodes are uncontacted strips and the node has one strip in the drivers and one in its pull-up and pull-down. The
+third nmos of the second driver stands in a column of its own with no pmos above it.
 X0's drivers sit at the left of row 0 and X2's at the right of row 1, X1's at the left of row 1 and X3's at the
 right of row 0, so each same-value pair lies diagonally across the VDD rail with the C-element or the output
-inverter between them. The generator refuses a diffusion that holds both nets of a sensitive pair.
+inverter between them. The empty slots keep the pairs that the node spacing check derives 2.0 um apart, as
+section Width describes. The generator refuses a diffusion that holds both nets of a sensitive pair.
 
 The router (``ogslice/cells/router.py``) joins the pins on vertical Metal2 lanes and horizontal Metal3 tracks. No
-net but GATE_A places Metal3 left of x = 1.03, and no net but GATE_B right of x = 10.01, the inner edges of the
+net but GATE_A places Metal3 left of x = 1.03, and no net but GATE_B right of x = 15.77, the inner edges of the
 two spines' columns, and every Via1 pin of another net lies within them. A net whose own wires on neighbouring
 half-lanes join into metal 0.39 um wide, beside other Metal2 closer than 0.24 um for more than 1.0 um, routes
 again, since the kit's rule Mn.e forbids it.
@@ -207,13 +249,13 @@ build/extracted/ogslice_dice_latch_1.spice X0 X1 X2 X3``.
    * - node
      - wiring capacitance, fF
    * - X0
-     - 5.82
+     - 6.53
    * - X1
-     - 4.90
+     - 6.73
    * - X2
-     - 7.67
+     - 7.86
    * - X3
-     - 7.82
+     - 6.24
 
 Results
 -------
@@ -230,8 +272,10 @@ The results below are those of ``signoff run signoff/ogslice.toml`` on this comm
    * - lvs, pex, lef, abutment, original, logic, rebuilt
      - pass, logic with the configured ``legal``
    * - dice_latch_write, the write bench ``benches/dice_latch_write.py`` on the extracted netlist
-     - pass, no write of either value with 600 ps on both pins, together and with GATE_B 50 ps early and 50 ps
+     - pass, no write of either value with 450 ps on both pins, together and with GATE_B 50 ps early and 50 ps
        late, left a storage node or Q off its rail, at tt 1.2 V and ss 1.08 V, each at -40, 27, 125 and 150 C
+   * - dice_latch_write_fast, the same bench with 400 ps pulses at ss
+     - fails at -40 and 27 C and passes at 125 and 150 C, a listed miss of the pending list
    * - dice_latch_hold, the hold bench ``benches/dice_latch_hold.py``
      - pass, with GATE_A or GATE_B alone high for 100 us and D opposite the stored value, at tt and ss, each at
        125 and 150 C
@@ -239,60 +283,46 @@ The results below are those of ``signoff run signoff/ogslice.toml`` on this comm
      - pass, no upset at tt and ss, each at -40, 27, 125 and 150 C
    * - dice_latch_strike_all, the standard strike on every net but the supplies and on the drivers of D, GATE_A
        and GATE_B
-     - pass, no upset in 100 strikes at tt 27 C and at ss 125 C
+     - pass, no upset at tt 27 C and at ss 125 C
    * - node_spacing, the least distance between the diffusions of a sensitive pair
-     - pass, 2.449 um against the 2.0 um rule
+     - pass, 2.019 um against the 2.0 um rule
    * - node_spacing, the least distance of an adjacent pair
-     - fails, 1.987 um against the 2.0 um rule, a listed miss of the pending list
+     - pass, 2.073 um against the 2.0 um rule
    * - guard contacts
      - pass
 
-The least pulse on both gate pins that wrote both values is below, from ``signoff sim signoff/ogslice.toml
-dice_latch_write --at pulse_ps=450,500,525,550,575,600,650``, whose bench runs all three skews, and from the
-bench's deck at one skew at a time on the same extracted netlist in 25 ps steps. The stated pulse is one step
-above the worst. The doubled-gate issue asks for under 450 ps with the pins together, and the plan aims at 200 ps
-at ss 125 C, so the pending list holds the difference.
+The least pulse on both gate pins that wrote both values, with GATE_B together with GATE_A, 50 ps early and 50 ps
+late, is below. It comes from the write bench's own command on the netlist that ``make extract`` writes, with the
+kit's corner models at each temperature, in 25 ps steps from 250 ps, a script of the redraw that is not in the
+project having set the bench's pulse width. The stated pulse of the bench is one step above the worst, and the
+locked row ``dice_latch_write_fast`` asks for 400 ps at every ss temperature.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - skew of GATE_B
      - -40 C
      - 27 C
      - 125 C
      - 150 C
    * - tt 1.2 V
-     - none
-     - 325 ps
-     - 325 ps
-     - 375 ps
-     - 375 ps
-   * - tt 1.2 V
-     - 50 ps early or late
-     - 350 ps
-     - 350 ps
-     - 375 to 400 ps
+     - 250 ps or less
+     - 250 ps or less
+     - 275 ps
+     - 275 ps
+   * - ss 1.08 V
+     - 425 ps
+     - 425 ps
      - 400 ps
-   * - ss 1.08 V
-     - none
-     - 525 ps
-     - 525 ps
-     - 550 ps
-     - 575 ps
-   * - ss 1.08 V
-     - 50 ps early or late
-     - 550 ps
-     - 550 ps
-     - 575 ps
-     - 575 ps
+     - 400 ps
 
-While one gate pin alone is high with D opposite the stored value, the nmos write half of one node fights that
-node's storage pmos, and the node stands off its rail, at 0.834 V at ss 150 C and 0.887 V at tt 125 C on the
-schematic, while the other three nodes and Q keep their rails. The hold bench therefore allows that one node,
-and only that one, to stand off its rail while the pin is high, on its own side of VDD/2, and judges every node
-and Q against 10 % of VDD once the pin has fallen again. A copy of the schematic in which GATE_A also clocks X2's
-driver pulls X0 and X2 off their rails together and fails the bench (``tests/test_dice_latch_hold.py``).
+While one gate pin alone is high with D opposite the stored value, the first driver's nmos write half of one
+node fights that node's storage pmos, and the node stands off its rail, at 0.834 V at ss 150 C and 0.887 V at tt
+125 C on the extracted netlist, while the other three nodes and Q keep their rails. The second driver stays shut,
+because its stack holds a device on the other pin. The hold bench therefore allows that one node, and only that
+one, to stand off its rail while the pin is high, on its own side of VDD/2, and judges every node and Q against
+10 % of VDD once the pin has fallen again. A copy of the schematic in which GATE_A also clocks X2's drivers pulls
+X0 and X2 off their rails together and fails the bench (``tests/test_dice_latch_hold.py``).
 
 The Single-event study describes the strike benches. The gate pins and D are driven by inverters of
 sg13g2_inv_1's size, and their outputs are struck with the rest. The widest Q glitch among the strikes that the
@@ -339,50 +369,50 @@ no output limit. All three columns were read or run by ``.venv/bin/python benche
      - ss 125 C, bench on the kit's netlist
    * - D to Q delay, ps
      - D to Q delay, ps
-     - 746
+     - 593
      - 277
      - 264
-     - 1209
+     - 960
      - 417
      - 397
    * - GATE_A and GATE_B to Q delay, ps
      - GATE to Q delay, ps
-     - 749
+     - 606
      - 252
      - 242
-     - 1228
+     - 990
      - 384
      - 364
    * - setup of D, ps
      - setup of D, ps
-     - 544
+     - 319
      - 103
      - 106
-     - 900
+     - 544
      - 159
      - 162
    * - hold of D, ps
      - hold of D, ps
-     - -269
+     - -147
      - -36.7
      - -31.2
-     - -438
+     - -250
      - -61.1
      - -56.2
    * - least pulse on GATE_A and GATE_B, ps
      - least pulse on GATE, ps
-     - 350
+     - 206
      - 79.8
      - 75.0
-     - 550
+     - 338
      - 121
      - 116
    * - least pulse on GATE_A and GATE_B at 2.5074 ns slew, ps
      - least pulse on GATE at 2.5074 ns slew, ps
-     - 2415
+     - 1627
      - 4138
      - 396
-     - 2755
+     - 2012
      - 4138
      - 602
    * - max_capacitance of Q, fF
@@ -395,51 +425,51 @@ no output limit. All three columns were read or run by ``.venv/bin/python benche
      - not run
    * - capacitance of D, fF
      - capacitance of D, fF
-     - 13.6
+     - 17.0
      - 2.31
      - 2.62
-     - 12.8
+     - 16.3
      - 2.17
      - 2.20
    * - capacitance of GATE_A or GATE_B, fF
      - capacitance of GATE, fF
-     - 12.0
+     - 12.6
      - 2.58
      - 3.02
-     - 11.9
+     - 12.4
      - 2.42
      - 2.52
    * - energy of D to Q, fJ
      - energy of D to Q, fJ
-     - 77.0
+     - 69.3
      - 15.7
-     - 14.4
-     - 60.1
+     - 14.7
+     - 54.7
      - 12.3
-     - 11.4
+     - 11.7
    * - energy of GATE_A and GATE_B to Q, fJ
      - energy of GATE to Q, fJ
-     - 75.6
+     - 71.0
      - 14.0
-     - 13.1
-     - 60.6
+     - 13.4
+     - 58.9
      - 10.6
-     - 10.5
+     - 10.7
    * - leakage, pW
      - leakage, pW
-     - 318
+     - 395
      - 369
      - 366
-     - 1460
+     - 1856
      - 1701
      - 1682
 
-The DICE latch is about three times as slow as sg13g2_dlhq_1 at both corners and needs over five times its setup.
-Against the bench on the kit's netlist, D loads its driver five to six times as much as the kit's D, each gate pin
-four to five times as much as GATE, and each output edge takes five to six times the energy. Its leakage is 13
-to 14 % lower. Its least pulse at the slowest slew is six times the bench's at tt and about five times at ss. Q's
-max_capacitance is about half of the kit's 0.3 pF, because at 0.3 pF Q's slew passes max_transition. The plan
-sizes the output inverter with the write drivers (ogslice architecture, paragraph Write strength).
+The DICE latch is more than twice as slow as sg13g2_dlhq_1 at both corners and needs three times its setup. Against
+the bench on the kit's netlist, D loads its driver six and a half to seven and a half times as much as the kit's D,
+each gate pin four to five times as much as GATE, and each output edge takes about five times the energy. Its
+leakage is 8 to 10 % higher. Its least pulse on both gate pins is about three times the bench's at the fastest
+slew and three to four times at the slowest. Q's max_capacitance is about half of the kit's 0.3 pF, because at 0.3 pF Q's slew passes
+max_transition.
 
 The bench on the kit's netlist agrees with the kit's Liberty within 9 % in delay, setup, pulse at the fastest slew,
 energy and leakage, and within 15 % in hold. Its capacitances are 1 to 17 % higher, where the first definitions
@@ -451,10 +481,10 @@ bounded by the edge itself rather than by the cell.
 Sensitive pairs
 ---------------
 
-The node spacing check derives 40 sensitive pairs from the schematic, as the Single-event study describes in
-section Node spacing. The driving set of each storage node is the node, the series nodes of its write driver and
-the clock-phase and data-complement nets on the driver's gates. GATE_A and GATE_B have no diffusion in the cell,
-and the NAND's series nodes do not open a write path alone, so neither is in a set.
+The node spacing check derives 112 sensitive pairs from the schematic, as the Single-event study describes in
+section Node spacing. The driving set of each storage node is the node, the series nodes of its two write drivers
+and the clock-phase and data-complement nets on the drivers' gates. GATE_A and GATE_B have no diffusion in the
+cell, and the NAND's series nodes do not open a write path alone, so neither is in a set.
 
 .. list-table::
    :header-rows: 1
@@ -462,156 +492,96 @@ and the NAND's series nodes do not open a write path alone, so neither is in a s
    * - storage node
      - driving set
    * - X0
-     - X0, W0P, W0N, GATE_BA, DB0
+     - X0, W0P, W0N, W0P2, W0N2, W0N3, GATE_BA, DB0
    * - X1
-     - X1, W1P, W1N, GATE_BA
+     - X1, W1P, W1N, W1P2, W1N2, W1N3, GATE_BA
    * - X2
-     - X2, W2P, W2N, GATE_BB, DB2
+     - X2, W2P, W2N, W2P2, W2N2, W2N3, GATE_BB, DB2
    * - X3
-     - X3, W3P, W3N, GATE_BB
+     - X3, W3P, W3N, W3P2, W3N2, W3N3, GATE_BB
 
-Every net of X0's set paired with every net of X2's, and every net of X1's with every net of X3's, gives the
-pairs below with their least edge-to-edge distances in um, least first. The distances come from
-``python -m ogslice.checks.node_spacing`` on this layout, as the signoff bench ``node_spacing`` runs it, and "none"
-marks a kind of diffusion that one of the two nets does not have.
+Each net is measured by the diffusion whose strike pushes it in the direction that writes its node, at each
+stored value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net of a driving set
+     - node high
+     - node low
+   * - the storage node
+     - n+
+     - p+
+   * - series node of a pull-down stack (W0N, W0N2, W0N3)
+     - n+
+     - not measured
+   * - series node of a pull-up stack (W0P, W0P2)
+     - not measured
+     - p+
+   * - data complement on both halves of a driver (DB0, DB2)
+     - p+
+     - n+
+   * - clock phase on the pmos halves (GATE_BA, GATE_BB)
+     - not measured
+     - n+
+
+Every net of X0's set paired with every net of X2's, and every net of X1's with every net of X3's, at both stored
+values, gives 81 measures. The twelve least are below, from ``python -m ogslice.checks.node_spacing`` on this
+layout, as the signoff bench ``node_spacing`` runs it.
 
 .. list-table::
    :header-rows: 1
 
    * - pair
-     - n+
-     - p+
-   * - X0, X2
-     - 6.028
-     - 2.449
-   * - W3P, X1
-     - none
-     - 2.988
-   * - W2P, X0
-     - none
-     - 3.128
-   * - W0P, X2
-     - none
-     - 3.169
+     - diffusion
+     - distance, um
    * - X1, X3
-     - 6.406
-     - 3.270
-   * - W1P, W3P
-     - none
-     - 3.752
-   * - W0P, W2P
-     - none
-     - 3.884
+     - p+
+     - 2.019
+   * - X0, X2
+     - p+
+     - 3.440
+   * - W1P2, X3
+     - p+
+     - 3.589
+   * - W3P2, X1
+     - p+
+     - 3.659
+   * - W3P, X1
+     - p+
+     - 5.128
+   * - W2P2, X0
+     - p+
+     - 5.205
    * - W1P, X3
-     - none
-     - 4.045
-   * - GATE_BA, X2
-     - 4.735
-     - 4.085
-   * - DB0, X2
-     - 6.905
-     - 4.163
-   * - DB2, X0
-     - 6.942
-     - 4.225
-   * - GATE_BB, X0
-     - 5.345
-     - 4.650
-   * - GATE_BB, X1
-     - 7.785
-     - 4.828
-   * - GATE_BA, W2P
-     - none
-     - 4.855
-   * - GATE_BA, W3P
-     - none
-     - 4.876
-   * - DB0, W2P
-     - none
-     - 4.901
-   * - DB2, W0P
-     - none
-     - 5.007
-   * - GATE_BA, X3
-     - 8.004
-     - 5.176
-   * - GATE_BB, W0P
-     - none
-     - 5.465
-   * - GATE_BA, W2N
-     - 5.505
-     - none
-   * - GATE_BB, W1P
-     - none
-     - 5.632
-   * - DB2, GATE_BA
-     - 6.680
-     - 6.030
-   * - DB0, DB2
-     - 8.176
-     - 6.042
-   * - GATE_BB, W0N
-     - 6.160
-     - none
-   * - W3N, X1
-     - 6.267
-     - none
-   * - W2N, X0
-     - 6.335
-     - none
-   * - W0N, X2
-     - 6.355
-     - none
-   * - DB0, GATE_BB
-     - 7.225
-     - 6.530
-   * - W1N, W3N
-     - 6.665
-     - none
-   * - W0N, W2N
-     - 6.740
-     - none
-   * - GATE_BA, GATE_BB
-     - 9.804
-     - 6.786
-   * - W1N, X3
-     - 6.834
-     - none
-   * - DB0, W2N
-     - 7.373
-     - none
-   * - DB2, W0N
-     - 7.444
-     - none
-   * - GATE_BA, W3N
-     - 7.788
-     - none
-   * - GATE_BB, W1N
-     - 8.377
-     - none
-   * - W0N, W2P
-     - none
-     - none
-   * - W0P, W2N
-     - none
-     - none
-   * - W1N, W3P
-     - none
-     - none
-   * - W1P, W3N
-     - none
-     - none
+     - p+
+     - 5.263
+   * - W0P2, X2
+     - p+
+     - 5.360
+   * - W1P2, W3P2
+     - p+
+     - 5.379
+   * - X1, X3
+     - n+
+     - 5.867
+   * - W1N3, X3
+     - n+
+     - 6.286
+   * - W3N3, X1
+     - n+
+     - 6.319
 
-Every pair keeps the project's 2.0 um rule. The least is X0 and X2 in p+ at 2.449 um, across the VDD rail.
+Every pair keeps the project's 2.0 um rule. The least is X1 and X3 in p+ at 2.019 um, across the VDD rail.
 
 Adjacent pairs
 --------------
 
-Neighbouring nodes of the ring hold opposite values, and a strike that pulls the low node up through its p+
-diffusion together with one that pulls the high node down through its n+ diffusion flips the latch with less
-charge than a same-value pair. The check therefore pairs the p+ of each node's driving set with the n+ of its
-neighbours' driving sets, for both stored values, 154 pairs in all. The least of each neighbouring pair and
-stored value is below, with the guard bars that lie between the two diffusions.
+Neighbouring nodes of the ring hold opposite values, and strikes that write the low node up and the high node
+down together flip the latch with less charge than a same-value pair. The check pairs every net of each node's
+driving set with every net of its neighbours' sets, 442 pairs, and measures each net as the table of section
+Sensitive pairs gives, the low node's set at the low value and the high node's at the high value, 160 measures in
+all. The least of each neighbouring pair and stored value is below.
 
 .. list-table::
    :header-rows: 1
@@ -620,50 +590,58 @@ stored value is below, with the guard bars that lie between the two diffusions.
      - least pair
      - distance, um
      - guard bars between
-   * - X2, X3
-     - GATE_BB (p+), X3 (n+)
-     - 1.987
-     - inner p+ and inner n+ bars of row 0
-   * - X0, X1
-     - GATE_BA (p+), W1N (n+)
-     - 2.007
-     - inner n+ and inner p+ bars of row 1
-   * - X1, X0
-     - W1P (p+), GATE_BA (n+)
-     - 2.398
-     - inner n+ and inner p+ bars of row 1
    * - X3, X2
-     - X3 (p+), GATE_BB (n+)
-     - 2.401
-     - inner p+ and inner n+ bars of row 0
+     - W3P (p+), DB2 (p+)
+     - 2.073
+     - none, across the VDD rail
+   * - X2, X3
+     - GATE_BB (n+), W3N (n+)
+     - 2.270
+     - none, both in row 0
+   * - X1, X0
+     - W1P (p+), DB0 (p+)
+     - 2.385
+     - none, across the VDD rail
    * - X1, X2
      - X1 (p+), X2 (n+)
-     - 2.708
+     - 2.617
      - inner n+ and inner p+ bars of row 1
    * - X2, X1
      - X2 (p+), X1 (n+)
-     - 2.708
+     - 2.617
      - inner n+ and inner p+ bars of row 1
+   * - X0, X1
+     - GATE_BA (n+), W1N (n+)
+     - 2.780
+     - none, both in row 1
    * - X0, X3
-     - X0 (p+), W3N (n+)
-     - 3.204
+     - X0 (p+), X3 (n+)
+     - 3.275
      - inner p+ and inner n+ bars of row 0
    * - X3, X0
-     - W3P (p+), X0 (n+)
-     - 3.204
+     - X3 (p+), X0 (n+)
+     - 3.275
      - inner p+ and inner n+ bars of row 0
 
-One pair is under the rule: the p+ of the GATE_BB NAND, which stands at the right end of row 0, lies 1.987 um
-from X3's n+ beside it, both within row 0's guard bars. It is a listed miss of the pending list. An empty slot
-between X3's storage pair and the NAND would clear it, but row 0 then no longer fits in 23 sites.
+Every adjacent pair keeps the rule. The first form of the check measured each net of the low node's set by its
+p+ and each of the high node's by its n+, whatever the net drove. It paired GATE_BB's p+ with X3's n+ at 1.987 um
+on the 23-site latch and missed the pairs whose strike pulls a clock phase down or a data complement up. That
+layout is kept in ``tests/cases/landed_latch/``, and on it the check now reports GATE_BB against X3 in n+ at
+1.655 um, GATE_BA against X1 in n+ at 1.960 um and DB2 against X3 in p+ at 1.341 um. A strike that pulls a NAND
+output up only closes the pmos halves it drives, so GATE_BB's p+ is no longer measured. In this layout it lies
+2.628 um from X3's n+, by the check's own distance on the kit's LVS report of the cell.
 
 Width
 -----
 
-The single-GATE latch was 20 sites. The NAND that makes each clock phase takes one column more in each row than
-the inverter before it, and the second clock spine keeps every pin but GATE_B's out of the last 1.175 um of the
-cell, as the first spine does at the left. Row 0, with 11 columns, did not place in 20 or 21 sites with any of
-five edge-pin positions. At 22 sites the placement fits, but in the runs made while the cell was drawn none of
-five pin positions, two row orders and four net orders routed. At 23 sites the pins and rows as drawn route with
-the same-value pairs over 2.0 um. The other pin positions and row orders that routed at 23 sites brought a
-same-value pair under the rule and were not kept.
+The 23-site latch had one write driver per node. The second drivers add five gates to each row. The data
+complements and clock phases then had to be held 2.0 um from the storage nodes and drivers of the neighbouring
+nodes, which the first form of the check did not ask. The rows were built from fixed blocks (each node's drivers
+with its pull-up and pull-down, the C-element, the output inverter and the NANDs), and the orders, mirrorings and
+empty slots between the blocks were tried on the generator's placement and measured as the check measures,
+before routing. The scripts of that search are not in the project. Of the 49 placements tried for the form drawn,
+with up to three empty slots between blocks, after about 360 for a form with both nmos halves doubled, the only
+arrangements that kept every pair at 2.0 um or more are the one drawn
+and the same with one more slot in row 1, which needs 36 sites. The one drawn needs 35 sites, with three empty
+slots in row 0 and four in row 1. Its least pairs are 2.019 um and 2.073 um, and each placement tried with fewer
+slots brought a pair under the rule.

@@ -1,3 +1,4 @@
+* the DICE latch as it landed on commit 7b8b069, a case of the node spacing check; the cell is redrawn since
 * positive DICE latch with a doubled gate pin, transparent while GATE_A and GATE_B are both high; X0 and X1
 * are written through GATE_A and X2 and X3 through GATE_B; Q follows X0 and X2 through a C-element
 .subckt ogslice_dice_latch_1 D GATE_A GATE_B Q VDD VSS

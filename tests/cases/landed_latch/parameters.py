@@ -1,3 +1,4 @@
+# the DICE latch as it landed on commit 7b8b069, a case of the node spacing check; the cell is redrawn since
 GENERATOR = "column_cell"
 
 # one column is an nmos under a pmos on a shared gate x:
