@@ -14,7 +14,7 @@ LIB_JOBS ?= $(shell nproc)
 LIBERTY := ogslice_tt_1p20V_27C ogslice_ss_1p08V_125C
 CHARACTERISED := ogslice_dice_latch_1 ogslice_dice_srlatch_1
 
-.PHONY: all gds lef cdl pictures extract lib verilog block test balance study spacing-case signoff check clean
+.PHONY: all gds lef cdl pictures extract lib verilog block test balance study sizing spacing-case signoff check clean
 
 all: gds lef extract lib block
 
@@ -96,6 +96,15 @@ balance: | $(PYTHON)
 STUDY_JOBS ?= $(shell nproc)
 study: extract | $(PYTHON)
 	$(PYTHON) -m ogslice.see.study --out build/study --table doc/tables/critical_charge.rst --jobs $(STUDY_JOBS)
+
+# least write pulse, D to Q, D's capacitance, pair charges and estimated width of sizings of the DICE latch's
+# write drivers on the schematic, then of the latch as drawn on its extracted netlist; not part of CI because of
+# its cost
+sizing: extract | $(PYTHON)
+	$(PYTHON) benches/dice_latch_sizing.py --out doc/tables/dice_latch_sizing.rst --run-dir build/sizing \
+		--jobs $(shell nproc)
+	$(PYTHON) benches/dice_latch_sizing.py --netlist build/extracted/ogslice_dice_latch_1.spice \
+		--out doc/tables/dice_latch_sizing_extracted.rst --run-dir build/sizing_extracted --jobs $(shell nproc)
 
 # the node spacing check on its test structure, whose same-value pairs lie three column pitches apart
 spacing-case: | $(PYTHON)

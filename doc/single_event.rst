@@ -95,8 +95,8 @@ net spent past VDD/2 and the nodes that were off their rail.
 Results
 -------
 
-The DICE latch's figures below are from ``signoff run signoff/ogslice.toml`` on the commit that redrew the latch
-with doubled gate pins, as its report and the benches' logs under ``build/signoff/ogslice/spec/`` give them.
+The DICE latch's figures below are from ``signoff run signoff/ogslice.toml`` on the commit that gave the latch
+its second write drivers, as its report and the benches' logs under ``build/signoff/ogslice/spec/`` give them.
 
 .. list-table:: dice_latch_strike, 16 strikes at each combination
    :header-rows: 1
@@ -119,7 +119,7 @@ with doubled gate pins, as its report and the benches' logs under ``build/signof
 
 The C-element keeps QB while X0 and X2 disagree, which keeps a strike that disturbs only one of them from Q.
 
-.. list-table:: dice_latch_strike_all, 100 strikes and 8 ngspice runs at each corner
+.. list-table:: dice_latch_strike_all, 148 strikes and 8 ngspice runs at each corner
    :header-rows: 1
 
    * - corner
@@ -127,10 +127,10 @@ The C-element keeps QB while X0 and X2 disagree, which keeps a strike that distu
      - q_glitch_ps
    * - tt, 1.20 V, 27 C
      - 0
-     - 2852.5
+     - 2847.9
    * - ss, 1.08 V, 125 C
      - 0
-     - 3425.9
+     - 3420.8
 
 Every net held at both corners, the outputs of the inverters that drive D, GATE_A and GATE_B among them. The
 single-GATE latch before it took D when the driver of GATE was struck, case S1 of the Design review, and the
@@ -348,7 +348,7 @@ Nets and pairs
 ~~~~~~~~~~~~~~
 
 The nets are those of the extracted cell that are a source or drain of a MOS device, less VDD and VSS. That gives
-22 nets for the DICE latch and 26 for the SR latch. The pins D, GATE_A, GATE_B, SA, SB, RESET_BA and RESET_BB reach
+34 nets for the DICE latch and 26 for the SR latch. The pins D, GATE_A, GATE_B, SA, SB, RESET_BA and RESET_BB reach
 only gates inside the cell, so the strike benches above cover them through their drivers. Magic names a net that
 carries no label after a point on it. The bench therefore runs the kit's LVS of the cell against its CDL view,
 takes the source and drain shapes of each schematic net from the cross-reference, and gives each such net the name
@@ -356,7 +356,7 @@ of the one schematic net whose diffusion holds its point. The 18 series nodes of
 stacks are named that way. A net that matches no schematic net, or more than one, stops the bench.
 
 The pairs are those that the node spacing check derives from the schematic, its sensitive pairs and its adjacent
-pairs, each pair once. The DICE latch has 102 and the SR latch 141.
+pairs, each pair once. The DICE latch has 306 and the SR latch 141.
 
 Each net and each pair is struck in every holding state of the strike benches, four for the DICE latch and two for
 the SR latch. A no-strike run reads the level of every net, and each net is struck in the polarity that pulls it
@@ -424,6 +424,11 @@ Results
 ~~~~~~~
 
 The tables of ``make study`` follow. The spec rows in CI hold the same single-net search at tt 27 and 125 C.
+The DICE latch's tables are those of the 23-site latch with one write driver per node, as the commit they name
+drew it. ``make study`` has not been run on the 35-site latch: with 306 pairs and four holding states, the first
+step of one pair search ran 57 of its 153 decks in 27 minutes while other runs shared the machine, so the whole
+study did not fit the time that the redraw had, and the pending list holds it. Its storage-node pairs at tt 27 C
+and ss 125 C are on the latch's reference page, from ``make sizing`` on its extracted netlist.
 
 .. include:: tables/critical_charge.rst
 

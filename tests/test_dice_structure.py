@@ -131,9 +131,41 @@ def stacks(devices, output, kind, supply):
     return found
 
 
+def write_stacks(devices, node, kind, supply):
+    """Every chain of devices of one kind in series from `node` to `supply`, as tuples from the node, leaving
+    out the node's storage pair."""
+    storage = set(storage_devices(devices, node))
+    found = []
+
+    def walk(net, chain):
+        for device in devices:
+            if device.kind != kind or device in storage or device in chain or net not in device.diffusion:
+                continue
+            other = device.across(net)
+            if other == supply:
+                found.append(chain + (device,))
+            elif other not in SUPPLIES and other not in NODES:
+                walk(other, chain + (device,))
+
+    walk(node, ())
+    return found
+
+
+def data_of(stack):
+    """The gate of a write stack that is neither a gate pin nor a clock phase."""
+    gates = [device.gate for device in stack if device.gate not in GATE_PINS and device.gate not in {"GATE_BA", "GATE_BB"}]
+    return gates[0] if len(gates) == 1 else None
+
+
+def opened_by(stack, pin):
+    """Whether `pin` high alone, with its data open, opens an nmos write stack."""
+    return all(device.gate == pin or device.gate == data_of(stack) for device in stack)
+
+
 def write_data(devices, node):
-    """The data net of each nmos write stack of `node`: the gate of its device at VSS."""
-    return [second.gate for _, second in stacks(devices, node, "nmos", "VSS")]
+    """The data nets of the nmos write stacks of `node` that one gate pin alone opens."""
+    return [data_of(stack) for stack in write_stacks(devices, node, "nmos", "VSS")
+            if any(opened_by(stack, pin) for pin in GATE_PINS)]
 
 
 def sense_of_d(devices, net):
@@ -159,23 +191,31 @@ def storage_violations(devices):
 
 
 def driver_violations(devices):
+    """Each node has two clocked inverters: pmos stacks of its data and a clock phase, nmos stacks of its data
+    and its gate pin at the node, the second nmos stack with the other gate pin in series."""
     problems = []
     phases = nand_clock_phases(devices)
     for node in NODES:
-        ups = stacks(devices, node, "pmos", "VDD")
-        downs = stacks(devices, node, "nmos", "VSS")
-        if len(ups) != 1 or len(downs) != 1:
+        ups = write_stacks(devices, node, "pmos", "VDD")
+        downs = write_stacks(devices, node, "nmos", "VSS")
+        if len(ups) != 2 or len(downs) != 2:
             problems.append(f"{node} has {len(ups)} pmos and {len(downs)} nmos write stacks")
             continue
-        (pmos_out, pmos_in), (nmos_out, nmos_in) = ups[0], downs[0]
-        if pmos_out.drain != node or nmos_out.drain != node:
-            problems.append(f"{node} is not the drain of its write driver's output pair")
-        if pmos_in.gate != nmos_in.gate:
-            problems.append(f"{node} write driver takes {pmos_in.gate} and {nmos_in.gate} as data")
-        if nmos_out.gate not in GATE_PINS or pmos_out.gate not in phases:
-            problems.append(f"{node} write driver is clocked by {nmos_out.gate} and {pmos_out.gate}")
-        if driver(devices, node) != {pmos_out, pmos_in, nmos_out, nmos_in}:
-            problems.append(f"{node} write driver has devices other than its clocked inverter")
+        data = {data_of(stack) for stack in ups + downs}
+        if len(data) != 1 or None in data:
+            problems.append(f"{node} write drivers take {sorted(map(str, data))} as data")
+        for stack in ups:
+            if len(stack) != 2 or stack[0].drain != node or stack[0].gate not in phases:
+                problems.append(f"{node} pmos write stack is clocked by {[device.gate for device in stack]}")
+        lengths = sorted(len(stack) for stack in downs)
+        pins = [{device.gate for device in stack} & set(GATE_PINS) for stack in sorted(downs, key=len)]
+        if lengths != [2, 3] or any(stack[0].drain != node or stack[0].gate not in GATE_PINS for stack in downs):
+            problems.append(f"{node} nmos write stacks are clocked by "
+                            f"{[[device.gate for device in stack] for stack in downs]}")
+        elif len(pins[0]) != 1 or pins[1] != set(GATE_PINS):
+            problems.append(f"{node} nmos write stacks take the gate pins {[sorted(found) for found in pins]}")
+        if driver(devices, node) != {device for stack in ups + downs for device in stack}:
+            problems.append(f"{node} write drivers have devices other than their clocked inverters")
     for first, second in PAIRS:
         shared = diffusion_nets(driver(devices, first)) & diffusion_nets(driver(devices, second))
         if shared:
@@ -206,19 +246,21 @@ def phase_violations(devices):
 def pin_violations(devices):
     problems = []
     for pin, written in GATE_PINS.items():
-        clocked = [node for node in NODES
-                   if any(device.kind == "nmos" and device.gate == pin and device.drain == node
-                          for device in driver(devices, node))]
+        opened = {node: [stack for stack in write_stacks(devices, node, "nmos", "VSS") if opened_by(stack, pin)]
+                  for node in NODES}
+        clocked = [node for node in NODES if opened[node]]
         if clocked != list(written):
-            problems.append(f"{pin} is on the nmos clock devices of {clocked}, not {list(written)}")
-        # one pin alone opens the nmos halves of both its nodes, so D must oppose exactly one of them
-        data = [net for node in written for net in write_data(devices, node)]
+            problems.append(f"{pin} alone opens nmos write stacks of {clocked}, not {list(written)}")
+        if any(len(opened[node]) > 1 for node in NODES):
+            problems.append(f"{pin} alone opens more than one nmos write stack of a node")
+        # one pin alone opens an nmos half of both its nodes, so D must oppose exactly one of them
+        data = [data_of(stack) for node in written for stack in opened[node]]
         senses = [sense_of_d(devices, net) for net in data]
         if len(senses) != 2 or set(senses) != {True, False}:
             problems.append(f"drivers of {' and '.join(written)} take {data}, not D in opposite senses")
         for first, second in PAIRS:
-            if all(pin in {device.gate for device in driver(devices, node)} for node in (first, second)):
-                problems.append(f"{pin} reaches the write drivers of both {first} and {second}")
+            if opened[first] and opened[second]:
+                problems.append(f"{pin} alone opens write stacks of both {first} and {second}")
     return problems
 
 
@@ -238,7 +280,7 @@ def devices():
 
 
 def test_parser_reads_every_device(devices):
-    assert len(devices) == 42
+    assert len(devices) == 62
     assert len({device.name for device in devices}) == len(devices)
     first = devices[0]
     assert (first.name, first.drain, first.gate, first.source, first.bulk, first.model) == (
@@ -265,11 +307,11 @@ def test_clock_phases_are_nands_of_both_gate_pins(devices):
 def test_no_diffusion_net_on_both_drivers_of_a_pair(devices):
     assert diffusion_violations(devices) == []
     assert not PORTS_WITHOUT_DIFFUSION & diffusion_nets(devices)
-    # D does reach both drivers of X1 and X3, which the rule allows; the gate pins reach one of each pair
+    # D reaches the drivers of X1 and X3, and each gate pin the drivers of all four nodes, none with diffusion
     shared = terminal_nets(driver(devices, "X1")) & terminal_nets(driver(devices, "X3"))
-    assert shared - SUPPLIES == {"D"}
+    assert shared - SUPPLIES == {"D", "GATE_A", "GATE_B"}
     shared = terminal_nets(driver(devices, "X0")) & terminal_nets(driver(devices, "X2"))
-    assert shared - SUPPLIES == set()
+    assert shared - SUPPLIES == {"GATE_A", "GATE_B"}
 
 
 def test_no_clock_phase_on_both_drivers_of_a_pair(devices):
@@ -278,10 +320,13 @@ def test_no_clock_phase_on_both_drivers_of_a_pair(devices):
 
 def test_each_gate_pin_writes_one_node_of_each_pair(devices):
     assert pin_violations(devices) == []
-    # inside the cell each pin drives the two phase NANDs and its own two nmos clock devices, nothing else
+    # inside the cell each pin drives the two phase NANDs, the nmos clock devices of its own two nodes and the
+    # series device of the other two nodes' second drivers, nothing else
     gated = {pin: {device.name for device in devices if device.gate == pin} for pin in GATE_PINS}
-    assert gated == {"GATE_A": {"XPGAA", "XNGAA", "XPGBA", "XNGBA", "XNW0B", "XNW1B"},
-                     "GATE_B": {"XPGAB", "XNGAB", "XPGBB", "XNGBB", "XNW2B", "XNW3B"}}
+    assert gated == {"GATE_A": {"XPGAA", "XNGAA", "XPGBA", "XNGBA", "XNW0B", "XNW1B", "XNW0B2", "XNW1B2",
+                                "XNW2C2", "XNW3C2"},
+                     "GATE_B": {"XPGAB", "XNGAB", "XPGBB", "XNGBB", "XNW2B", "XNW3B", "XNW2B2", "XNW3B2",
+                                "XNW0C2", "XNW1C2"}}
     assert {node: write_data(devices, node) for node in NODES} == {"X0": ["DB0"], "X1": ["D"], "X2": ["DB2"],
                                                                    "X3": ["D"]}
 
@@ -303,7 +348,8 @@ def test_shared_clock_phase_fails_the_phase_rule(tmp_path):
 
 
 def test_shared_data_complement_fails_the_diffusion_rule(tmp_path):
-    devices = planted(tmp_path, ("XPW2A W2P DB2 VDD", "XPW2A W2P DB0 VDD"), ("XNW2A W2N DB2 VSS", "XNW2A W2N DB0 VSS"))
+    devices = planted(tmp_path, ("XPW2A W2P DB2 VDD", "XPW2A W2P DB0 VDD"), ("XNW2A W2N DB2 VSS", "XNW2A W2N DB0 VSS"),
+                      ("XPW2A2 W2P2 DB2 VDD", "XPW2A2 W2P2 DB0 VDD"), ("XNW2A2 W2N2 DB2 W2N3", "XNW2A2 W2N2 DB0 W2N3"))
     assert driver_violations(devices) == []
     assert phase_violations(devices) == []
     assert pin_violations(devices) == []
@@ -315,14 +361,16 @@ def test_gate_a_on_the_x2_clock_device_fails_the_pin_rule(tmp_path):
     assert driver_violations(devices) == []
     assert phase_violations(devices) == []
     assert diffusion_violations(devices) == []
-    assert pin_violations(devices) == ["GATE_A is on the nmos clock devices of ['X0', 'X1', 'X2'], not ['X0', 'X1']",
-                                       "GATE_A reaches the write drivers of both X0 and X2",
-                                       "GATE_B is on the nmos clock devices of ['X3'], not ['X2', 'X3']"]
+    assert pin_violations(devices) == ["GATE_A alone opens nmos write stacks of ['X0', 'X1', 'X2'], not ['X0', 'X1']",
+                                       "GATE_A alone opens write stacks of both X0 and X2",
+                                       "GATE_B alone opens nmos write stacks of ['X3'], not ['X2', 'X3']",
+                                       "drivers of X2 and X3 take ['D'], not D in opposite senses"]
 
 
 def test_data_of_one_sense_on_a_pin_fails_the_pin_rule(tmp_path):
     # with DB0 on X1's driver as well, GATE_A alone would pull X0 and X1 down together while D is low
-    devices = planted(tmp_path, ("XPW1A W1P D VDD", "XPW1A W1P DB0 VDD"), ("XNW1A W1N D VSS", "XNW1A W1N DB0 VSS"))
+    devices = planted(tmp_path, ("XPW1A W1P D VDD", "XPW1A W1P DB0 VDD"), ("XNW1A W1N D VSS", "XNW1A W1N DB0 VSS"),
+                      ("XPW1A2 W1P2 D VDD", "XPW1A2 W1P2 DB0 VDD"), ("XNW1A2 W1N2 D W1N3", "XNW1A2 W1N2 DB0 W1N3"))
     assert driver_violations(devices) == []
     assert phase_violations(devices) == []
     assert diffusion_violations(devices) == []
@@ -333,5 +381,16 @@ def test_phase_that_one_pin_pulls_low_is_no_nand(tmp_path):
     # GATE_A on both nmos of GATE_BB's stack would let GATE_A alone open the pmos halves of X2 and X3
     devices = planted(tmp_path, ("XNGBB GATE_BB GATE_B GATE_BB_N", "XNGBB GATE_BB GATE_A GATE_BB_N"))
     assert nand_clock_phases(devices) == {"GATE_BA"}
-    assert driver_violations(devices) == ["X2 write driver is clocked by GATE_B and GATE_BB",
-                                          "X3 write driver is clocked by GATE_B and GATE_BB"]
+    # each node's two pmos stacks are both clocked by GATE_BB, which is no longer a phase
+    assert driver_violations(devices) == ["X2 pmos write stack is clocked by ['GATE_BB', 'DB2']"] * 2 + [
+        "X3 pmos write stack is clocked by ['GATE_BB', 'D']"] * 2
+
+
+def test_second_driver_without_the_other_pin_fails_the_pin_rule(tmp_path):
+    # without its device on GATE_B, X0's second driver opens with GATE_A alone, and the hold bench found the
+    # node that D opposes pulled past VDD/2 with both drivers open
+    devices = planted(tmp_path, ("XNW0A2 W0N2 DB0 W0N3 VSS", "XNW0A2 W0N2 DB0 VSS VSS"),
+                      ("XNW0C2 W0N3 GATE_B VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1\n", ""))
+    assert driver_violations(devices) == ["X0 nmos write stacks are clocked by [['GATE_A', 'DB0'], ['GATE_A', 'DB0']]"]
+    assert pin_violations(devices) == ["GATE_A alone opens more than one nmos write stack of a node",
+                                       "drivers of X0 and X1 take ['DB0', 'DB0', 'D'], not D in opposite senses"]

@@ -180,6 +180,12 @@ no added load. The bench states in each table the commit, the date and the runs 
 
 .. include:: ../tables/dice_latch_sizing_extracted.rst
 
+The sweep's rows keep one stack of each kind per node, so none of them is the drawn form, whose second nmos stack
+holds the device on the other gate pin; the extracted row is the drawn cell. The width column counts from the
+drawn 35 sites with their empty slots, so the row of the 23-site latch reads 29 sites where that latch was drawn in
+23. The bench's capacitance of D, the charge over a whole ramp and the 2 ns after it, is greater than the
+Liberty's, which counts the charge between the input's 20 and 80 % crossings (Characterisation document).
+
 The latch is drawn with two write drivers per node, the second with a third nmos on the other gate pin, and the
 ring and the output inverter as they were. On the extracted netlist of the 23-site latch, doubling the nmos halves alone wrote 400 ps pulses at ss
 125 and 150 C but left one write of six failed at ss -40 C, and doubling the pmos halves alone wrote none of
@@ -326,9 +332,12 @@ X0 and X2 off their rails together and fails the bench (``tests/test_dice_latch_
 
 The Single-event study describes the strike benches. The gate pins and D are driven by inverters of
 sg13g2_inv_1's size, and their outputs are struck with the rest. The widest Q glitch among the strikes that the
-latch held is 2853 ps at tt 27 C and 3426 ps at ss 125 C, from strikes on QB, which has one driver.
+latch held is 2848 ps at tt 27 C and 3421 ps at ss 125 C, from strikes on QB, which has one driver, in 148
+strikes at each corner.
 
-The Single-event study gives the critical charge of every net and sensitive pair in its section Critical charge.
+The Single-event study gives the critical charge of every net and sensitive pair of the 23-site latch in its
+section Critical charge. ``make study`` has not been run on this latch, which the pending list holds, and its
+storage-node pairs are in section Comparison with the 23-site latch.
 The Liberty views at tt and ss and the specify block of the Verilog model come from ``make lib`` and ``make
 verilog`` (Characterisation document).
 
@@ -369,50 +378,50 @@ no output limit. All three columns were read or run by ``.venv/bin/python benche
      - ss 125 C, bench on the kit's netlist
    * - D to Q delay, ps
      - D to Q delay, ps
-     - 593
+     - 609
      - 277
      - 264
-     - 960
+     - 986
      - 417
      - 397
    * - GATE_A and GATE_B to Q delay, ps
      - GATE to Q delay, ps
-     - 606
+     - 621
      - 252
      - 242
-     - 990
+     - 1014
      - 384
      - 364
    * - setup of D, ps
      - setup of D, ps
-     - 319
+     - 328
      - 103
      - 106
-     - 544
+     - 431
      - 159
      - 162
    * - hold of D, ps
      - hold of D, ps
-     - -147
+     - -166
      - -36.7
      - -31.2
-     - -250
+     - -278
      - -61.1
      - -56.2
    * - least pulse on GATE_A and GATE_B, ps
      - least pulse on GATE, ps
-     - 206
+     - 238
      - 79.8
      - 75.0
-     - 338
+     - 375
      - 121
      - 116
    * - least pulse on GATE_A and GATE_B at 2.5074 ns slew, ps
      - least pulse on GATE at 2.5074 ns slew, ps
-     - 1627
+     - 1616
      - 4138
      - 396
-     - 2012
+     - 2083
      - 4138
      - 602
    * - max_capacitance of Q, fF
@@ -425,51 +434,51 @@ no output limit. All three columns were read or run by ``.venv/bin/python benche
      - not run
    * - capacitance of D, fF
      - capacitance of D, fF
-     - 17.0
+     - 16.9
      - 2.31
      - 2.62
-     - 16.3
+     - 16.2
      - 2.17
      - 2.20
    * - capacitance of GATE_A or GATE_B, fF
      - capacitance of GATE, fF
-     - 12.6
+     - 17.8
      - 2.58
      - 3.02
-     - 12.4
+     - 17.4
      - 2.42
      - 2.52
    * - energy of D to Q, fJ
      - energy of D to Q, fJ
-     - 69.3
+     - 71.0
      - 15.7
      - 14.7
-     - 54.7
+     - 56.4
      - 12.3
      - 11.7
    * - energy of GATE_A and GATE_B to Q, fJ
      - energy of GATE to Q, fJ
-     - 71.0
+     - 72.8
      - 14.0
      - 13.4
-     - 58.9
+     - 60.1
      - 10.6
      - 10.7
    * - leakage, pW
      - leakage, pW
-     - 395
+     - 393
      - 369
      - 366
-     - 1856
+     - 1831
      - 1701
      - 1682
 
-The DICE latch is more than twice as slow as sg13g2_dlhq_1 at both corners and needs three times its setup. Against
-the bench on the kit's netlist, D loads its driver six and a half to seven and a half times as much as the kit's D,
-each gate pin four to five times as much as GATE, and each output edge takes about five times the energy. Its
-leakage is 8 to 10 % higher. Its least pulse on both gate pins is about three times the bench's at the fastest
-slew and three to four times at the slowest. Q's max_capacitance is about half of the kit's 0.3 pF, because at 0.3 pF Q's slew passes
-max_transition.
+The DICE latch is more than twice as slow as sg13g2_dlhq_1 at both corners and needs about three times its setup.
+Against the bench on the kit's netlist, D loads its driver six and a half to seven and a half times as much as the
+kit's D, each gate pin six to seven times as much as GATE, and each output edge takes about five times the
+energy. Its leakage is 7 to 9 % higher. Its least pulse on both gate pins is about three times the bench's at the
+fastest slew and three and a half to four times at the slowest. Q's max_capacitance is about half of the kit's
+0.3 pF, because at 0.3 pF Q's slew passes max_transition.
 
 The bench on the kit's netlist agrees with the kit's Liberty within 9 % in delay, setup, pulse at the fastest slew,
 energy and leakage, and within 15 % in hold. Its capacitances are 1 to 17 % higher, where the first definitions
@@ -477,6 +486,65 @@ gave 22 to 26 %, and the Characterisation document shows in section Capacitance 
 the definitions were brought to the kit's. At the slowest slew the kit's pulse is 4138 ps, close to the 4180 ps
 of one whole ramp, where the bench writes with 396 ps at tt and 602 ps at ss, so the kit's figure there looks
 bounded by the edge itself rather than by the cell.
+
+Comparison with the 23-site latch
+---------------------------------
+
+The table below sets the latch beside the 23-site latch that it replaces, which had one write driver per node,
+and beside sg13g2_dlhq_1. Liberty figures are read as in the section above, at tt 27 C and ss 125 C. Those of the
+23-site latch were read by ``benches/kit_compare.py`` from the Liberty of commit 7b8b069, and those of this
+latch by the same command from the Liberty of this commit, both on 2026-12-21. The least write pulse is the
+write bench's, on each latch's extracted netlist with all three skews, the 23-site latch's from ``signoff sim``
+on that commit. The pair charges are per struck net, from ``make study`` on commit b84513d for the 23-site latch
+and from ``make sizing`` on the extracted netlist of this latch, which strikes the storage nodes as the study
+does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - 23-site latch
+     - this latch
+     - sg13g2_dlhq_1, kit Liberty
+   * - width, sites
+     - 23
+     - 35
+     - 17
+   * - D to Q delay, tt and ss, ps
+     - 746 and 1209
+     - 609 and 986
+     - 277 and 417
+   * - setup of D, tt and ss, ps
+     - 544 and 900
+     - 328 and 431
+     - 103 and 159
+   * - least pulse in the Liberty, tt and ss, ps
+     - 350 and 550
+     - 238 and 375
+     - 79.8 and 121
+   * - least write pulse of the write bench at ss, -40 to 150 C, ps
+     - 550 to 575
+     - 400 to 425
+     - not run
+   * - capacitance of D, tt and ss, fF
+     - 13.6 and 12.8
+     - 16.9 and 16.2
+     - 2.31 and 2.17
+   * - leakage, tt and ss, pW
+     - 318 and 1460
+     - 393 and 1831
+     - 369 and 1701
+   * - least same-value pair charge, tt 27 C and ss 125 C, fC
+     - 74.5 and 50.1
+     - 76.0 and 51.0
+     - not applicable
+   * - least adjacent pair charge, tt 27 C and ss 125 C, fC
+     - 34.3 and 20.2
+     - 34.9 and 20.9
+     - not applicable
+
+The second drivers cut D to Q by a fifth, setup by two fifths to a half and the least pulse by about a third,
+and keep both pair charges. They cost twelve sites, a quarter more load on D and a quarter more leakage.
 
 Sensitive pairs
 ---------------

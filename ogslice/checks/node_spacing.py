@@ -222,35 +222,28 @@ def probe(first, second, first_kind, second_kind):
     return first, second, first_kind, second_kind
 
 
+def value_probes(first_set, second_set, first_value, second_value):
+    """The probes of every net of one driving set's write_kinds with every net of another's, each set taken at
+    its stored value."""
+    return {probe(a, b, a_kind, b_kind) for a, b in itertools.product(first_set, second_set) if a != b
+            for a_kind in first_set[a].get(first_value, ()) for b_kind in second_set[b].get(second_value, ())}
+
+
 def sensitive_probes(devices):
     """The diffusions to measure for the same-value pairs: at each stored value, each net by the kinds whose
     strike writes its node."""
     following, kinds = driving_kinds(devices)
-    probes = set()
-    for first, second in same_value_pairs(following):
-        for a, b in itertools.product(kinds[first], kinds[second]):
-            if a == b:
-                continue
-            for value in (True, False):
-                for a_kind, b_kind in itertools.product(kinds[first][a].get(value, ()),
-                                                        kinds[second][b].get(value, ())):
-                    probes.add(probe(a, b, a_kind, b_kind))
-    return sorted(probes)
+    return sorted(set().union(*(value_probes(kinds[first], kinds[second], value, value)
+                                for first, second in same_value_pairs(following) for value in (True, False))))
 
 
 def adjacent_probes(devices):
     """The diffusions to measure for the adjacent pairs: with one node low and its neighbour high, each net
     by the kinds whose strike writes its node."""
     following, kinds = driving_kinds(devices)
-    probes = set()
-    for node, other in neighbour_pairs(following):
-        for low, high in ((node, other), (other, node)):
-            for a, b in itertools.product(kinds[low], kinds[high]):
-                if a == b:
-                    continue
-                for a_kind, b_kind in itertools.product(kinds[low][a].get(False, ()), kinds[high][b].get(True, ())):
-                    probes.add(probe(a, b, a_kind, b_kind))
-    return sorted(probes)
+    return sorted(set().union(*(value_probes(kinds[low], kinds[high], False, True)
+                                for node, other in neighbour_pairs(following)
+                                for low, high in ((node, other), (other, node)))))
 
 
 def layout_diffusion(report, cell, names):

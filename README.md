@@ -41,7 +41,7 @@ make          # every cell's GDS, LEF and extracted netlist, the tt and ss Liber
 make check    # the tests, then signoff run signoff/ogslice.toml
 ```
 
-`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make lib` characterises the DICE latch and the DICE SR latch with ngspice on their extracted netlists, ss first because its slews set both libraries' output limits, and writes `build/lib/ogslice_tt_1p20V_27C.lib` and `build/lib/ogslice_ss_1p08V_125C.lib`; copy them to `lib/` after a change, because signoff compares the committed Liberty with the rebuilt one. The method is described in `doc/characterisation.rst`, and `.venv/bin/python benches/kit_conventions.py` makes its comparison of capacitance and energy definitions on the kit's own cells. `make verilog` then writes the specify blocks of those cells' Verilog models from the committed tt Liberty. `make block` places and routes the block of `block/` into `build/block/` and prints its size, cell count, utilisation and wire length. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `make study` finds the critical charge of every net with diffusion and of every sensitive pair of both DICE cells at tt and ss, each at -40, 27, 125 and 150 C, and writes `doc/tables/critical_charge.rst`, which `doc/single_event.rst` includes. It is not part of `make check` or CI because of its cost, and CI runs only the single nets at tt 27 and 125 C. `make balance` prints the reference paper's drive-balance figures. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
+`make` creates `.venv` with `pip install -e .[test]` on first use. After a layout change, copy `build/lef/CELL.lef` to `lef/`, because signoff compares the committed LEF with the rebuilt one. After a schematic change, `make cdl` rewrites the committed CDL views, which the tests compare with the generator's output. `make lib` characterises the DICE latch and the DICE SR latch with ngspice on their extracted netlists, ss first because its slews set both libraries' output limits, and writes `build/lib/ogslice_tt_1p20V_27C.lib` and `build/lib/ogslice_ss_1p08V_125C.lib`; copy them to `lib/` after a change, because signoff compares the committed Liberty with the rebuilt one. The method is described in `doc/characterisation.rst`, and `.venv/bin/python benches/kit_conventions.py` makes its comparison of capacitance and energy definitions on the kit's own cells. `make verilog` then writes the specify blocks of those cells' Verilog models from the committed tt Liberty. `make block` places and routes the block of `block/` into `build/block/` and prints its size, cell count, utilisation and wire length. `make pictures` draws each cell into `build/pictures/`. `make spacing-case` runs the node spacing check on its test structure. `make study` finds the critical charge of every net with diffusion and of every sensitive pair of both DICE cells at tt and ss, each at -40, 27, 125 and 150 C, and writes `doc/tables/critical_charge.rst`, which `doc/single_event.rst` includes. It is not part of `make check` or CI because of its cost, and CI runs only the single nets at tt 27 and 125 C. `make sizing` sweeps the DICE latch's write drivers, ring and output inverter on its schematic and runs the latch as drawn on its extracted netlist, and writes `doc/tables/dice_latch_sizing.rst` and `doc/tables/dice_latch_sizing_extracted.rst`, which the latch's reference page includes; like `make study` it is not part of CI because of its cost. `make balance` prints the reference paper's drive-balance figures. `python -m ogslice.checks.netlists build/extracted/CELL.spice NET ...` prints the wiring capacitance of nets in an extracted netlist.
 
 Row cells are drawn by the column generator: `ogslice/cells/columns.py` places each row's columns in the order that the cell's parameters give, with shared diffusion, and `ogslice/cells/router.py` routes them on Metal2 and Metal3. A column holds an nmos under a pmos on one gate x, and may leave either band empty. A cell whose order cannot be routed fails to build with the name of the net.
 
