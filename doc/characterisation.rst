@@ -167,8 +167,9 @@ Budget
 ``make lib`` counts every transient and stops a cell that would pass its share, or a corner that would pass
 1,500, the ogslice architecture's budget (section Characterisation). It prints a line for each cell and corner as
 it goes, with the count, the time and the output limit, and a line for each library with the seconds per
-transient. The counts below are those of ``make lib LIB_JOBS=6`` on 2026-12-21, which took 8 min 31 s on six
-cores and 33 min 7 s of processor time for both corners.
+transient. The counts below are those of the command of ``make lib`` with six jobs on 2026-12-21, on the netlists
+extracted from the 35-site DICE latch of commit 6241bd2, while other runs shared the machine. The DICE latch took
+360 s at ss and 400 s at tt, 1.44 and 1.56 s a transient over the library.
 
 .. list-table::
    :header-rows: 1
@@ -179,21 +180,22 @@ cores and 33 min 7 s of processor time for both corners.
      - tt
    * - ogslice_dice_latch_1
      - 400
-     - 128
-     - 127
+     - 129
+     - 131
    * - ogslice_dice_srlatch_1
      - 150
      - 122
      - 126
    * - library
      - 1,500
-     - 250
-     - 253
+     - 251
+     - 257
 
-In that run nine searches spent their six steps before their bracket closed to 5 %, each ending within 7 % of its
-value: the DICE latch's setup of a rising D at the slowest clock slew and fastest data slew at both corners, its
-hold of both edges at the two points next to the first at tt, and the SR latch's recovery and removal at three
-points at tt.
+In that run 33 searches spent their six steps before their bracket closed to 5 %. The DICE latch's hold did so at
+16 points of the two corners, its setup at two points at tt and its least pulse at the two slowest gate slews of
+each of its six pulse searches at tt. The SR latch's recovery and removal did so at three points at tt. The widest
+brackets left are those of the six pulse searches at the slowest gate slew at tt, 11 % (1.43 to 1.62 ns), and every
+other one ends within 9 % of its value. The DICE latch of 23 sites left nine such searches, within 7 %.
 
 Checks of the figures
 ---------------------
