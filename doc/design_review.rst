@@ -279,7 +279,7 @@ Review of the SR latch
 
 Building the DICE SR latch extended the column generator, the router and the node spacing check, so that work
 had the same review. The cases below were found by the placement and the router while the cell was drawn, by the
-kit's LVS, by signoff's lef check and by simulation of the extracted cell. The ids E1 to E6 are this table's own.
+kit's LVS, by signoff's lef check and by simulation of the extracted cell. The ids E1 to E7 are this table's own.
 
 .. list-table::
    :header-rows: 1
@@ -327,6 +327,12 @@ kit's LVS, by signoff's lef check and by simulation of the extracted cell. The i
      - None in the cell. The state lies outside the legal inputs, where the pins of a pair switch together. A transient on one reset pin during a set lasts as long as a strike and the DICE storage restores the node, as the strike benches show for a struck storage node.
      - Not simulated. The hold bench asserts single pins only with the other pair idle.
      - Open, named in the SR latch's reference page as outside the legal inputs.
+   * - E7
+     - At the kit's skewed corner fs, at 1.08 V and -40 C, the ratioed reset leaves some mismatch samples set.
+     - major
+     - None. The circuit is kept.
+     - No bench of the project runs fs.
+     - Open, stated on the reference page.
 
 Review of the doubled gate pins
 -------------------------------

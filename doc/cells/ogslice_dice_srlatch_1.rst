@@ -262,6 +262,11 @@ was drawn. With single-finger gates the placement needs about 30 sites to keep t
 with two-finger gates joined by a poly bar, a generator variant that was not kept, the router did not complete in
 24 to 28 sites.
 
+The reset is ratioed against the ring's nmos holders, so it is weakest with slow pmos and fast nmos. At the kit's
+skewed corner fs, at 1.08 V and -40 C, the reset fails to write some mismatch samples, because X1 and X3 stall
+below VDD/2 for as long as the reset is held. The project's benches run the set and the reset at tt and ss only,
+so no bench covers the skewed corners, and the pulses above are stated for tt and ss alone.
+
 Holding with one pin asserted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
